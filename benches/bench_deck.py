@@ -1,0 +1,48 @@
+"""Deck assembly for the command benches, which simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open",
+                   re.I | re.M)
+
+
+def body(bench, **replace):
+    """A bench deck without its title and .end, with project includes made absolute."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()[1:]
+    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    text = re.sub(r"(?m)^\.include (spice|benches)/", lambda match: f".include {ROOT}/{match[1]}/", text)
+    for old, new in replace.items():
+        if old not in text:
+            raise SystemExit(f"{bench}: '{old}' not found")
+        text = text.replace(old, new)
+    return text
+
+
+def typical_header():
+    """tt models with nominal passives, 1.8 V and 27 C."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n"
+
+
+def corner_header():
+    return f".include {os.environ['SIGNOFF_HEADER']}\n"
+
+
+def netlist():
+    return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def simulate(name, text, folder):
+    """Run one deck in folder and return its log; any ngspice error ends the bench with a failure."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(f"* {name}\n{text}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise SystemExit(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {deck.with_suffix('.log')}")
+    return log

@@ -1,0 +1,69 @@
+"""Least drain-source margin over saturation of the core's transistors, after a settled transient."""
+import os
+import re
+import sys
+from pathlib import Path
+
+from bench_deck import body, corner_header, netlist, simulate
+
+CORE = ("cg_boost", "cs_bleed", "cascode_load")
+LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)"}
+PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas"}
+
+
+def transistors(text):
+    """(instance path, model) of every MOSFET in the core cells, diode-connected replicas left out."""
+    found = []
+    for cell in CORE:
+        block = re.search(rf"(?ims)^\.subckt {cell}\b(.*?)^\.ends", text)
+        if not block:
+            raise SystemExit(f"margins: cell {cell} is not in the netlist")
+        for line in block[1].replace("\n+", " ").splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "xX" and re.match(r"sky130_fd_pr__[np]fet", words[5]):
+                drain, gate = words[1], words[2]
+                if drain.lower() != gate.lower():
+                    found.append((f"{PATH[cell]}.{words[0].lower()}", words[5].lower()))
+    if not found:
+        raise SystemExit("margins: no transistors found in the core cells")
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    devices = transistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    probes = [f"@m.{path}.m{model}[{what}]" for path, model in devices for what in ("vds", "vdsat")]
+    saved = probes + list(LEVELS.values())
+    control = "\n".join([".control", "set num_threads=1", "save " + " ".join(saved), "tran 20n 8u",
+                         *(f"let q{n} = {probe}" for n, probe in enumerate(probes)),
+                         *(f"let {name} = {node}" for name, node in LEVELS.items()),
+                         *(f"print {name}[length({name})-1]" for name in LEVELS),
+                         *(f"print q{n}[length(q{n})-1]" for n in range(len(probes))), ".endc"])
+    deck = body("ac.sp")
+    deck = re.sub(r"(?ms)^\.control.*?^\.endc", control, deck)
+    log = simulate("margins", corner_header() + netlist() + deck, folder)
+    values = {}
+    for n, probe in enumerate(probes):
+        match = re.search(rf"(?m)^q{n}\[length\(q{n}\)-1\] = (\S+)", log)
+        if not match:
+            raise SystemExit(f"margins: no value for {probe}")
+        values[probe.lower()] = float(match[1])
+    margins = []
+    for path, model in devices:
+        vds = abs(values[f"@m.{path}.m{model}[vds]"])
+        vdsat = abs(values[f"@m.{path}.m{model}[vdsat]"])
+        margins.append((vds - vdsat, path))
+    for name in LEVELS:
+        match = re.search(rf"(?m)^{name}\[length\({name}\)-1\] = (\S+)", log)
+        if not match:
+            raise SystemExit(f"margins: no value for {name}")
+        print(f"{name} = {float(match[1]):.4f}")
+    least, where = min(margins)
+    for margin, path in sorted(margins):
+        print(f"* {path}: {margin:.3f} V")
+    print(f"sat_margin_v = {least:.4f}")
+    print(f"* least at {where}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
+each fault that they showed, what was done about it and the test or run that covers it. Rows 1 to 10
+are from the review of the architecture, rows 11 to 13 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A 100 nF bench DC block charges through about 145 ohm, so RF_IN settles with a 14 us time
+       constant and start-up settling misses 20 us.
+     - high
+     - Benches use a 1 nF block. Transient benches settle on a coarse step and start the tone after
+       start-up. settle_us is the longer of the times after the ramp and after EN rises.
+     - ``startup`` and ``tran`` at every corner
+   * - 2
+     - M_CS gate capacitance behind a 5 pF coupling leaves a = 0.8, and OUT_N sits 1.7 to 2.5 dB
+       below OUT_P without mismatch.
+     - high
+     - C_C is 20 pF (11 MIM units) with R_G about 56 kohm. Balance is set with the measured coupling
+       ratio a, which the ac bench prints as ``coupling``.
+     - ``ac`` at every corner without mismatch (project rows imbalance_nominal and phase_nominal),
+       imbalance and phase rows
+   * - 3
+     - A sink resistor splits match, balance and cancellation into three conditions, and holding
+       balance leaves part of the CG and amplifier noise uncancelled.
+     - medium
+     - Balance is held exactly and the residue is budgeted. See row 13 for the choice of sink.
+     - ``noise`` at every corner
+   * - 4
+     - Constant-gm currents raise drops and overdrives at ss_hot and at 125 C with low resistors, so
+       the CG stack needs more than 1.62 V.
+     - high
+     - Headroom is held at ss_hot and ff_hot, which are in the lock. The cascodes are low-threshold
+       devices.
+     - every row at ss_hot and ff_hot, and the project row saturation (``margins`` bench)
+   * - 5
+     - At ss_cold VCAS_P would have to exceed the supply with a standard-threshold cascode whose
+       body is at VSS.
+     - high
+     - M_A and M_B are nfet_01v8_lvt. Every bias line is set by a replica in bias_gm.
+     - project row saturation at ss_cold and ff_hot
+   * - 6
+     - A small M_CS current replica far away in the bias block spreads the imbalance to about 1.2 dB
+       over 30 samples.
+     - high
+     - The M_CS replica (40 x 0.25 um, 10 um2) is in cs_bleed, inside the core.
+     - imbalance and phase rows, 30 samples at every corner
+   * - 7
+     - A .noise deck keeps the source at the corner temperature, so NF reads low at 125 C.
+     - medium
+     - The source resistor is held at 290 K. ngspice 45 reads a resistor's instance temp as an
+       offset from 27 C in its noise, so the deck sets temp=-10.15; a known-F test checks the
+       figure at two circuit temperatures.
+     - ``noise`` and the known-F test in tests
+   * - 8
+     - With the source and DC block left in, current injection reads the wrong impedance and S11
+       fails.
+     - medium
+     - The sp bench injects at the pin behind the pad and ESD, with source and block removed.
+     - ``sp`` and the 50 ohm resistor test in tests
+   * - 9
+     - With RF_IN open the loop gain may stay below 1, so a phase-margin measure finds no crossing.
+     - medium
+     - The row holds the least abs(1 + T) from 1 MHz to 10 GHz, from a double injection between the
+       amplifier output and the M_CG gate coupling.
+     - ``loop`` at every corner
+   * - 10
+     - The amplifier pole delays the CG path and M_B output resistance shunts OUT_N only, leaving 4.5
+       to 6 degrees of phase error before mismatch.
+     - medium
+     - Phase error without mismatch is budgeted at 3 degrees.
+     - project row phase_nominal at every corner, phase row
+   * - 11
+     - The startup figure passes a bias that never restarts after EN, an EN that does nothing, or a
+       reference that hangs on the ramp, because each current settles at once to zero.
+     - high
+     - The startup bench also prints the distance of every line after EN rises from its value after
+       the ramp, the supply current while EN is low and the supply current after the ramp.
+     - project rows startup_restart, startup_off and startup_on at every corner
+   * - 12
+     - Slow transistors with low resistors at 1.62 V and 125 C are a worse headroom crossing than
+       any locked corner.
+     - high
+     - Run once by hand (ss models with low resistors and capacitors, 1.62 V, 125 C): saturation
+       margin -0.026 V against -0.020 V at ss_hot, gain 13.49 dB, gain distance 3.57 dB, NF 6.56 dB.
+       It is worse than every locked corner. The case is on the pending list, to become an added
+       sign-off case with gain, flatness and NF when the corners are closed.
+     - signoff/pending
+   * - 13
+     - A resistor sink cannot meet both the 0.30 V RF_IN level and the noise budget, and a
+       transistor sink needs a bias port that no block has.
+     - medium
+     - See the note below.
+     - ``noise`` and ``margins`` at every corner
+
+Row 13 in detail
+----------------
+
+We kept the resistor sink (330 ohm res_high_po). With ideal bias lines at the typical corner, a
+long-channel transistor sink (72/1 um at 1.1 mA) put 0.5 of F - 1 of its own channel noise on the pin,
+against 0.13 for a 400 ohm resistor at about the same drop, and NF was 0.4 dB worse. Because VG_CG comes
+from a replica of M_CG standing on a scaled copy of R_K, RF_IN stays between 0.29 and 0.39 V over the
+five corners (margins bench), not the 0.45 V that the case expects at ff_hot. The case still holds in
+part: the CG stack loses saturation at ss_hot (M_CG 0.02 V into triode) and is short of the 0.1 V
+margin at ff_hot (0.05 V), and NF misses at the hot corners. Those rows are pending, and the headroom is
+to be recovered in the cascode bias rather than in the sink.

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from hand-run
+ngspice decks at the typical corner (tt, 1.8 V, 27 C) unless an entry says otherwise.
+
+## Flicker noise dominated the first core
+
+The first core used nfet_01v8 at L = 0.15 um for M_CS and the boost amplifier, with a 250 ohm sink.
+NF read 5.7 dB at 800 MHz and 8.1 dB at 40 MHz. The noise summary showed 1/f noise of M_CS (0.68 of
+F - 1 at 100 MHz) and of the amplifier (0.53) on top of their channel noise. The kit's nfet_01v8 at
+L = 0.15 um has a flicker corner of several hundred MHz at these currents.
+
+Fix: every core transistor is nfet_01v8_lvt, whose model has far less flicker noise, and M_CS uses
+L = 0.25 um. The NF figures therefore rest on the kit's lvt flicker model.
+
+## Uncancelled amplifier noise
+
+With G_M and G_CS near 15 mS and a 3.6 mS amplifier, the amplifier's channel noise was 0.85 of F - 1
+at 800 MHz, because the CS path was 2 dB short of balance and cancellation needs G_CS = 1/Rs + G_K.
+
+Fix: the amplifier is 60 um wide at 0.65 mA (10.5 mS, gain 2.4 into 300 ohm), and M_CS and M_CG were
+resized for balance. NF fell to 4.9 dB at the band edges.
+
+## Transistor sink noisier than the resistor
+
+A long-channel nfet sink (72/1 um, 1.1 mA) gave the smallest G_K, but its own channel noise was 0.5 of
+F - 1, against 0.13 for a 400 ohm resistor at about the same drop. NF was 0.4 dB worse. The sink is a
+resistor (330 ohm). See the design review table, row 13.
+
+## Source resistor at the wrong temperature
+
+The noise decks first held the source resistor at 290 K with temp=16.85. ngspice 45 reads a resistor's
+instance temp as an offset from TNOM in its noise, so the source sat at 317 K and NF read 0.4 dB high on
+a resistor-only circuit of known F.
+
+Fix: temp=-10.15, which is 290 K while TNOM is 27 C, at every corner. A test of known F pins it.
+
+## Loop gain sign
+
+The first double-injection deck read T = 11.6 on a test loop whose gain is 2, because the current of
+the injection was taken into the driver instead of out of it. Fix: ti_y is the current that leaves the
+driver side through the probe.
+
+## Amplifier load of one milliohm
+
+A 300 ohm load drawn 1 um wide needs a negative body length, because the head alone is 299 ohm. ngspice
+set the body to 1 mohm with a warning, and the amplifier gain was set by the head only. Fix: the load is
+2.85 um wide and 1.38 um long.
