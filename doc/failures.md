@@ -46,3 +46,18 @@ driver side through the probe.
 A 300 ohm load drawn 1 um wide needs a negative body length, because the head alone is 299 ohm. ngspice
 set the body to 1 mohm with a warning, and the amplifier gain was set by the head only. Fix: the load is
 2.85 um wide and 1.38 um long.
+
+## CG path 1.85 dB above the CS path
+
+With the drawn bias in place of ideal bias lines, OUT_P sat 1.85 dB above OUT_N at tt (ac bench,
+signoff sim at tt). The replica sets I_CG through R_K, so G_M = gm (1 + A) + gmb came out larger than in
+the sizing runs, where the amplifier ran 0.65 mA from an ideal gate source. Fix: M_CG from 14 to 11 um
+and its replica in bias_gm from 1.4 to 1.1 um, which left 0.08 dB at tt.
+
+## Corners (open)
+
+The first signoff run over the five corners missed gain flatness, S11, NF, imbalance and saturation at
+ss_hot and ff_hot. Two causes were found and are not fixed yet. The VG_AMP replica runs in weak
+inversion at a much lower drain voltage than M_AMP, so the amplifier current is 0.37 to 1.64 mA over
+the corners and G_M moves with it. M_CG leaves saturation at ss_hot because VCAS_P cannot rise far enough
+under 1.62 V at 125 C. The rows stand in signoff/pending.
