@@ -9,21 +9,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from balunlna import spicedata  # noqa: E402
-
-K = 1.380649e-23
+from balunlna import ac, noise, spicedata  # noqa: E402
 
 
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/balun_lna/spec")
-    ac = spicedata.read(run / "ac/tt/ac.txt")
-    noise = spicedata.read(run / "noise/tt/noise.txt")
-    freq = ac["frequency"] / 1e6
-    vin = ac["v(rf_in)"]
-    gain_p = 20 * np.log10(np.abs(ac["v(out_p)"] / vin))
-    gain_n = 20 * np.log10(np.abs(ac["v(out_n)"] / vin))
-    gain = 20 * np.log10(np.abs((ac["v(out_p)"] - ac["v(out_n)"]) / vin))
-    nf = 10 * np.log10(noise["inoise_spectrum"].real ** 2 / (4 * K * 290 * 50))
+    ac_data = spicedata.read(run / "ac/tt/ac.txt")
+    spectrum = spicedata.read(run / "noise/tt/noise.txt")
+    freq = ac_data["frequency"] / 1e6
+    vin = ac_data["v(rf_in)"]
+    gain_p = 20 * np.log10(np.abs(ac_data["v(out_p)"] / vin))
+    gain_n = 20 * np.log10(np.abs(ac_data["v(out_n)"] / vin))
+    gain = ac.gain_curve_db(vin, ac_data["v(out_p)"], ac_data["v(out_n)"])
+    nf = 10 * np.log10(spectrum["inoise_spectrum"].real ** 2 / (4 * noise.BOLTZMANN * 290 * 50))
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.semilogx(freq, gain, label="differential")
@@ -32,7 +30,7 @@ def main():
     top.axhline(13, color="grey", linewidth=0.8)
     top.set_ylabel("gain from RF_IN (dB)")
     top.legend(loc="center left", fontsize=8)
-    bottom.semilogx(noise["frequency"] / 1e6, nf)
+    bottom.semilogx(spectrum["frequency"] / 1e6, nf)
     bottom.axhline(5.5, color="grey", linewidth=0.8)
     bottom.set_ylabel("NF (dB)")
     bottom.set_xlabel("frequency (MHz)")
