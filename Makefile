@@ -1,14 +1,24 @@
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile cells/xschemrc
 CELLS = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 
-.PHONY: all netlist run test pytest signoff clean
+.PHONY: all netlist run test pytest signoff sensitivity clean
 export OPENBLAS_NUM_THREADS = 1
-PYTHON ?= python
+export MPLBACKEND = Agg
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = ac flat sp noise tran startup loop margins terms res_noise
 
-all: netlist
+all: netlist layout
 .DELETE_ON_ERROR:
+
+# PYTHON ENVIRONMENT
+# The benches' post scripts run as plain 'python', which PATH resolves to this environment.
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -44,7 +54,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 
 # TYPICAL CORNER
 # Every bench once at tt; the figures are printed as each bench gives them.
-run: netlist
+run: $(PYTHON) netlist
 	@printf '%-10s %-18s %s\n' bench figure value
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/balun_lna.toml $$bench --corner tt --samples 0 > build/run.$$bench.log 2>&1; \
@@ -54,15 +64,56 @@ run: netlist
 	done
 
 # CI
-test: netlist pytest signoff
+test: $(PYTHON) netlist pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: $(PYTHON) netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# MISMATCH SENSITIVITY
+# One run per device shifted by one sigma of the kit's mismatch, at tt. Not part of CI.
+sensitivity: $(PYTHON) netlist
+	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --out build/signoff/sensitivity
+	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
+
 # CLEAN
 clean:
-	rm -rf build/netlist
+	rm -rf build/netlist build/layout
+
+# LAYOUT
+# lna_core is drawn by layout/lna_core.tcl. Its LVS schematic and the bias_gm of its bench are the
+# leaf netlists with their .subckt lines restored, since xschem comments them out in a lone cell.
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES = gate_couple cg_boost cs_bleed cascode_load
+SUBCKT_LINES = -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end[[:space:]]*$$/d'
+
+.PHONY: layout
+layout: build/layout/lna_core.gds build/netlist/lna_core.spice build/layout/bias_gm.spice
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
+	  < /dev/null > lna_core.log 2>&1
+	@grep -q "^Total DRC errors found: 0$$" build/layout/lna_core.log || \
+	  { tail -20 build/layout/lna_core.log; echo "layout: lna_core not drawn clean"; exit 1; }
+	test -s $@
+
+build/netlist/lna_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) layout/lna_core_top.spice
+	sed $(SUBCKT_LINES) $^ > $@.tmp
+	@for cell in $(CORE_LEAVES) lna_core; do \
+	  grep -q "^\.subckt $$cell " $@.tmp || { echo "lna_core.spice: no .subckt $$cell"; rm -f $@.tmp; exit 1; }; \
+	done
+	mv $@.tmp $@
+
+build/layout/bias_gm.spice: build/netlist/bias_gm.spice
+	mkdir -p build/layout
+	sed $(SUBCKT_LINES) $< > $@
+	@grep -q "^\.subckt bias_gm " $@ || { echo "bias_gm.spice: no .subckt bias_gm"; rm -f $@; exit 1; }
+
+layout/lna_core.png: build/layout/lna_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@

@@ -24,7 +24,7 @@ cblk blk rf_in 1n
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(out_p) v(out_n) v(xlna.amp) v(xlna.x1.vg_cg) v(xlna.x1.vg_amp) v(xlna.x1.vcas_p) v(xlna.x1.vcas_n) v(xlna.x1.ib_cs) v(rf_in) v(xlna.x1.xcore.x)
+save i(vdd) v(vdd) v(out_p) v(out_n) v(xlna.amp) v(xlna.x1.ib_cg) v(xlna.x1.ib_amp) v(xlna.x1.vcas_p) v(xlna.x1.vcas_n) v(xlna.x1.ib_cs) v(rf_in) v(xlna.x1.xcore.x)
 run
 * Branch currents as drops across their fixed loads, bias lines as levels; the supply is flat after the ramp.
 let idd = -i(vdd)
@@ -32,13 +32,13 @@ let i_cg = v(vdd) - v(out_p)
 let i_b = v(vdd) - v(out_n)
 let i_amp = v(vdd) - v(xlna.amp)
 let i_sink = v(rf_in)
-let vg_cg = v(xlna.x1.vg_cg)
-let vg_amp = v(xlna.x1.vg_amp)
+let ib_cg = v(xlna.x1.ib_cg)
+let ib_amp = v(xlna.x1.ib_amp)
 let vcas_p = v(xlna.x1.vcas_p)
 let vcas_n = v(xlna.x1.vcas_n)
 let ib_cs = v(xlna.x1.ib_cs)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt idd i_cg i_b i_amp i_sink vg_cg vg_amp vcas_p vcas_n ib_cs
+wrdata startup.txt idd i_cg i_b i_amp i_sink ib_cg ib_amp vcas_p vcas_n ib_cs
 .endc
 .end

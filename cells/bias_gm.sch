@@ -11,10 +11,10 @@ T {logic only, near minimum} 1300 510 0 0 0.25 0.25 {}
 T {logic only, near minimum} 1300 750 0 0 0.25 0.25 {}
 T {REFERENCE} 1640 -180 0 0 0.5 0.5 {}
 T {L=2 for matching and supply rejection} 1860 30 0 0 0.25 0.25 {}
-T {lvt as in the core, large for matching} 1860 270 0 0 0.25 0.25 {}
+T {lvt at L = 0.25, M_CS current density} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: four MN1 fingers} 2420 270 0 0 0.25 0.25 {}
-T {about 12 kohm: I_REF 5 uA at tt} 2400 510 0 0 0.25 0.25 {}
+T {about 5.9 kohm: I_REF 12.5 uA at tt} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
@@ -30,7 +30,7 @@ T {small: VBM to VSS when off} 3540 750 0 0 0.25 0.25 {}
 T {TRIM MIRROR} 3880 -180 0 0 0.5 0.5 {}
 T {equal to MP2: I_REF into the trim mirror} 4100 30 0 0 0.25 0.25 {}
 T {15 units: code 2 is 1:1} 4100 270 0 0 0.25 0.25 {}
-T {one unit, 5 uA at code 2} 4100 510 0 0 0.25 0.25 {}
+T {one unit, I_REF at code 2} 4100 510 0 0 0.25 0.25 {}
 T {13 units, always on} 4660 30 0 0 0.25 0.25 {}
 T {matches the trim switches} 4660 270 0 0 0.25 0.25 {}
 T {1 unit: one 6.7% step} 4660 510 0 0 0.25 0.25 {}
@@ -38,24 +38,24 @@ T {TRIM0 switch, negligible drop} 4660 750 0 0 0.25 0.25 {}
 T {2 units: two steps} 4660 990 0 0 0.25 0.25 {}
 T {TRIM1 switch, negligible drop} 4660 1230 0 0 0.25 0.25 {}
 T {OUTPUTS AND REPLICAS} 5000 -180 0 0 0.5 0.5 {}
-T {44 units: 0.22 mA, M_CS at 3.3 mA} 5220 30 0 0 0.25 0.25 {}
-T {22 units: I_CG / 10} 5780 30 0 0 0.25 0.25 {}
-T {M_CG / 10} 5780 270 0 0 0.25 0.25 {}
-T {10 x R_K: source near 0.36 V} 5760 510 0 0 0.25 0.25 {}
+T {20 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
+T {3 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
+T {replica in cg_boost} 5780 270 0 0 0.25 0.25 {}
+T {replica in cg_boost} 5760 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 5780 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 5760 990 0 0 0.25 0.25 {}
-T {18 uA: core DIBL at VDS 1.6 V} 6340 30 0 0 0.25 0.25 {}
-T {M_AMP / 10, one 6 um finger} 6340 270 0 0 0.25 0.25 {}
+T {10 units: M_AMPR at M_AMP density} 6340 30 0 0 0.25 0.25 {}
+T {replica in cg_boost} 6340 270 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6340 510 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6320 750 0 0 0.25 0.25 {}
-T {4 units: 20 uA} 6900 30 0 0 0.25 0.25 {}
-T {M_A / 55 at core current density} 6900 270 0 0 0.25 0.25 {}
-T {source near 0.73 V (D_CG)} 6880 510 0 0 0.25 0.25 {}
+T {2 units: 25 uA} 6900 30 0 0 0.25 0.25 {}
+T {M_A / 17.5 at M_A current density} 6900 270 0 0 0.25 0.25 {}
+T {0.66 V drop: D_CG 0.25 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6900 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6880 990 0 0 0.25 0.25 {}
-T {8 units: 40 uA} 7460 30 0 0 0.25 0.25 {}
-T {M_B / 27, near minimum width} 7460 270 0 0 0.25 0.25 {}
-T {source near 0.52 V (X)} 7440 510 0 0 0.25 0.25 {}
+T {4 units: 50 uA} 7460 30 0 0 0.25 0.25 {}
+T {M_B / 24 at M_B current density} 7460 270 0 0 0.25 0.25 {}
+T {X near 0.35 V} 7440 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 7460 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 7440 990 0 0 0.25 0.25 {}
 N 1180 -30 1180 -60 {lab=VDD}
@@ -168,35 +168,29 @@ N 5100 30 5100 60 {lab=IB_CS}
 N 5060 0 5020 0 {lab=VBT}
 N 5100 0 5140 0 {lab=VDD}
 N 5660 -30 5660 -60 {lab=VDD}
-N 5660 30 5660 60 {lab=VG_CG}
+N 5660 30 5660 60 {lab=IB_CG}
 N 5620 0 5580 0 {lab=VBT}
 N 5660 0 5700 0 {lab=VDD}
-N 5660 210 5660 180 {lab=VG_CG}
-N 5660 270 5660 300 {lab=SCG}
-N 5620 240 5580 240 {lab=VG_CG}
 N 5660 240 5700 240 {lab=VSS}
-N 5640 450 5640 420 {lab=SCG}
 N 5640 510 5640 540 {lab=VSS}
 N 5620 480 5580 480 {lab=VSS}
-N 5660 690 5660 660 {lab=VG_CG}
+N 5660 690 5660 660 {lab=IB_CG}
 N 5660 750 5660 780 {lab=VSS}
 N 5620 720 5580 720 {lab=ENB}
 N 5660 720 5700 720 {lab=VSS}
-N 5640 930 5640 900 {lab=VG_CG}
+N 5640 930 5640 900 {lab=IB_CG}
 N 5640 990 5640 1020 {lab=VSS}
 N 6220 -30 6220 -60 {lab=VDD}
-N 6220 30 6220 60 {lab=VG_AMP}
+N 6220 30 6220 60 {lab=IB_AMP}
 N 6180 0 6140 0 {lab=VBT}
 N 6220 0 6260 0 {lab=VDD}
-N 6220 210 6220 180 {lab=VG_AMP}
 N 6220 270 6220 300 {lab=VSS}
-N 6180 240 6140 240 {lab=VG_AMP}
 N 6220 240 6260 240 {lab=VSS}
-N 6220 450 6220 420 {lab=VG_AMP}
+N 6220 450 6220 420 {lab=IB_AMP}
 N 6220 510 6220 540 {lab=VSS}
 N 6180 480 6140 480 {lab=ENB}
 N 6220 480 6260 480 {lab=VSS}
-N 6200 690 6200 660 {lab=VG_AMP}
+N 6200 690 6200 660 {lab=IB_AMP}
 N 6200 750 6200 780 {lab=VSS}
 N 6780 -30 6780 -60 {lab=VDD}
 N 6780 30 6780 60 {lab=VCAS_P}
@@ -238,8 +232,8 @@ C {ipin.sym} 200 80 0 0 {name=p3 lab=TRIM1}
 C {opin.sym} 200 120 0 0 {name=p4 lab=IB_CS}
 C {opin.sym} 200 160 0 0 {name=p5 lab=VCAS_P}
 C {opin.sym} 200 200 0 0 {name=p6 lab=VCAS_N}
-C {opin.sym} 200 240 0 0 {name=p7 lab=VG_CG}
-C {opin.sym} 200 280 0 0 {name=p8 lab=VG_AMP}
+C {opin.sym} 200 240 0 0 {name=p7 lab=IB_CG}
+C {opin.sym} 200 280 0 0 {name=p8 lab=IB_AMP}
 C {iopin.sym} 200 320 0 0 {name=p9 lab=VDD}
 C {iopin.sym} 200 360 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 0 0 0 {name=MI1P
@@ -328,8 +322,8 @@ C {lab_pin.sym} 1740 60 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 240 0 0 {name=MN1
-L=4
-W=16
+L=0.25
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,8 +356,8 @@ C {lab_pin.sym} 2300 60 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2220 0 0 0 {name=l27 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2340 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 240 0 0 {name=MN2
-L=4
-W=64
+L=0.25
+W=8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -380,7 +374,7 @@ C {lab_pin.sym} 2220 240 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2340 240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 480 0 0 {name=RREF
 W=1
-L=36
+L=16.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -683,7 +677,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5080 0 0 0 {name=MOCS
 L=1
 W=10
 nf=1
-mult=44
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -700,7 +694,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5640 0 0 0 {name=MOCG
 L=1
 W=10
 nf=1
-mult=22
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -710,33 +704,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 5660 -60 0 0 {name=l110 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5660 60 0 0 {name=l111 sig_type=std_logic lab=VG_CG}
+C {lab_pin.sym} 5660 60 0 0 {name=l111 sig_type=std_logic lab=IB_CG}
 C {lab_pin.sym} 5580 0 0 0 {name=l112 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 5700 0 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5640 240 0 0 {name=MRCG
-L=0.15
-W=1.1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 5660 180 0 0 {name=l114 sig_type=std_logic lab=VG_CG}
-C {lab_pin.sym} 5660 300 0 0 {name=l115 sig_type=std_logic lab=SCG}
-C {lab_pin.sym} 5580 240 0 0 {name=l116 sig_type=std_logic lab=VG_CG}
 C {lab_pin.sym} 5700 240 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5640 480 0 0 {name=RRCG
-W=2.85
-L=27.8
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 5640 420 0 0 {name=l118 sig_type=std_logic lab=SCG}
 C {lab_pin.sym} 5640 540 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5580 480 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5640 720 0 0 {name=MDCG
@@ -752,18 +723,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 5660 660 0 0 {name=l121 sig_type=std_logic lab=VG_CG}
+C {lab_pin.sym} 5660 660 0 0 {name=l121 sig_type=std_logic lab=IB_CG}
 C {lab_pin.sym} 5660 780 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5580 720 0 0 {name=l123 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 5700 720 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5640 960 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-C {lab_pin.sym} 5640 900 0 0 {name=l125 sig_type=std_logic lab=VG_CG}
+C {lab_pin.sym} 5640 900 0 0 {name=l125 sig_type=std_logic lab=IB_CG}
 C {lab_pin.sym} 5640 1020 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 0 0 0 {name=MOAMP
 L=1
-W=12
+W=10
 nf=1
-mult=3
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -773,25 +744,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 6220 -60 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6220 60 0 0 {name=l128 sig_type=std_logic lab=VG_AMP}
+C {lab_pin.sym} 6220 60 0 0 {name=l128 sig_type=std_logic lab=IB_AMP}
 C {lab_pin.sym} 6140 0 0 0 {name=l129 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 6260 0 0 1 {name=l130 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 240 0 0 {name=MRAMP
-L=0.15
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 6220 180 0 0 {name=l131 sig_type=std_logic lab=VG_AMP}
 C {lab_pin.sym} 6220 300 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6140 240 0 0 {name=l133 sig_type=std_logic lab=VG_AMP}
 C {lab_pin.sym} 6260 240 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 6200 480 0 0 {name=MDAMP
 L=0.15
@@ -806,18 +762,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 6220 420 0 0 {name=l135 sig_type=std_logic lab=VG_AMP}
+C {lab_pin.sym} 6220 420 0 0 {name=l135 sig_type=std_logic lab=IB_AMP}
 C {lab_pin.sym} 6220 540 0 0 {name=l136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6140 480 0 0 {name=l137 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 6260 480 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 720 0 0 {name=CAMP model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-C {lab_pin.sym} 6200 660 0 0 {name=l139 sig_type=std_logic lab=VG_AMP}
+C {lab_pin.sym} 6200 660 0 0 {name=l139 sig_type=std_logic lab=IB_AMP}
 C {lab_pin.sym} 6200 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6760 0 0 0 {name=MOCP
 L=1
 W=10
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -832,7 +788,7 @@ C {lab_pin.sym} 6700 0 0 0 {name=l143 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 6820 0 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6760 240 0 0 {name=MRCP
 L=0.15
-W=0.55
+W=5.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -849,7 +805,7 @@ C {lab_pin.sym} 6700 240 0 0 {name=l147 sig_type=std_logic lab=VCAS_P}
 C {lab_pin.sym} 6820 240 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 6760 480 0 0 {name=RRCP
 W=0.35
-L=33.7
+L=26.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -880,7 +836,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 7320 0 0 0 {name=MOCN
 L=1
 W=10
 nf=1
-mult=8
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -894,8 +850,8 @@ C {lab_pin.sym} 7340 60 0 0 {name=l159 sig_type=std_logic lab=VCAS_N}
 C {lab_pin.sym} 7260 0 0 0 {name=l160 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 7380 0 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7320 240 0 0 {name=MRCN
-L=0.15
-W=0.44
+L=0.25
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -912,7 +868,7 @@ C {lab_pin.sym} 7260 240 0 0 {name=l164 sig_type=std_logic lab=VCAS_N}
 C {lab_pin.sym} 7380 240 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 7320 480 0 0 {name=RRCN
 W=0.35
-L=10.1
+L=5.5
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -4,80 +4,89 @@ K {}
 V {}
 S {}
 E {}
-T {CMF=2: 3.6 pF, corner 0.8 MHz} -240 -310 0 0 0.25 0.25 {}
-T {G_M = gm (1 + A) + gmb balances G_CS} 160 -270 0 0 0.25 0.25 {}
-T {330 ohm: 0.36 V at RF_IN} 160 -60 0 0 0.25 0.25 {}
-T {CMF=2: 3.6 pF, corner 0.8 MHz} 160 30 0 0 0.25 0.25 {}
-T {10.5 mS at 0.65 mA, low noise} 560 200 0 0 0.25 0.25 {}
-T {300 ohm: gain 2.4} 560 -50 0 0 0.25 0.25 {}
-T {nrd, nrs at the kit default 0.14/W, as sized} -560 -60 0 0 0.25 0.25 {}
-N -260 -220 -240 -220 {lab=BOOST}
-N -260 -180 -240 -180 {lab=VG_CG}
-N -140 -120 -140 -100 {lab=VSS}
-N -40 -200 20 -200 {lab=G_CG}
-N 20 -200 80 -200 {lab=G_CG}
-N 120 -260 120 -230 {lab=D_CG}
-N 120 -200 140 -200 {lab=VSS}
-N 120 -170 120 -120 {lab=RF_IN}
-N 60 -120 120 -120 {lab=RF_IN}
-N 120 -60 120 -40 {lab=VSS}
-N 140 -90 160 -90 {lab=VSS}
-N 140 120 160 120 {lab=RF_IN}
-N 140 160 160 160 {lab=VG_AMP}
-N 260 220 260 240 {lab=VSS}
-N 360 140 420 140 {lab=G_AMP}
-N 420 140 480 140 {lab=G_AMP}
-N 520 170 520 190 {lab=VSS}
-N 520 140 540 140 {lab=VSS}
-N 520 50 520 80 {lab=AMP}
-N 520 80 520 110 {lab=AMP}
-N 520 -30 520 -10 {lab=VDD}
-N 540 20 560 20 {lab=VSS}
-N 520 80 600 80 {lab=AMP}
+T {CG INPUT WITH GM BOOST} -560 -420 0 0 0.5 0.5 {}
+T {M_CG, M_AMP and their replicas at the M_CS current density and L, so every gm tracks the reference} -560 -50 0 0 0.25 0.25 {}
+T {CMF=2: 3.6 pF, corner 0.8 MHz} -200 10 0 0 0.25 0.25 {}
+T {0.45 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
+T {900 ohm sink: RF_IN near 0.4 V, G_K 1.1 mS} 290 260 0 0 0.25 0.25 {}
+T {M_CG / 12, sets VG_CG} 670 60 0 0 0.25 0.25 {}
+T {12 x R_K: source at the RF_IN level} 690 260 0 0 0.25 0.25 {}
+T {CMF=2: 3.6 pF into the amplifier gate} -200 410 0 0 0.25 0.25 {}
+T {1.25 mA at M_CS density, gm about 18 mS} 270 660 0 0 0.25 0.25 {}
+T {4 units in parallel, 25 ohm: gm RS near 0.5 halves the gain spread} 290 860 0 0 0.25 0.25 {}
+T {cascode: holds MAMP VDS near its replica, keeps MAMP drain off AMP} 270 460 0 0 0.25 0.25 {}
+T {112 ohm: A about 1.2 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
+T {MAMP / 10} 1070 660 0 0 0.25 0.25 {}
+T {10 x RS} 1070 860 0 0 0.25 0.25 {}
+N -200 80 -240 80 {lab=BOOST}
+N -200 120 -240 120 {lab=IB_CG}
+N -100 180 -100 210 {lab=VSS}
+N 0 100 40 100 {lab=G_CG}
+N 220 70 220 40 {lab=D_CG}
+N 180 100 140 100 {lab=G_CG}
+N 220 130 220 160 {lab=RF_IN}
+N 220 100 260 100 {lab=VSS}
+N 220 270 220 240 {lab=RF_IN}
+N 220 330 220 360 {lab=VSS}
+N 240 300 280 300 {lab=VSS}
+N 620 70 620 40 {lab=IB_CG}
+N 580 100 540 100 {lab=IB_CG}
+N 620 130 620 160 {lab=SR}
+N 620 100 660 100 {lab=VSS}
+N 620 270 620 240 {lab=SR}
+N 620 330 620 360 {lab=VSS}
+N 640 300 680 300 {lab=VSS}
+N -200 480 -240 480 {lab=RF_IN}
+N -200 520 -240 520 {lab=IB_AMP}
+N -100 580 -100 610 {lab=VSS}
+N 0 500 40 500 {lab=G_AMP}
+N 220 670 220 640 {lab=DA}
+N 180 700 140 700 {lab=G_AMP}
+N 220 730 220 760 {lab=SA}
+N 220 700 260 700 {lab=VSS}
+N 220 870 220 840 {lab=SA}
+N 220 930 220 960 {lab=VSS}
+N 240 900 280 900 {lab=VSS}
+N 380 870 380 840 {lab=SA}
+N 380 930 380 960 {lab=VSS}
+N 400 900 440 900 {lab=VSS}
+N 540 870 540 840 {lab=SA}
+N 540 930 540 960 {lab=VSS}
+N 560 900 600 900 {lab=VSS}
+N 700 870 700 840 {lab=SA}
+N 700 930 700 960 {lab=VSS}
+N 720 900 760 900 {lab=VSS}
+N 220 470 220 440 {lab=AMP}
+N 180 500 140 500 {lab=VCAS_N}
+N 220 530 220 560 {lab=DA}
+N 220 500 260 500 {lab=VSS}
+N 1000 270 1000 240 {lab=VDD}
+N 1000 330 1000 360 {lab=AMP}
+N 1020 300 1060 300 {lab=VSS}
+N 1020 670 1020 640 {lab=IB_AMP}
+N 980 700 940 700 {lab=IB_AMP}
+N 1020 730 1020 760 {lab=SAR}
+N 1020 700 1060 700 {lab=VSS}
+N 1000 870 1000 840 {lab=SAR}
+N 1000 930 1000 960 {lab=VSS}
+N 1020 900 1060 900 {lab=VSS}
 C {ipin.sym} -560 -320 0 0 {name=p1 lab=RF_IN}
 C {ipin.sym} -560 -290 0 0 {name=p2 lab=BOOST}
-C {ipin.sym} -560 -260 0 0 {name=p3 lab=VG_CG}
-C {ipin.sym} -560 -230 0 0 {name=p4 lab=VG_AMP}
-C {opin.sym} -440 -200 0 0 {name=p5 lab=D_CG}
-C {opin.sym} -440 -170 0 0 {name=p6 lab=AMP}
-C {iopin.sym} -440 -140 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -440 -110 0 0 {name=p8 lab=VSS}
-C {gate_couple.sym} -140 -200 0 0 {name=XGCG CMF=2}
-C {lab_pin.sym} -260 -220 0 0 {name=p9 lab=BOOST}
-C {lab_pin.sym} -260 -180 0 0 {name=p10 lab=VG_CG}
-C {lab_pin.sym} -140 -100 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MCG
-L=0.15
-W=11
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 20 -200 0 0 {name=p12 lab=G_CG}
-C {lab_pin.sym} 120 -260 0 0 {name=p13 lab=D_CG}
-C {lab_pin.sym} 140 -200 0 1 {name=p14 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 -90 2 0 {name=RK
-W=2.85
-L=1.65
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 60 -120 0 0 {name=p15 lab=RF_IN}
-C {lab_pin.sym} 120 -40 0 0 {name=p16 lab=VSS}
-C {lab_pin.sym} 160 -90 0 1 {name=p17 lab=VSS}
-C {gate_couple.sym} 260 140 0 0 {name=XIN CMF=2}
-C {lab_pin.sym} 140 120 0 0 {name=p18 lab=RF_IN}
-C {lab_pin.sym} 140 160 0 0 {name=p19 lab=VG_AMP}
-C {lab_pin.sym} 260 240 0 0 {name=p20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 140 0 0 {name=MAMP
-L=0.15
-W=60
+C {ipin.sym} -560 -260 0 0 {name=p3 lab=IB_CG}
+C {ipin.sym} -560 -230 0 0 {name=p4 lab=IB_AMP}
+C {ipin.sym} -560 -200 0 0 {name=p5 lab=VCAS_N}
+C {opin.sym} -440 -170 0 0 {name=p6 lab=D_CG}
+C {opin.sym} -440 -140 0 0 {name=p7 lab=AMP}
+C {iopin.sym} -440 -110 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -440 -80 0 0 {name=p9 lab=VSS}
+C {gate_couple.sym} -100 100 0 0 {name=XGCG CMF=2}
+C {lab_pin.sym} -240 80 0 0 {name=l10 lab=BOOST}
+C {lab_pin.sym} -240 120 0 0 {name=l11 lab=IB_CG}
+C {lab_pin.sym} -100 210 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 40 100 0 1 {name=l13 lab=G_CG}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCG
+L=0.25
+W=72
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,15 +97,152 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 140 0 0 {name=p21 lab=G_AMP}
-C {lab_pin.sym} 520 190 0 0 {name=p22 lab=VSS}
-C {lab_pin.sym} 540 140 0 1 {name=p23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 20 2 0 {name=RAMP
+C {lab_pin.sym} 220 40 0 0 {name=l14 lab=D_CG}
+C {lab_pin.sym} 140 100 0 0 {name=l15 lab=G_CG}
+C {lab_pin.sym} 220 160 0 0 {name=l16 lab=RF_IN}
+C {lab_pin.sym} 260 100 0 1 {name=l17 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RK
 W=2.85
-L=1.38
+L=6.63
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -30 0 0 {name=p24 lab=VDD}
-C {lab_pin.sym} 560 20 0 1 {name=p25 lab=VSS}
-C {lab_pin.sym} 600 80 0 1 {name=p26 lab=AMP}
+C {lab_pin.sym} 220 240 0 0 {name=l18 lab=RF_IN}
+C {lab_pin.sym} 220 360 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 280 300 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MCGR
+L=0.25
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 620 40 0 0 {name=l21 lab=IB_CG}
+C {lab_pin.sym} 540 100 0 0 {name=l22 lab=IB_CG}
+C {lab_pin.sym} 620 160 0 0 {name=l23 lab=SR}
+C {lab_pin.sym} 660 100 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 620 300 2 0 {name=RKR
+W=0.35
+L=10.04
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 620 240 0 0 {name=l25 lab=SR}
+C {lab_pin.sym} 620 360 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 680 300 0 1 {name=l27 lab=VSS}
+C {gate_couple.sym} -100 500 0 0 {name=XIN CMF=2}
+C {lab_pin.sym} -240 480 0 0 {name=l28 lab=RF_IN}
+C {lab_pin.sym} -240 520 0 0 {name=l29 lab=IB_AMP}
+C {lab_pin.sym} -100 610 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 40 500 0 1 {name=l31 lab=G_AMP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=MAMP
+L=0.25
+W=200
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 640 0 0 {name=l32 lab=DA}
+C {lab_pin.sym} 140 700 0 0 {name=l33 lab=G_AMP}
+C {lab_pin.sym} 220 760 0 0 {name=l34 lab=SA}
+C {lab_pin.sym} 260 700 0 1 {name=l35 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 900 2 0 {name=RS1
+W=5.73
+L=0.51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 220 840 0 0 {name=l36 lab=SA}
+C {lab_pin.sym} 220 960 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 280 900 0 1 {name=l38 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 380 900 2 0 {name=RS2
+W=5.73
+L=0.51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 380 840 0 0 {name=l39 lab=SA}
+C {lab_pin.sym} 380 960 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 440 900 0 1 {name=l41 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 540 900 2 0 {name=RS3
+W=5.73
+L=0.51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 540 840 0 0 {name=l42 lab=SA}
+C {lab_pin.sym} 540 960 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 600 900 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 900 2 0 {name=RS4
+W=5.73
+L=0.51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 700 840 0 0 {name=l45 lab=SA}
+C {lab_pin.sym} 700 960 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 760 900 0 1 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MAC
+L=0.15
+W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 440 0 0 {name=l48 lab=AMP}
+C {lab_pin.sym} 140 500 0 0 {name=l49 lab=VCAS_N}
+C {lab_pin.sym} 220 560 0 0 {name=l50 lab=DA}
+C {lab_pin.sym} 260 500 0 1 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP
+W=5.73
+L=0.71
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 240 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 1000 360 0 0 {name=l53 lab=AMP}
+C {lab_pin.sym} 1060 300 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=MAMPR
+L=0.25
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1020 640 0 0 {name=l55 lab=IB_AMP}
+C {lab_pin.sym} 940 700 0 0 {name=l56 lab=IB_AMP}
+C {lab_pin.sym} 1020 760 0 0 {name=l57 lab=SAR}
+C {lab_pin.sym} 1060 700 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 900 2 0 {name=RSR
+W=2.85
+L=0.96
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 840 0 0 {name=l59 lab=SAR}
+C {lab_pin.sym} 1000 960 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 1060 900 0 1 {name=l61 lab=VSS}

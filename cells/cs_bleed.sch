@@ -4,53 +4,57 @@ K {}
 V {}
 S {}
 E {}
-T {1/15 of MCS: 0.22 mA sets 3.3 mA} -560 180 0 0 0.25 0.25 {}
-T {CMF=11, biased from replica gate} -240 -10 0 0 0.25 0.25 {}
-T {52 mS at 3.3 mA, L=0.25 for flicker} 160 150 0 0 0.25 0.25 {}
-T {units of MB, N - 1 = 2} 340 40 0 0 0.25 0.25 {}
-T {two load units: 135 ohm} 340 -240 0 0 0.25 0.25 {}
-T {nrd, nrs at the kit default 0.14/W, as sized} -560 -120 0 0 0.25 0.25 {}
-N -440 40 -440 70 {lab=IB_CS}
-N -500 40 -440 40 {lab=IB_CS}
-N -500 40 -500 100 {lab=IB_CS}
-N -500 100 -480 100 {lab=IB_CS}
-N -440 20 -440 40 {lab=IB_CS}
-N -440 130 -440 150 {lab=VSS}
-N -440 100 -420 100 {lab=VSS}
-N -260 80 -240 80 {lab=RF_IN}
-N -260 120 -240 120 {lab=IB_CS}
-N -140 180 -140 200 {lab=VSS}
-N -40 100 20 100 {lab=G_CS}
-N 20 100 80 100 {lab=G_CS}
-N 120 130 120 150 {lab=VSS}
-N 120 100 140 100 {lab=VSS}
-N 120 20 120 70 {lab=X}
-N 60 20 120 20 {lab=X}
-N 320 10 320 20 {lab=X}
-N 120 20 320 20 {lab=X}
-N 260 -20 280 -20 {lab=VCAS_N}
-N 320 -20 340 -20 {lab=VSS}
-N 320 -110 320 -80 {lab=BLD}
-N 320 -80 320 -50 {lab=BLD}
-N 320 -190 320 -170 {lab=VDD}
-N 340 -140 360 -140 {lab=VSS}
-N 320 -80 360 -80 {lab=BLD}
-N 620 10 620 20 {lab=X}
-N 320 20 620 20 {lab=X}
-N 560 -20 580 -20 {lab=VCAS_N}
-N 620 -20 640 -20 {lab=VSS}
-N 620 -110 620 -80 {lab=BLD}
-N 620 -80 620 -50 {lab=BLD}
-N 620 -190 620 -170 {lab=VDD}
-N 640 -140 660 -140 {lab=VSS}
-N 620 -80 660 -80 {lab=BLD}
+T {CS STAGE WITH CURRENT BLEEDING} -560 -420 0 0 0.5 0.5 {}
+T {N = 4: M_CS carries four load currents, three go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
+T {M_CS / 20: 0.25 mA sets 5 mA} -330 60 0 0 0.25 0.25 {}
+T {CMF=11: 20 pF, a near 0.91} -200 10 0 0 0.25 0.25 {}
+T {about 75 mS at 4.7 mA, L=0.25 for flicker} 270 60 0 0 0.25 0.25 {}
+T {unit of MB} 670 -140 0 0 0.25 0.25 {}
+T {unit of RLN, 300 ohm} 690 -340 0 0 0.25 0.25 {}
+T {unit of MB} 970 -140 0 0 0.25 0.25 {}
+T {unit of RLN, 300 ohm} 990 -340 0 0 0.25 0.25 {}
+T {unit of MB} 1270 -140 0 0 0.25 0.25 {}
+T {unit of RLN, 300 ohm} 1290 -340 0 0 0.25 0.25 {}
+N -380 70 -380 40 {lab=IB_CS}
+N -420 100 -460 100 {lab=IB_CS}
+N -380 130 -380 160 {lab=VSS}
+N -380 100 -340 100 {lab=VSS}
+N -200 80 -240 80 {lab=RF_IN}
+N -200 120 -240 120 {lab=IB_CS}
+N -100 180 -100 210 {lab=VSS}
+N 0 100 40 100 {lab=G_CS}
+N 220 70 220 40 {lab=X}
+N 180 100 140 100 {lab=G_CS}
+N 220 130 220 160 {lab=VSS}
+N 220 100 260 100 {lab=VSS}
+N 620 -130 620 -160 {lab=BLD}
+N 580 -100 540 -100 {lab=VCAS_N}
+N 620 -70 620 -40 {lab=X}
+N 620 -100 660 -100 {lab=VSS}
+N 620 -330 620 -360 {lab=VDD}
+N 620 -270 620 -240 {lab=BLD}
+N 640 -300 680 -300 {lab=VSS}
+N 920 -130 920 -160 {lab=BLD}
+N 880 -100 840 -100 {lab=VCAS_N}
+N 920 -70 920 -40 {lab=X}
+N 920 -100 960 -100 {lab=VSS}
+N 920 -330 920 -360 {lab=VDD}
+N 920 -270 920 -240 {lab=BLD}
+N 940 -300 980 -300 {lab=VSS}
+N 1220 -130 1220 -160 {lab=BLD}
+N 1180 -100 1140 -100 {lab=VCAS_N}
+N 1220 -70 1220 -40 {lab=X}
+N 1220 -100 1260 -100 {lab=VSS}
+N 1220 -330 1220 -360 {lab=VDD}
+N 1220 -270 1220 -240 {lab=BLD}
+N 1240 -300 1280 -300 {lab=VSS}
 C {ipin.sym} -560 -320 0 0 {name=p1 lab=RF_IN}
 C {ipin.sym} -560 -290 0 0 {name=p2 lab=IB_CS}
 C {ipin.sym} -560 -260 0 0 {name=p3 lab=VCAS_N}
 C {opin.sym} -440 -230 0 0 {name=p4 lab=X}
 C {iopin.sym} -440 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -440 -170 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 100 0 0 {name=MREP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=MREP
 L=0.25
 W=40
 nf=4
@@ -63,17 +67,19 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} -440 20 0 0 {name=p7 lab=IB_CS}
-C {lab_pin.sym} -440 150 0 0 {name=p8 lab=VSS}
-C {lab_pin.sym} -420 100 0 1 {name=p9 lab=VSS}
-C {gate_couple.sym} -140 100 0 0 {name=XCC CMF=11}
-C {lab_pin.sym} -260 80 0 0 {name=p10 lab=RF_IN}
-C {lab_pin.sym} -260 120 0 0 {name=p11 lab=IB_CS}
-C {lab_pin.sym} -140 200 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=MCS
+C {lab_pin.sym} -380 40 0 0 {name=l7 lab=IB_CS}
+C {lab_pin.sym} -460 100 0 0 {name=l8 lab=IB_CS}
+C {lab_pin.sym} -380 160 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} -340 100 0 1 {name=l10 lab=VSS}
+C {gate_couple.sym} -100 100 0 0 {name=XCC CMF=11}
+C {lab_pin.sym} -240 80 0 0 {name=l11 lab=RF_IN}
+C {lab_pin.sym} -240 120 0 0 {name=l12 lab=IB_CS}
+C {lab_pin.sym} -100 210 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 40 100 0 1 {name=l14 lab=G_CS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCS
 L=0.25
-W=600
-nf=60
+W=800
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,13 +89,13 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 100 0 0 {name=p13 lab=G_CS}
-C {lab_pin.sym} 120 150 0 0 {name=p14 lab=VSS}
-C {lab_pin.sym} 140 100 0 1 {name=p15 lab=VSS}
-C {lab_pin.sym} 60 20 0 0 {name=p16 lab=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -20 0 0 {name=MBLD1
-L=0.15
-W=12
+C {lab_pin.sym} 220 40 0 0 {name=l15 lab=X}
+C {lab_pin.sym} 140 100 0 0 {name=l16 lab=G_CS}
+C {lab_pin.sym} 220 160 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 260 100 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MBLD1
+L=0.25
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,20 +106,22 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 260 -20 0 0 {name=p17 lab=VCAS_N}
-C {lab_pin.sym} 340 -20 0 1 {name=p18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 -140 2 0 {name=RBLD1
+C {lab_pin.sym} 620 -160 0 0 {name=l19 lab=BLD}
+C {lab_pin.sym} 540 -100 0 0 {name=l20 lab=VCAS_N}
+C {lab_pin.sym} 620 -40 0 0 {name=l21 lab=X}
+C {lab_pin.sym} 660 -100 0 1 {name=l22 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 620 -300 2 0 {name=RBLD1
 W=5.73
-L=3.48
+L=4.03
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 320 -190 0 0 {name=p19 lab=VDD}
-C {lab_pin.sym} 360 -140 0 1 {name=p20 lab=VSS}
-C {lab_pin.sym} 360 -80 0 1 {name=p21 lab=BLD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -20 0 0 {name=MBLD2
-L=0.15
-W=12
+C {lab_pin.sym} 620 -360 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 620 -240 0 0 {name=l24 lab=BLD}
+C {lab_pin.sym} 680 -300 0 1 {name=l25 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=MBLD2
+L=0.25
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,14 +132,42 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 560 -20 0 0 {name=p22 lab=VCAS_N}
-C {lab_pin.sym} 640 -20 0 1 {name=p23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 -140 2 0 {name=RBLD2
+C {lab_pin.sym} 920 -160 0 0 {name=l26 lab=BLD}
+C {lab_pin.sym} 840 -100 0 0 {name=l27 lab=VCAS_N}
+C {lab_pin.sym} 920 -40 0 0 {name=l28 lab=X}
+C {lab_pin.sym} 960 -100 0 1 {name=l29 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 920 -300 2 0 {name=RBLD2
 W=5.73
-L=3.48
+L=4.03
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 620 -190 0 0 {name=p24 lab=VDD}
-C {lab_pin.sym} 660 -140 0 1 {name=p25 lab=VSS}
-C {lab_pin.sym} 660 -80 0 1 {name=p26 lab=BLD}
+C {lab_pin.sym} 920 -360 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 920 -240 0 0 {name=l31 lab=BLD}
+C {lab_pin.sym} 980 -300 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MBLD3
+L=0.25
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1220 -160 0 0 {name=l33 lab=BLD}
+C {lab_pin.sym} 1140 -100 0 0 {name=l34 lab=VCAS_N}
+C {lab_pin.sym} 1220 -40 0 0 {name=l35 lab=X}
+C {lab_pin.sym} 1260 -100 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1220 -300 2 0 {name=RBLD3
+W=5.73
+L=4.03
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1220 -360 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 1220 -240 0 0 {name=l38 lab=BLD}
+C {lab_pin.sym} 1280 -300 0 1 {name=l39 lab=VSS}
