@@ -26,38 +26,49 @@ RF_IN --+-| cg_boost: M_CG, sink R_K, boost amplifier -- D_CG --> cascode_load: 
 
 ## Results
 
-Schematic figures from `signoff run signoff/balun_lna.toml` (schematic netlists of every block with
-estimated wire loads, no layout). The typical column is at tt, 1.8 V, 27 C; the worst column is the worst
-of the five locked corners. Rows that are not yet met stand in `signoff/pending`.
+Figures from `signoff run` on each configuration of the commit that carries this README. Schematic
+rows simulate the xschem netlists of every block with estimated wire loads. The extracted row
+simulates lna_core from its Magic layout (capacitance extraction) with the bias_gm schematic. The
+typical column is at tt, 1.8 V, 27 C, and the worst column is the worst of the five locked corners.
+Rows that are not yet met stand in `signoff/pending`.
 
-| Row | Limit | Typical | Worst, corner | Status |
-|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 17.02 dB | 14.61 dB, ss_hot | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 2.41 dB, ss_hot | open |
-| S11, largest in band | at most -9 dB | -13.19 dB | -7.83 dB, ss_hot | open |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.99 dB | 6.63 dB, ss_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.99 dB | 5.25 dB, ss_hot | open |
-| Phase error, 30 mismatch samples | at most 5 deg | 2.07 deg | 4.07 deg, ss_hot | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 140.8 | 45.2, ff_hot | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.585 | 0.585, tt | met |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.960 | 0.953, ss_cold | met |
-| Supply power, no signal | at most 14 mW | 9.74 mW | (tt only) | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 17.32 dB | 15.07 dB, ss_hot | met |
-| Start-up settling | at most 20 us | 7.55 us | 9.54 us, ss_cold | met |
+| Row | Limit | Typical | Worst, corner | Source | Status |
+|---|---|---|---|---|---|
+| Differential gain from the pin, least in band | at least 13 dB | 16.25 dB | 15.14 dB, ss_cold | schematic | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 16.33 dB | 15.24 dB, ss_cold | extracted | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.12 dB, ss_cold | schematic | met |
+| S11, largest in band | at most -9 dB | -9.39 dB | -7.92 dB, ss_cold | schematic | open |
+| NF, largest in band, 290 K source | at most 5.5 dB | 5.19 dB | 6.39 dB, ss_hot | schematic | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.82 dB | 1.14 dB, ss_cold | schematic | open |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.35 deg | 1.91 deg, ss_cold | schematic | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.17 dB | 0.55 dB, ss_hot | schematic | open |
+| Phase error without mismatch (project row) | at most 3 deg | 0.61 deg | 0.84 deg, ss_hot | schematic | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 376 | 218, ff_hot | schematic | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.689 | 0.689, tt | schematic | met |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.951 | 0.951, tt | schematic | met |
+| Saturation margin of the core (project row) | at least 0.1 V | 0.164 V | 0.124 V, ss_cold | schematic | met |
+| Supply power, no signal | at most 14 mW | 9.88 mW | (tt only) | schematic | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 16.85 dB | 15.64 dB, ss_cold | schematic | met |
+| Start-up settling | at most 20 us | 7.08 us | 8.88 us, ss_hot | schematic | met |
 
-The figures above are from the signoff run of the commit that carries this README; `make run` repeats
-the typical column. The main curves at tt are in `doc/tt_gain_nf.png`, which `doc/plots.py` draws from
-that run.
+`signoff/crossings.toml` runs the short benches at three crossings of the ranges (ss with low
+resistors at 1.62 V and 125 C, ff with high resistors at 1.98 V and -40 C, sf at 1.62 V and 125 C).
+Gain, phase and saturation hold there. Imbalance without mismatch (0.83 dB) and NF (6.66 dB) do not,
+and stand in the pending list. The bias scheme is in `doc/bias.md`, and the main curves of the first
+bias at tt in `doc/tt_gain_nf.png`, which `doc/plots.py` draws.
 
 ## Commands
 
 ```
-make run     # netlist every cell and run every bench once at the typical corner
-make test    # what CI runs: netlists, pytest, signoff run on each configuration, then signoff/pending
+make run          # netlist every cell and run every bench once at the typical corner
+make test         # what CI runs: netlists, layout, pytest, signoff run on each configuration, then signoff/pending
+make layout       # draw lna_core with layout/lna_core.tcl into build/layout
+make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
 ```
 
-`.ci/run` makes a Python environment with the pinned packages of `requirements.txt` and calls
-`make test`. It fails at once when ngspice, xschem, magic, netgen, openvaf or the kit is missing.
+Both targets make the Python environment in build/venv from the pinned packages of
+`requirements.txt` when it is missing. `.ci/run` calls `make test`, and fails at once when ngspice,
+xschem, magic, netgen, klayout, openvaf or the kit is missing.
 
 ## Sign-off
 
@@ -78,10 +89,12 @@ ends SIGNOFF OPEN at best.
 
 Changed block ports against the plan:
 
-- cg_boost has two more ports, AMP (the boost amplifier's output) and BOOST (the input of the M_CG
-  gate coupling). lna_core joins them. The open forms `lna_core_open` and `balun_lna_open` keep them
-  apart so that the loop bench can inject between them.
-- The sink is a 330 ohm res_high_po, so no block carries a sink bias line.
+- cg_boost has AMP (the boost amplifier's output) and BOOST (the input of the M_CG gate coupling), and
+  lna_core keeps them as two ports, which balun_lna joins. The loop bench injects between them in
+  `balun_lna_open`. cg_boost also takes VCAS_N for the amplifier's cascode.
+- The core takes bias currents IB_CG and IB_AMP in place of the gate levels VG_CG and VG_AMP, because
+  the replicas of M_CG and M_AMP sit in the core.
+- The sink is a 900 ohm res_high_po, so no block carries a sink bias line.
 
 ## Repository
 
@@ -93,4 +106,5 @@ Changed block ports against the plan:
 | balunlna | measurement code: AC gain and balance, mixed-mode S-parameters, NF, flatness, loop gain, transient gain, start-up |
 | tests | pytest, with the decks and data the tests keep in tests/cases |
 | signoff | the configuration, the copy of the locked limits and the pending list |
-| doc | design review table, design failures, plots |
+| layout | Magic Tcl script of lna_core, its LVS wrapper and a picture of the layout |
+| doc | bias scheme, design review table, design failures, plots |

@@ -54,10 +54,42 @@ signoff sim at tt). The replica sets I_CG through R_K, so G_M = gm (1 + A) + gmb
 the sizing runs, where the amplifier ran 0.65 mA from an ideal gate source. Fix: M_CG from 14 to 11 um
 and its replica in bias_gm from 1.4 to 1.1 um, which left 0.08 dB at tt.
 
-## Corners (open)
+## Corners with the first bias
 
 The first signoff run over the five corners missed gain flatness, S11, NF, imbalance and saturation at
-ss_hot and ff_hot. Two causes were found and are not fixed yet. The VG_AMP replica runs in weak
-inversion at a much lower drain voltage than M_AMP, so the amplifier current is 0.37 to 1.64 mA over
-the corners and G_M moves with it. M_CG leaves saturation at ss_hot because VCAS_P cannot rise far enough
-under 1.62 V at 125 C. The rows stand in signoff/pending.
+ss_hot and ff_hot. G_M ran from 7.7 to 23.1 mS and G_CS from 13.2 to 19.5 mS. The VG_AMP replica ran
+in weak inversion at a much lower drain voltage than M_AMP, so the amplifier current moved from 0.37
+to 1.64 mA, and M_CG at gm/Id near 4 sat in velocity saturation while M_CS sat near 16.
+
+Fix: the bias of doc/bias.md. Every device whose gm enters the balance runs at the M_CS current density
+and L, with its replica in the core. Sizing runs with ideal mirrors showed why: gm_CS / gm_CG over the
+five corners spread by 22% with M_CG at L = 0.15 um and gm/Id 4, and by 3% with M_CG at L = 0.25 um at
+the M_CS density.
+
+## Boost amplifier gain against its replica
+
+With M_AMP at the reference density but a plain resistor load, A still moved from 1.91 (ff_hot) to 2.34
+(ff_cold). M_AMP drained at about 1.5 V while its diode replica sat at 0.45 V, and the DIBL of the
+0.25 um device differs with temperature. Fix: a cascode MAC on VCAS_N holds the M_AMP drain near 0.8 V,
+and 25 ohm of degeneration halves what is left. A then stayed within 1.14 to 1.22.
+
+## Degenerated amplifier too slow
+
+The first degenerated amplifier used a 420 ohm load. Its pole fell near 1.3 GHz, because the gate of the
+wider M_CG and the drain of M_AMP loaded AMP, and the phase error rose to 17 to 20 degrees at 864 MHz.
+Fix: M_AMP at 1.25 mA with a 112 ohm load, the cascode taking the M_AMP drain off AMP, and CEQ
+(0.13 pF) on OUT_N to delay the CS path by what is left. Phase error is now below 0.9 degrees.
+
+## Resistor widths the generator cannot draw
+
+Small resistors were first sized with any width (32.8, 7.32 and 3.28 um). The kit's Magic generator
+draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and its body comes out 0.16 um short of L.
+Fix: R_S is four 5.73 x 0.51 um units in parallel, R_AMP 5.73 x 0.71 um and R_SR 2.85 x 0.96 um.
+
+## Noise and match with the tracking bias (open)
+
+With balance held, G_CS sits near 16 mS, while cancellation of M_CG and the amplifier wants
+1/Rs + G_K = 21 mS. NF is 5.19 dB at tt and 6.39 dB at ss_hot, and S11 is -7.9 dB at ss_cold, because G_M + G_K
+is near 16.5 mS at tt, so the input sits near 60 ohm before the pin capacitance is counted. A sizing run
+with N = 3 and 250 ohm loads raised G_M and G_CS to about 19 mS and brought NF to 4.51 dB at tt and
+5.65 dB at ss_hot, still over the limit, and G_CS / G_M at ss_hot rose to 1.35. It was not taken. The rows stand in signoff/pending.
