@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
 each fault that they showed, what was done about it and the test or run that covers it. Rows 1 to 10
-are from the review of the architecture, rows 11 to 13 from a second reading of the plan.
+are from the review of the architecture, rows 11 to 13 from a second reading of the plan, and rows 14
+onward from the change of bias described in doc/bias.md and its review.
 
 .. list-table::
    :header-rows: 1
@@ -93,20 +94,72 @@ are from the review of the architecture, rows 11 to 13 from a second reading of 
      - high
      - Run once by hand (ss models with low resistors and capacitors, 1.62 V, 125 C): saturation
        margin -0.026 V against -0.020 V at ss_hot, gain 13.49 dB, gain distance 3.57 dB, NF 6.56 dB.
-       It is worse than every locked corner. The case is on the pending list, to become an added
-       sign-off case with gain, flatness and NF when the corners are closed.
-     - signoff/pending
+       It is worse than every locked corner. With the bias of doc/bias.md the case is a corner of
+       signoff/crossings.toml (ss_hot_lowres), where the saturation margin is 0.106 V.
+     - ``signoff/crossings.toml``: ac, noise and margins at three crossings
    * - 13
      - A resistor sink cannot meet both the 0.30 V RF_IN level and the noise budget, and a
        transistor sink needs a bias port that no block has.
      - medium
      - See the note below.
      - ``noise`` and ``margins`` at every corner
+   * - 14
+     - With replicas in bias_gm and a reference of L = 4 um devices, G_M ran from 7.7 to 23.1 mS and
+       G_CS from 13.2 to 19.5 mS over the five corners, because the amplifier replica sat in weak
+       inversion and M_CG in velocity saturation.
+     - high
+     - The reference pair, M_CS, M_CG and M_AMP run at one current density and L, each with its
+       replica in the core (doc/bias.md).
+     - ``ac`` at every corner (project rows imbalance_nominal and phase_nominal), ``flat``,
+       ``signoff/crossings.toml``
+   * - 15
+     - Equal current densities in M_CG and M_CS cannot meet the balance condition while both outputs
+       carry the same DC current.
+     - high
+     - The outputs carry different DC currents (0.45 and 1.2 mA at tt) through equal load units.
+       OUT_P sits about 0.2 V above OUT_N, which the AC-coupled mixer does not see.
+     - ``ac`` and ``margins`` at every corner
+   * - 16
+     - M_AMP drains at about 1.5 V while its replica sits at 0.45 V, so A moved from 1.91 to 2.34
+       over the corners.
+     - medium
+     - A cascode on VCAS_N holds the M_AMP drain near 0.8 V, and 25 ohm of degeneration halves the
+       remaining spread (A from 1.14 to 1.22).
+     - ``ac`` at every corner, ``loop`` at every corner
+   * - 17
+     - The amplifier pole lags the CG path by about 16 degrees of A at 864 MHz.
+     - medium
+     - CEQ (0.13 pF on OUT_N) delays the CS path by the same time. Phase error without mismatch is
+       below 0.9 degrees at every corner.
+     - project row phase_nominal, phase row
+   * - 18
+     - At ss with low resistors, 1.62 V and 125 C the VCAS_P and VCAS_N source legs in bias_gm run
+       into triode (0.188 V and 0.205 V across them against 0.247 V of saturation voltage), so they
+       deliver 14% and 12% less current and the cascode lines follow the supply.
+     - high
+     - Open. VCAS_P must come down to about VDD - 0.35 V at that crossing, or the legs need a
+       wide-swing mirror. The margins bench does not yet cover the bias_gm devices.
+     - signoff/pending (saturation_bias_legs)
+   * - 19
+     - Supply power at 1.8 V and 27 C reads 14.22 mW with fast transistors and low resistors in the
+       reviewer's own deck, because constant-gm currents go as 1/R^2. The same deck reads 12.38 mW at
+       tt, against 9.88 mW from the tran bench, and the first budget in doc/bias.md added up wrong.
+     - medium
+     - Open. The difference between the two decks at tt is not explained yet. The budget table is
+       corrected.
+     - signoff/pending (power_spread)
+   * - 20
+     - The amplifier cascode holds DA at 0.50 V while the replica drain sits at 0.68 V, so M_AMP runs
+       about 6% above its intended ratio to M_CS.
+     - low
+     - Open. A replica of MAC under MAMPR, or a lower MAC gate level, would match the two.
+     - ``ac`` at every corner
 
 Row 13 in detail
 ----------------
 
-We kept the resistor sink (330 ohm res_high_po). With ideal bias lines at the typical corner, a
+We kept the resistor sink, now 900 ohm because the CG branch carries 0.45 mA (doc/bias.md).
+The figures below are from the first bias, with a 330 ohm sink. With ideal bias lines at the typical corner, a
 long-channel transistor sink (72/1 um at 1.1 mA) put 0.5 of F - 1 of its own channel noise on the pin,
 against 0.13 for a 400 ohm resistor at about the same drop, and NF was 0.4 dB worse. Because VG_CG comes
 from a replica of M_CG standing on a scaled copy of R_K, RF_IN stays between 0.29 and 0.39 V over the

@@ -19,8 +19,9 @@ gm R_L or gm R_AMP, track because R_REF, R_L and R_AMP are all res_high_po.
   the trim mirror: M_REP (M_CS / 20), M_CGR (M_CG / 12, over 12 R_K so its source sits at the RF_IN
   level) and M_AMPR (M_AMP / 10, over 10 R_S).
 - The boost amplifier is a resistor-degenerated common source (gm R_S near 0.5) with a cascode MAC
-  whose gate is on VCAS_N. The cascode holds the drain of M_AMP near 0.8 V, close to its replica, and
-  keeps the large M_AMP drain off the AMP node. A = gm R_AMP / (1 + gm R_S) is about 1.2.
+  whose gate is on VCAS_N. The cascode holds the drain of M_AMP at 0.50 V at tt, against 0.68 V on
+  its diode replica (far closer than the 1.5 V without it), and keeps the large M_AMP drain off the
+  AMP node. A = gm R_AMP / (1 + gm R_S) is about 1.2.
 
 Balance with equal densities needs (gm/Id)_CS / (gm/Id)_CG = (1 + A + gmb/gm) / a, which equal
 densities cannot give while both outputs carry the same DC current. We therefore let the outputs
@@ -36,7 +37,10 @@ balance holds, and OUT_P sits about 0.2 V above OUT_N. N stays 4.
 | M_CG, MA, RLP | 0.45 mA |
 | Boost amplifier | 1.25 mA |
 | Replicas, reference, cascode bias legs | 0.35 mA |
-| Total | 5.7 mA, 10.2 mW at 1.8 V |
+| Total | 6.75 mA, 12.2 mW at 1.8 V |
+
+The tran bench reads 5.49 mA (9.88 mW) at tt and a separate deck reads 6.88 mA. The difference is
+not explained yet and stands in the pending list.
 
 ## Headroom at 1.62 V and 125 C
 
