@@ -54,10 +54,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 
 # TYPICAL CORNER
 # Every bench once at tt; the figures are printed as each bench gives them.
-run: $(PYTHON) netlist
+run: $(PYTHON) netlist layout
 	@printf '%-10s %-18s %s\n' bench figure value
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/balun_lna.toml $$bench --corner tt --samples 0 > build/run.$$bench.log 2>&1; \
+	  signoff sim signoff/balun_lna.toml $$bench --corner tt --samples 0 $$([ $$bench = terms ] && echo --schematic) > build/run.$$bench.log 2>&1; \
 	  grep -q "^$$bench tt: " build/run.$$bench.log || { cat build/run.$$bench.log; exit 1; }; \
 	  sed -n "s/^$$bench tt: //p" build/run.$$bench.log | tr ',' '\n' | \
 	    awk -F= -v bench=$$bench '{ gsub(/ /, ""); printf "%-10s %-18s %s\n", bench, $$1, $$2 }'; \
@@ -76,7 +76,7 @@ signoff: $(PYTHON) netlist layout
 # MISMATCH SENSITIVITY
 # One run per device shifted by one sigma of the kit's mismatch, at tt. Not part of CI.
 sensitivity: $(PYTHON) netlist
-	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --out build/signoff/sensitivity
+	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --schematic --out build/signoff/sensitivity
 	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
 
 # CLEAN

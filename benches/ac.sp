@@ -24,10 +24,6 @@ op
 let idd_ma = -i(vdd)*1e3
 print idd_ma
 ac dec 40 40e6 1e9
-meas ac coupling_a find vm(xlna.x1.xcore.xcs.g_cs) at=400e6
-meas ac pin_v find vm(rf_in) at=400e6
-let coupling = coupling_a/pin_v
-print coupling
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt v(rf_in) v(out_p) v(out_n)

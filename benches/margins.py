@@ -8,22 +8,42 @@ from bench_deck import body, corner_header, netlist, simulate
 
 CORE = ("cg_boost", "cs_bleed", "cascode_load")
 LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)"}
-PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas"}
+PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas",
+        "lna_core": "xlna.x1.xcore", "bias_gm": "xlna.x1.xbias"}
+BIAS_LINES = {"ib_cs", "ib_cg", "ib_amp", "vcas_p", "vcas_n"}
+
+
+def mosfets(block):
+    """(name, drain, gate, source, model) of every MOSFET line in a .subckt body."""
+    found = []
+    for line in block.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and re.match(r"sky130_fd_pr__[np]fet", words[5]):
+            found.append((words[0].lower(), words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()))
+    return found
 
 
 def transistors(text):
-    """(instance path, model) of every MOSFET in the core cells, diode-connected replicas left out."""
+    """(instance path, model) of the core's transistors and of the bias_gm legs that source a bias line.
+
+    Diode-connected replicas are left out, and so are the power-down switches on the bias lines,
+    which are off while the LNA runs.
+    """
     found = []
-    for cell in CORE:
+    # An extracted lna_core is flat, one device a finger, so its own MOSFETs are taken in place of
+    # the leaves'. Shorted dummies at the array ends have drain and source on one net.
+    core = re.search(r"(?ims)^\.subckt lna_core\b(.*?)^\.ends", text)
+    extracted = bool(core and mosfets(core[1]))
+    for cell in (("lna_core",) if extracted else CORE) + ("bias_gm",):
         block = re.search(rf"(?ims)^\.subckt {cell}\b(.*?)^\.ends", text)
         if not block:
             raise SystemExit(f"margins: cell {cell} is not in the netlist")
-        for line in block[1].replace("\n+", " ").splitlines():
-            words = line.split()
-            if len(words) > 5 and words[0][0] in "xX" and re.match(r"sky130_fd_pr__[np]fet", words[5]):
-                drain, gate = words[1], words[2]
-                if drain.lower() != gate.lower():
-                    found.append((f"{PATH[cell]}.{words[0].lower()}", words[5].lower()))
+        for name, drain, gate, source, model in mosfets(block[1]):
+            if drain in (gate, source):
+                continue
+            if cell == "bias_gm" and (drain not in BIAS_LINES or "pfet" not in model):
+                continue
+            found.append((f"{PATH[cell]}.{name}", model))
     if not found:
         raise SystemExit("margins: no transistors found in the core cells")
     return found

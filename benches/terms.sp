@@ -1,4 +1,5 @@
-* terms: the match, balance and cancellation terms from short-circuit output currents at 100 MHz
+* terms: the match, balance and cancellation terms from short-circuit output currents at 100 MHz,
+* and the coupling ratio a into the M_CS gate; it probes inner nets, so it runs on the schematic
 .include spice/balun_lna.spice
 .include benches/fixtures.spice
 
@@ -39,6 +40,7 @@ let g_cs_ms = abs(i(vshn)/v(rf_in))*1e3
 let g_k_ms = real(y_in)*1e3 - g_m_ms
 let balance = g_cs_ms/g_m_ms
 let cancellation = g_cs_ms/(20 + g_k_ms)
-print g_m_ms g_cs_ms g_k_ms balance cancellation
+let coupling = abs(v(xlna.x1.xcore.xcs.g_cs)/v(rf_in))
+print g_m_ms g_cs_ms g_k_ms balance cancellation coupling
 .endc
 .end

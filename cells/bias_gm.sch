@@ -30,7 +30,7 @@ T {small: VBM to VSS when off} 3540 750 0 0 0.25 0.25 {}
 T {TRIM MIRROR} 3880 -180 0 0 0.5 0.5 {}
 T {equal to MP2: I_REF into the trim mirror} 4100 30 0 0 0.25 0.25 {}
 T {15 units: code 2 is 1:1} 4100 270 0 0 0.25 0.25 {}
-T {one unit, I_REF at code 2} 4100 510 0 0 0.25 0.25 {}
+T {one unit, I_REF at code 2; 40 um wide so every output leg keeps 0.1 V at 1.62 V and 125 C} 4100 510 0 0 0.25 0.25 {}
 T {13 units, always on} 4660 30 0 0 0.25 0.25 {}
 T {matches the trim switches} 4660 270 0 0 0.25 0.25 {}
 T {1 unit: one 6.7% step} 4660 510 0 0 0.25 0.25 {}
@@ -39,22 +39,22 @@ T {2 units: two steps} 4660 990 0 0 0.25 0.25 {}
 T {TRIM1 switch, negligible drop} 4660 1230 0 0 0.25 0.25 {}
 T {OUTPUTS AND REPLICAS} 5000 -180 0 0 0.5 0.5 {}
 T {20 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
-T {3 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
+T {8 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5780 270 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5760 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 5780 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 5760 990 0 0 0.25 0.25 {}
-T {10 units: M_AMPR at M_AMP density} 6340 30 0 0 0.25 0.25 {}
+T {20 units: M_AMPR at M_AMP density} 6340 30 0 0 0.25 0.25 {}
 T {replica in cg_boost} 6340 270 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6340 510 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6320 750 0 0 0.25 0.25 {}
 T {2 units: 25 uA} 6900 30 0 0 0.25 0.25 {}
 T {M_A / 17.5 at M_A current density} 6900 270 0 0 0.25 0.25 {}
-T {0.66 V drop: D_CG 0.25 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
+T {0.62 V drop: D_CG 0.28 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6900 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6880 990 0 0 0.25 0.25 {}
-T {4 units: 50 uA} 7460 30 0 0 0.25 0.25 {}
-T {M_B / 24 at M_B current density} 7460 270 0 0 0.25 0.25 {}
+T {8 units: 100 uA} 7460 30 0 0 0.25 0.25 {}
+T {M_B / 16 at M_B current density} 7460 270 0 0 0.25 0.25 {}
 T {X near 0.35 V} 7440 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 7460 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 7440 990 0 0 0.25 0.25 {}
@@ -556,7 +556,7 @@ C {lab_pin.sym} 3900 240 0 0 {name=l76 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 4020 240 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3960 480 0 0 {name=MPD
 L=1
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -675,7 +675,7 @@ C {lab_pin.sym} 4460 1200 0 0 {name=l104 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 4580 1200 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 5080 0 0 0 {name=MOCS
 L=1
-W=10
+W=40
 nf=1
 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -692,9 +692,9 @@ C {lab_pin.sym} 5020 0 0 0 {name=l108 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 5140 0 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5640 0 0 0 {name=MOCG
 L=1
-W=10
+W=40
 nf=1
-mult=3
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -732,9 +732,9 @@ C {lab_pin.sym} 5640 900 0 0 {name=l125 sig_type=std_logic lab=IB_CG}
 C {lab_pin.sym} 5640 1020 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 0 0 0 {name=MOAMP
 L=1
-W=10
+W=40
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -771,7 +771,7 @@ C {lab_pin.sym} 6200 660 0 0 {name=l139 sig_type=std_logic lab=IB_AMP}
 C {lab_pin.sym} 6200 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6760 0 0 0 {name=MOCP
 L=1
-W=10
+W=40
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -805,7 +805,7 @@ C {lab_pin.sym} 6700 240 0 0 {name=l147 sig_type=std_logic lab=VCAS_P}
 C {lab_pin.sym} 6820 240 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 6760 480 0 0 {name=RRCP
 W=0.35
-L=26.4
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -834,9 +834,9 @@ C {lab_pin.sym} 6760 900 0 0 {name=l156 sig_type=std_logic lab=VCAS_P}
 C {lab_pin.sym} 6760 1020 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 7320 0 0 0 {name=MOCN
 L=1
-W=10
+W=40
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -851,7 +851,7 @@ C {lab_pin.sym} 7260 0 0 0 {name=l160 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 7380 0 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7320 240 0 0 {name=MRCN
 L=0.25
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -867,8 +867,8 @@ C {lab_pin.sym} 7340 300 0 0 {name=l163 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 7260 240 0 0 {name=l164 sig_type=std_logic lab=VCAS_N}
 C {lab_pin.sym} 7380 240 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 7320 480 0 0 {name=RRCN
-W=0.35
-L=5.5
+W=0.69
+L=5.0
 model=res_high_po
 spiceprefix=X
 mult=1}

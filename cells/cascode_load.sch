@@ -6,10 +6,10 @@ S {}
 E {}
 T {CASCODES AND MATCHED LOADS} -560 -420 0 0 0.5 0.5 {}
 T {wide: low 1/gm at D_CG for the CG path phase} 70 60 0 0 0.25 0.25 {}
-T {300 ohm unit} 90 -140 0 0 0.25 0.25 {}
-T {L=0.25: output resistance near MA at four times its current} 470 60 0 0 0.25 0.25 {}
-T {300 ohm unit, equal to RLP} 490 -140 0 0 0.25 0.25 {}
-T {0.13 pF: delays OUT_N by the boost amplifier lag} 850 -140 0 0 0.25 0.25 {}
+T {450 ohm unit: lower load noise, 0.68 V drop at tt} 90 -140 0 0 0.25 0.25 {}
+T {L=0.25: output resistance near MA at 2.5 times its current} 470 60 0 0 0.25 0.25 {}
+T {450 ohm unit, equal to RLP} 490 -140 0 0 0.25 0.25 {}
+T {0.13 pF: delays OUT_N by the boost amplifier lag and the CG-side wiring} 850 -140 0 0 0.25 0.25 {}
 N 20 70 20 40 {lab=OUT_P}
 N -20 100 -60 100 {lab=VCAS_P}
 N 20 130 20 160 {lab=D_CG}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 160 0 0 {name=l11 lab=D_CG}
 C {lab_pin.sym} 60 100 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 20 -100 2 0 {name=RLP
 W=5.73
-L=4.03
+L=6.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 -40 0 0 {name=l14 lab=OUT_P}
 C {lab_pin.sym} 80 -100 0 1 {name=l15 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MB
 L=0.25
-W=24
+W=32
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 420 160 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 460 100 0 1 {name=l19 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 420 -100 2 0 {name=RLN
 W=5.73
-L=4.03
+L=6.67
 model=res_high_po
 spiceprefix=X
 mult=1}

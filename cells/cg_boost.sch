@@ -7,17 +7,17 @@ E {}
 T {CG INPUT WITH GM BOOST} -560 -420 0 0 0.5 0.5 {}
 T {M_CG, M_AMP and their replicas at the M_CS current density and L, so every gm tracks the reference} -560 -50 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF, corner 0.8 MHz} -200 10 0 0 0.25 0.25 {}
-T {0.45 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
-T {900 ohm sink: RF_IN near 0.4 V, G_K 1.1 mS} 290 260 0 0 0.25 0.25 {}
-T {M_CG / 12, sets VG_CG} 670 60 0 0 0.25 0.25 {}
-T {12 x R_K: source at the RF_IN level} 690 260 0 0 0.25 0.25 {}
+T {0.6 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
+T {600 ohm sink: RF_IN near 0.36 V, G_K 1.7 mS} 290 260 0 0 0.25 0.25 {}
+T {M_CG / 6.25, sets VG_CG} 670 60 0 0 0.25 0.25 {}
+T {6.25 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF into the amplifier gate} -200 410 0 0 0.25 0.25 {}
 T {1.25 mA at M_CS density, gm about 18 mS} 270 660 0 0 0.25 0.25 {}
 T {4 units in parallel, 25 ohm: gm RS near 0.5 halves the gain spread} 290 860 0 0 0.25 0.25 {}
 T {cascode: holds MAMP VDS near its replica, keeps MAMP drain off AMP} 270 460 0 0 0.25 0.25 {}
-T {112 ohm: A about 1.2 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
-T {MAMP / 10} 1070 660 0 0 0.25 0.25 {}
-T {10 x RS} 1070 860 0 0 0.25 0.25 {}
+T {two 224 ohm units in parallel, 112 ohm: A about 1.1 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
+T {MAMP / 5} 1070 660 0 0 0.25 0.25 {}
+T {5 x RS} 1070 860 0 0 0.25 0.25 {}
 N -200 80 -240 80 {lab=BOOST}
 N -200 120 -240 120 {lab=IB_CG}
 N -100 180 -100 210 {lab=VSS}
@@ -63,6 +63,9 @@ N 220 500 260 500 {lab=VSS}
 N 1000 270 1000 240 {lab=VDD}
 N 1000 330 1000 360 {lab=AMP}
 N 1020 300 1060 300 {lab=VSS}
+N 1160 270 1160 240 {lab=VDD}
+N 1160 330 1160 360 {lab=AMP}
+N 1180 300 1220 300 {lab=VSS}
 N 1020 670 1020 640 {lab=IB_AMP}
 N 980 700 940 700 {lab=IB_AMP}
 N 1020 730 1020 760 {lab=SAR}
@@ -86,8 +89,8 @@ C {lab_pin.sym} -100 210 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l13 lab=G_CG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCG
 L=0.25
-W=72
-nf=6
+W=100
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +106,7 @@ C {lab_pin.sym} 220 160 0 0 {name=l16 lab=RF_IN}
 C {lab_pin.sym} 260 100 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RK
 W=2.85
-L=6.63
+L=4.01
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -112,8 +115,8 @@ C {lab_pin.sym} 220 360 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 280 300 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MCGR
 L=0.25
-W=6
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,8 +131,8 @@ C {lab_pin.sym} 540 100 0 0 {name=l22 lab=IB_CG}
 C {lab_pin.sym} 620 160 0 0 {name=l23 lab=SR}
 C {lab_pin.sym} 660 100 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 620 300 2 0 {name=RKR
-W=0.35
-L=10.04
+W=1.41
+L=15.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -211,19 +214,28 @@ C {lab_pin.sym} 220 440 0 0 {name=l48 lab=AMP}
 C {lab_pin.sym} 140 500 0 0 {name=l49 lab=VCAS_N}
 C {lab_pin.sym} 220 560 0 0 {name=l50 lab=DA}
 C {lab_pin.sym} 260 500 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP
+C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP1
 W=5.73
-L=0.71
+L=2.69
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 240 0 0 {name=l52 lab=VDD}
 C {lab_pin.sym} 1000 360 0 0 {name=l53 lab=AMP}
 C {lab_pin.sym} 1060 300 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1160 300 2 0 {name=RAMP2
+W=5.73
+L=2.69
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 240 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 1160 360 0 0 {name=l56 lab=AMP}
+C {lab_pin.sym} 1220 300 0 1 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=MAMPR
 L=0.25
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,16 +245,16 @@ nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1020 640 0 0 {name=l55 lab=IB_AMP}
-C {lab_pin.sym} 940 700 0 0 {name=l56 lab=IB_AMP}
-C {lab_pin.sym} 1020 760 0 0 {name=l57 lab=SAR}
-C {lab_pin.sym} 1060 700 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1020 640 0 0 {name=l58 lab=IB_AMP}
+C {lab_pin.sym} 940 700 0 0 {name=l59 lab=IB_AMP}
+C {lab_pin.sym} 1020 760 0 0 {name=l60 lab=SAR}
+C {lab_pin.sym} 1060 700 0 1 {name=l61 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 900 2 0 {name=RSR
-W=2.85
+W=5.73
 L=0.96
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 840 0 0 {name=l59 lab=SAR}
-C {lab_pin.sym} 1000 960 0 0 {name=l60 lab=VSS}
-C {lab_pin.sym} 1060 900 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1000 840 0 0 {name=l62 lab=SAR}
+C {lab_pin.sym} 1000 960 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1060 900 0 1 {name=l64 lab=VSS}

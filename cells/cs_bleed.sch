@@ -5,16 +5,14 @@ V {}
 S {}
 E {}
 T {CS STAGE WITH CURRENT BLEEDING} -560 -420 0 0 0.5 0.5 {}
-T {N = 4: M_CS carries four load currents, three go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
+T {N = 3: M_CS carries three load currents, two go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
 T {M_CS / 20: 0.25 mA sets 5 mA} -330 60 0 0 0.25 0.25 {}
 T {CMF=11: 20 pF, a near 0.91} -200 10 0 0 0.25 0.25 {}
-T {about 75 mS at 4.7 mA, L=0.25 for flicker} 270 60 0 0 0.25 0.25 {}
+T {about 63 mS at 4.5 mA, L=0.25 for flicker} 270 60 0 0 0.25 0.25 {}
 T {unit of MB} 670 -140 0 0 0.25 0.25 {}
-T {unit of RLN, 300 ohm} 690 -340 0 0 0.25 0.25 {}
+T {unit of RLN, 450 ohm} 690 -340 0 0 0.25 0.25 {}
 T {unit of MB} 970 -140 0 0 0.25 0.25 {}
-T {unit of RLN, 300 ohm} 990 -340 0 0 0.25 0.25 {}
-T {unit of MB} 1270 -140 0 0 0.25 0.25 {}
-T {unit of RLN, 300 ohm} 1290 -340 0 0 0.25 0.25 {}
+T {unit of RLN, 450 ohm} 990 -340 0 0 0.25 0.25 {}
 N -380 70 -380 40 {lab=IB_CS}
 N -420 100 -460 100 {lab=IB_CS}
 N -380 130 -380 160 {lab=VSS}
@@ -41,13 +39,6 @@ N 920 -100 960 -100 {lab=VSS}
 N 920 -330 920 -360 {lab=VDD}
 N 920 -270 920 -240 {lab=BLD}
 N 940 -300 980 -300 {lab=VSS}
-N 1220 -130 1220 -160 {lab=BLD}
-N 1180 -100 1140 -100 {lab=VCAS_N}
-N 1220 -70 1220 -40 {lab=X}
-N 1220 -100 1260 -100 {lab=VSS}
-N 1220 -330 1220 -360 {lab=VDD}
-N 1220 -270 1220 -240 {lab=BLD}
-N 1240 -300 1280 -300 {lab=VSS}
 C {ipin.sym} -560 -320 0 0 {name=p1 lab=RF_IN}
 C {ipin.sym} -560 -290 0 0 {name=p2 lab=IB_CS}
 C {ipin.sym} -560 -260 0 0 {name=p3 lab=VCAS_N}
@@ -95,7 +86,7 @@ C {lab_pin.sym} 220 160 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 260 100 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MBLD1
 L=0.25
-W=24
+W=32
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +103,7 @@ C {lab_pin.sym} 620 -40 0 0 {name=l21 lab=X}
 C {lab_pin.sym} 660 -100 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 620 -300 2 0 {name=RBLD1
 W=5.73
-L=4.03
+L=6.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -121,7 +112,7 @@ C {lab_pin.sym} 620 -240 0 0 {name=l24 lab=BLD}
 C {lab_pin.sym} 680 -300 0 1 {name=l25 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=MBLD2
 L=0.25
-W=24
+W=32
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,36 +129,10 @@ C {lab_pin.sym} 920 -40 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 960 -100 0 1 {name=l29 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 920 -300 2 0 {name=RBLD2
 W=5.73
-L=4.03
+L=6.67
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 -360 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 920 -240 0 0 {name=l31 lab=BLD}
 C {lab_pin.sym} 980 -300 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MBLD3
-L=0.25
-W=24
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 1220 -160 0 0 {name=l33 lab=BLD}
-C {lab_pin.sym} 1140 -100 0 0 {name=l34 lab=VCAS_N}
-C {lab_pin.sym} 1220 -40 0 0 {name=l35 lab=X}
-C {lab_pin.sym} 1260 -100 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1220 -300 2 0 {name=RBLD3
-W=5.73
-L=4.03
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1220 -360 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 1220 -240 0 0 {name=l38 lab=BLD}
-C {lab_pin.sym} 1280 -300 0 1 {name=l39 lab=VSS}

@@ -3,33 +3,32 @@
 array set mos_size {
     MCS     {800  0.25 80}
     MREP    {40   0.25 4}
-    MCG     {72   0.25 6}
-    MCGR    {6    0.25 1}
+    MCG     {100  0.25 8}
+    MCGR    {16   0.25 2}
     MAMP    {200  0.25 16}
     MAC     {40   0.15 2}
-    MAMPR   {20   0.25 2}
+    MAMPR   {40   0.25 4}
     MA      {100  0.15 8}
-    MB      {24   0.25 2}
-    MBLD1   {24   0.25 2}
-    MBLD2   {24   0.25 2}
-    MBLD3   {24   0.25 2}
+    MB      {32   0.25 2}
+    MBLD1   {32   0.25 2}
+    MBLD2   {32   0.25 2}
 }
 # Resistors are res_high_po: W, L. The generator draws the body 0.16 um short, so
 # 0.51 is the least L that keeps the body at its 0.35 um minimum.
 array set res_size {
-    RLP     {5.73 4.03}
-    RLN     {5.73 4.03}
-    RBLD1   {5.73 4.03}
-    RBLD2   {5.73 4.03}
-    RBLD3   {5.73 4.03}
-    RAMP    {5.73 0.71}
-    RK      {2.85 6.63}
-    RKR     {0.35 10.04}
+    RLP     {5.73 6.67}
+    RLN     {5.73 6.67}
+    RBLD1   {5.73 6.67}
+    RBLD2   {5.73 6.67}
+    RAMP1   {5.73 2.69}
+    RAMP2   {5.73 2.69}
+    RK      {2.85 4.01}
+    RKR     {1.41 15.0}
     RS1     {5.73 0.51}
     RS2     {5.73 0.51}
     RS3     {5.73 0.51}
     RS4     {5.73 0.51}
-    RSR     {2.85 0.96}
+    RSR     {5.73 0.96}
     RCC     {0.35 60}
     RGCG    {0.35 60}
     RIN     {0.35 60}
@@ -293,7 +292,7 @@ channel C0b {VSS VDD}
 set row0 [expr {$y + 1.0}]
 set x 0
 set top0 $row0
-foreach name {RKR RK RSR RS1 RS2 RS3 RS4 RAMP} {
+foreach name {RKR RK RSR RS1 RS2 RS3 RS4 RAMP1 RAMP2} {
     lassign [res $name $x $row0] x1 y1 x2 y2
     set x [expr {$x2 + 2.0}]
     set top0 [expr {max($top0, $y2)}]
@@ -319,7 +318,7 @@ channel C12 {IB_CS IB_CG IB_AMP G_CS G_CG G_AMP VCAS_N X D_CG VCAS_P}
 
 # cascodes: unit fingers in a mirrored row, dummies at the ends
 set units {}
-foreach name {MA MB MBLD1 MBLD2 MBLD3} {
+foreach name {MA MB MBLD1 MBLD2} {
     lassign $mos_size($name) wtotal l nf
     if {$nf % 2} {error "$name needs an even finger count for the mirrored row"}
     for {set k 0} {$k < $nf / 2} {incr k} {lappend units $name}
@@ -348,7 +347,7 @@ channel C23 {BLD OUT_N OUT_P VSS}
 # loads: equal units, mirrored about the centre, dummies at the ends
 set row3 [expr {$y + 1.0}]
 set x 0
-set loads {RDUML RBLD1 RLP RBLD2 RLN RBLD3 RDUMR}
+set loads {RDUML RBLD1 RLP RLN RBLD2 RDUMR}
 set res_size(RDUML) $res_size(RLP)
 set res_size(RDUMR) $res_size(RLP)
 set top3 $row3
@@ -393,7 +392,7 @@ foreach key {C0b,VDD C3t,VDD} {via2 $trunk_vdd $busy($key)}
 # WIRING
 # small resistors
 foreach {name top bottom} {RKR SR VSS RK RF_IN VSS RSR SAR VSS RS1 SA VSS RS2 SA VSS RS3 SA VSS
-                           RS4 SA VSS RAMP AMP VDD} {
+                           RS4 SA VSS RAMP1 AMP VDD RAMP2 AMP VDD} {
     res_wire $name
     res_drop $name T $top C01
     res_drop $name B $bottom C0b
@@ -406,7 +405,6 @@ set many [expr {max(1, int([dict get $geo(MCS) hw] / 3))}]
 mos_drop MCGR D IB_CG C12
 mos_drop MCGR G IB_CG C12
 mos_drop MCGR S SR C01
-mos_drop MCG D D_CG C12 2
 mos_drop MCG G G_CG C12
 mos_drop MCG S RF_IN C01 2
 mos_drop MAMPR D IB_AMP C12
@@ -427,7 +425,7 @@ rail $row1 $row1_right
 
 # cascodes
 set nets {MA {VCAS_P OUT_P D_CG} MB {VCAS_N OUT_N X}
-          MBLD1 {VCAS_N BLD X} MBLD2 {VCAS_N BLD X} MBLD3 {VCAS_N BLD X}}
+          MBLD1 {VCAS_N BLD X} MBLD2 {VCAS_N BLD X}}
 foreach name $cascodes {
     if {[string match DUM* $name]} {
         mos_dummy $name
@@ -445,6 +443,10 @@ rail $row2 $row2_right
 # cascode gates and shares one of their VCAS_N drops where it can.
 mos_drop MAC G VCAS_N C12
 
+# The MCG drain drops come after the MA source drops above them and share them where they
+# can; drawn first, they leave the MA drops no room at the C12 bus.
+mos_drop MCG D D_CG C12 3
+
 # loads
 foreach name $loads {
     if {[string match RDUM* $name]} {
@@ -452,7 +454,7 @@ foreach name $loads {
         continue
     }
     res_wire $name
-    set net [dict get {RBLD1 BLD RBLD2 BLD RBLD3 BLD RLP OUT_P RLN OUT_N} $name]
+    set net [dict get {RBLD1 BLD RBLD2 BLD RLP OUT_P RLN OUT_N} $name]
     res_drop $name B $net C23 -1.2
     res_drop $name T VDD C3t 1.2
 }
@@ -470,6 +472,7 @@ rail $row2 [expr {[dict get $geo(RIN) x2] + 0.1}]
 # MIM columns
 # Bottom plates (m3) are bridged and dropped to their bus, a gate or VSS. Top plates (m4) are
 # bridged at the centre and leave below the column, 2.6 um clear of the MIM (capm.11).
+# The bottom plate leaves 2 um in from the left edge, clear of the top plate's drop on the small CEQ.
 foreach column $columns {
     lassign $column name boxes chan_gate chan_plate
     set gate [dict get {CCC G_CS CGCG G_CG CIN G_AMP CEQ VSS} $name]
@@ -483,7 +486,7 @@ foreach column $columns {
         rect m3 [expr {$ax1 + 2.0}] $ay2 [expr {$ax1 + $mw - 2.0}] $cy1
         rect m4 [expr {$xc - 1.0}] [expr {$ay2 - 1.0}] [expr {$xc + 1.0}] [expr {$cy1 + 1.0}]
     }
-    set xg [expr {$bx1 + 3.0}]
+    set xg [expr {$bx1 + 2.0}]
     rect m3 [expr {$xg - 0.5}] [expr {$by1 - 1.0}] [expr {$xg + 0.5}] [expr {$by1 + 0.5}]
     drop $gate $chan_gate $xg [expr {$by1 - 0.7}]
     rect m4 [expr {$xc - 1.0}] [expr {$by1 - 3.0}] [expr {$xc + 1.0}] [expr {$by1 + 1.0}]
