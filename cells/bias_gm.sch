@@ -38,7 +38,7 @@ T {TRIM0 switch, negligible drop} 4660 750 0 0 0.25 0.25 {}
 T {2 units: two steps} 4660 990 0 0 0.25 0.25 {}
 T {TRIM1 switch, negligible drop} 4660 1230 0 0 0.25 0.25 {}
 T {OUTPUTS AND REPLICAS} 5000 -180 0 0 0.5 0.5 {}
-T {20 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
+T {40 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
 T {8 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5780 270 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5760 510 0 0 0.25 0.25 {}
@@ -677,7 +677,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5080 0 0 0 {name=MOCS
 L=1
 W=40
 nf=1
-mult=20
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

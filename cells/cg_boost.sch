@@ -15,7 +15,7 @@ T {CMF=2: 3.6 pF into the amplifier gate} -200 410 0 0 0.25 0.25 {}
 T {1.25 mA at M_CS density, gm about 18 mS} 270 660 0 0 0.25 0.25 {}
 T {4 units in parallel, 25 ohm: gm RS near 0.5 halves the gain spread} 290 860 0 0 0.25 0.25 {}
 T {cascode: holds MAMP VDS near its replica, keeps MAMP drain off AMP} 270 460 0 0 0.25 0.25 {}
-T {two 224 ohm units in parallel, 112 ohm: A about 1.1 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
+T {two 213 ohm units in parallel, 107 ohm: A about 1.05 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
 T {MAMP / 5} 1070 660 0 0 0.25 0.25 {}
 T {5 x RS} 1070 860 0 0 0.25 0.25 {}
 N -200 80 -240 80 {lab=BOOST}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 220 560 0 0 {name=l50 lab=DA}
 C {lab_pin.sym} 260 500 0 1 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP1
 W=5.73
-L=2.69
+L=2.50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1000 360 0 0 {name=l53 lab=AMP}
 C {lab_pin.sym} 1060 300 0 1 {name=l54 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1160 300 2 0 {name=RAMP2
 W=5.73
-L=2.69
+L=2.50
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {CS STAGE WITH CURRENT BLEEDING} -560 -420 0 0 0.5 0.5 {}
 T {N = 3: M_CS carries three load currents, two go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
-T {M_CS / 20: 0.25 mA sets 5 mA} -330 60 0 0 0.25 0.25 {}
+T {M_CS / 10: 0.45 mA sets 4.5 mA, large because it leads the imbalance sensitivity} -330 60 0 0 0.25 0.25 {}
 T {CMF=11: 20 pF, a near 0.91} -200 10 0 0 0.25 0.25 {}
 T {about 63 mS at 4.5 mA, L=0.25 for flicker} 270 60 0 0 0.25 0.25 {}
 T {unit of MB} 670 -140 0 0 0.25 0.25 {}
@@ -47,8 +47,8 @@ C {iopin.sym} -440 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -440 -170 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=MREP
 L=0.25
-W=40
-nf=4
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -2,7 +2,7 @@
 # Transistors are nfet_01v8_lvt: total W, L, fingers.
 array set mos_size {
     MCS     {800  0.25 80}
-    MREP    {40   0.25 4}
+    MREP    {80   0.25 8}
     MCG     {100  0.25 8}
     MCGR    {16   0.25 2}
     MAMP    {200  0.25 16}
@@ -20,8 +20,8 @@ array set res_size {
     RLN     {5.73 6.67}
     RBLD1   {5.73 6.67}
     RBLD2   {5.73 6.67}
-    RAMP1   {5.73 2.69}
-    RAMP2   {5.73 2.69}
+    RAMP1   {5.73 2.50}
+    RAMP2   {5.73 2.50}
     RK      {2.85 4.01}
     RKR     {1.41 15.0}
     RS1     {5.73 0.51}
@@ -302,11 +302,15 @@ set y $top0
 
 channel C01 {VSS RF_IN SR SAR SA DA AMP}
 
-# input devices: each replica next to its main device
+# input devices: each replica next to its main device, the M_CS replica in halves on
+# both sides of M_CS, so that the two share a centroid
+lassign $mos_size(MREP) wtotal l nf
+if {$nf % 2} {error "MREP needs an even finger count for its two halves"}
+foreach name {MREP_1 MREP_2} {set mos_size($name) [list [expr {$wtotal / 2.0}] $l [expr {$nf / 2}]]}
 set row1 [expr {$y + 1.0}]
 set x 0
 set top1 $row1
-foreach name {MCGR MCG MAMPR MAMP MAC MREP MCS} {
+foreach name {MCGR MCG MAMPR MAMP MAC MREP_1 MCS MREP_2} {
     lassign [mos $name $x $row1] x1 y1 x2 y2
     set x [expr {$x2 + 1.2}]
     set top1 [expr {max($top1, $y2)}]
@@ -400,7 +404,7 @@ foreach {name top bottom} {RKR SR VSS RK RF_IN VSS RSR SAR VSS RS1 SA VSS RS2 SA
 rail $row0 $row0_right
 
 # input devices
-foreach name {MCGR MCG MAMPR MAMP MAC MREP MCS} {mos_wire $name}
+foreach name {MCGR MCG MAMPR MAMP MAC MREP_1 MCS MREP_2} {mos_wire $name}
 set many [expr {max(1, int([dict get $geo(MCS) hw] / 3))}]
 mos_drop MCGR D IB_CG C12
 mos_drop MCGR G IB_CG C12
@@ -415,9 +419,11 @@ mos_drop MAMP G G_AMP C12
 mos_drop MAMP S SA C01 2
 mos_drop MAC D AMP C01
 mos_drop MAC S DA C01
-mos_drop MREP D IB_CS C12
-mos_drop MREP G IB_CS C12
-mos_drop MREP S VSS C01
+foreach name {MREP_1 MREP_2} {
+    mos_drop $name D IB_CS C12
+    mos_drop $name G IB_CS C12
+    mos_drop $name S VSS C01
+}
 mos_drop MCS D X C12 $many
 mos_drop MCS G G_CS C12 [expr {max(1, $many / 2)}]
 mos_drop MCS S VSS C01 $many

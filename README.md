@@ -26,36 +26,36 @@ RF_IN --+-| cg_boost: M_CG, sink R_K, boost amplifier -- D_CG --> cascode_load: 
 
 ## Results
 
-Figures from `signoff run` on each configuration of the commit that carries this README. Schematic
-rows simulate the xschem netlists of every block with estimated wire loads. The extracted row
-simulates lna_core from its Magic layout (capacitance extraction) with the bias_gm schematic. The
-typical column is at tt, 1.8 V, 27 C, and the worst column is the worst of the five locked corners.
-Rows that are not yet met stand in `signoff/pending`.
+Figures from `signoff run` on each configuration of the commit that carries this README. Every row
+of signoff/balun_lna.toml simulates lna_core from its Magic layout (capacitance extraction) with
+the bias_gm schematic, which is not drawn yet. The typical column is at tt, 1.8 V, 27 C, and the
+worst column is the worst of the five locked corners. Rows that are not yet met stand in
+`signoff/pending`.
 
-| Row | Limit | Typical | Worst, corner | Source | Status |
-|---|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 16.25 dB | 15.14 dB, ss_cold | schematic | met |
-| Differential gain of the drawn core (core_gain) | at least 13 dB | 16.33 dB | 15.24 dB, ss_cold | extracted | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.12 dB, ss_cold | schematic | met |
-| S11, largest in band | at most -9 dB | -9.39 dB | -7.92 dB, ss_cold | schematic | open |
-| NF, largest in band, 290 K source | at most 5.5 dB | 5.19 dB | 6.39 dB, ss_hot | schematic | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.82 dB | 1.14 dB, ss_cold | schematic | open |
-| Phase error, 30 mismatch samples | at most 5 deg | 1.35 deg | 1.91 deg, ss_cold | schematic | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.17 dB | 0.55 dB, ss_hot | schematic | open |
-| Phase error without mismatch (project row) | at most 3 deg | 0.61 deg | 0.84 deg, ss_hot | schematic | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 376 | 218, ff_hot | schematic | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.689 | 0.689, tt | schematic | met |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.951 | 0.951, tt | schematic | met |
-| Saturation margin of the core (project row) | at least 0.1 V | 0.164 V | 0.124 V, ss_cold | schematic | met |
-| Supply power, no signal | at most 14 mW | 9.88 mW | (tt only) | schematic | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 16.85 dB | 15.64 dB, ss_cold | schematic | met |
-| Start-up settling | at most 20 us | 7.08 us | 8.88 us, ss_hot | schematic | met |
+| Row | Limit | Typical | Worst, corner | Status |
+|---|---|---|---|---|
+| Differential gain from the pin, least in band | at least 13 dB | 20.82 dB | 19.58 dB, ss_cold | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.18 dB | 20.01 dB, ss_cold | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.24 dB, ss_cold | met |
+| S11, largest in band | at most -9 dB | -10.23 dB | -9.10 dB, ss_cold | met |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.84 dB | 5.92 dB, ss_hot | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.76 dB | 1.05 dB, ss_cold | open |
+| Phase error, 30 mismatch samples | at most 5 deg | 2.71 deg | 4.15 deg, ss_hot | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.27 dB | 0.37 dB, ss_hot | open |
+| Phase error without mismatch (project row) | at most 3 deg | 2.26 deg | 2.62 deg, ff_hot | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 170 | 104, ff_hot | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.757 | 0.757, tt | met |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.942 | 0.940, ss_hot | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.150 V | 0.107 V, ss_cold | met |
+| Supply power, no signal | at most 14 mW | 10.76 mW | (tt only) | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 21.90 dB | 20.38 dB, ss_cold | met |
+| Start-up settling | at most 20 us | 7.46 us | 9.32 us, ss_cold | met |
 
-`signoff/crossings.toml` runs the short benches at three crossings of the ranges (ss with low
-resistors at 1.62 V and 125 C, ff with high resistors at 1.98 V and -40 C, sf at 1.62 V and 125 C).
-Gain, phase and saturation hold there. Imbalance without mismatch (0.83 dB) and NF (6.66 dB) do not,
-and stand in the pending list. The bias scheme is in `doc/bias.md`, and the main curves of the first
-bias at tt in `doc/tt_gain_nf.png`, which `doc/plots.py` draws.
+lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
+LVS matched, 43,648 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
+ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
+`doc/mismatch.md`, and the main curves of the first bias at tt in `doc/tt_gain_nf.png`, which
+`doc/plots.py` draws. A picture of the layout is in `layout/lna_core.png`.
 
 ## Commands
 
@@ -81,8 +81,8 @@ ends SIGNOFF OPEN at best.
 
 | Port | Direction | Description |
 |---|---|---|
-| RF_IN | input | single-ended RF, 50 ohm, DC-biased on chip near 0.36 V, needs an off-chip DC block (1 nF on the bench) |
-| OUT_P, OUT_N | output | differential RF to the passive mixer, DC near VDD - 0.3 V |
+| RF_IN | input | single-ended RF, 50 ohm, DC-biased on chip near 0.31 V, needs an off-chip DC block (1 nF on the bench) |
+| OUT_P, OUT_N | output | differential RF to the passive mixer, DC near VDD - 0.23 V and VDD - 0.57 V |
 | EN | input | static enable, active high, CMOS levels to VDD |
 | TRIM0, TRIM1 | input | static reference trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal, steps of about 7% |
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
@@ -94,7 +94,7 @@ Changed block ports against the plan:
   `balun_lna_open`. cg_boost also takes VCAS_N for the amplifier's cascode.
 - The core takes bias currents IB_CG and IB_AMP in place of the gate levels VG_CG and VG_AMP, because
   the replicas of M_CG and M_AMP sit in the core.
-- The sink is a 900 ohm res_high_po, so no block carries a sink bias line.
+- The sink is a 600 ohm res_high_po, so no block carries a sink bias line.
 
 ## Repository
 

@@ -86,10 +86,50 @@ Small resistors were first sized with any width (32.8, 7.32 and 3.28 um). The ki
 draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and its body comes out 0.16 um short of L.
 Fix: R_S is four 5.73 x 0.51 um units in parallel, R_AMP 5.73 x 0.71 um and R_SR 2.85 x 0.96 um.
 
-## Noise and match with the tracking bias (open)
+## Sizing runs without the kit's ngspice settings
 
-With balance held, G_CS sits near 16 mS, while cancellation of M_CG and the amplifier wants
-1/Rs + G_K = 21 mS. NF is 5.19 dB at tt and 6.39 dB at ss_hot, and S11 is -7.9 dB at ss_cold, because G_M + G_K
-is near 16.5 mS at tt, so the input sits near 60 ohm before the pin capacitance is counted. A sizing run
-with N = 3 and 250 ohm loads raised G_M and G_CS to about 19 mS and brought NF to 4.51 dB at tt and
-5.65 dB at ss_hot, still over the limit, and G_CS / G_M at ss_hot rose to 1.35. It was not taken. The rows stand in signoff/pending.
+The first sizing runs of the tracking bias used plain ngspice decks without the kit's .spiceinit
+(ngbehavior=hsa). There the nfet_01v8_lvt draws about 6% more current at the same bias (25.9 against
+24.4 uA in a single-device check), so the whole LNA drew 6.7 mA at tt where signoff read 5.7 mA, and
+G_M, G_CS, S11 and NF were all optimistic. A reviewer's deck met the same gap (6.88 against 5.68 mA).
+Fix: every sizing deck now runs with the kit's settings, and the figures agreed with signoff to
+0.01 dB afterwards.
+
+## Match and noise at N = 4
+
+With balance held at N = 4, G_CS sat near 14 mS at tt, while cancellation of M_CG and the amplifier
+wants 1/Rs + G_K, near 21 mS. The schematic read NF 5.19 dB at tt and 6.39 dB at
+ss_hot, and S11 -7.9 dB at ss_cold. Fix: N = 3 at the same M_CS current raises G_CS by a third, M_CG
+grows to 100 um so G_M follows, R_K falls to 600 ohm to hold RF_IN near 0.36 V, and the loads grow to
+450 ohm. S11 is now -9.3 dB or better at every corner on the extracted core, and NF 5.54 dB at ss_hot on the schematic.
+
+## Rejected remedies for the top-of-band noise
+
+Each was a sizing run at the five corners with the kit's settings, and none was taken:
+
+- every density-coupled device 40% wider at the same currents: NF 5.89 dB at ss_hot, S11 -9.4 dB;
+- L = 0.18 or 0.20 um for the reference, M_CS, M_CG and M_AMP: NF 5.21 to 5.26 dB at ss_hot, but the
+  imbalance without mismatch reached 1.3 to 1.8 dB at ff_cold, because the tracking of gm_CG against
+  gm_CS is lost at the shorter lengths;
+- a 25 ohm resistor in series with each cascode source: NF 6.0 dB, G_CS 10% lower;
+- a resistor in series with CEQ, meant to copy the pole-zero of the boosted G_M: the imbalance at
+  the top of the band rose to 1.2 to 1.9 dB;
+- 2.5 pF across the amplifier degeneration: NF unchanged within 0.03 dB;
+- N = 2 with 300 ohm loads: NF 5.77 to 5.93 dB at the hot corners.
+
+## Phase after extraction
+
+CEQ was 0.1 pF from the schematic runs. On the extracted core the phase error was 4.8 to 6.1 degrees
+without mismatch, and OUT_P lagged, because the CG side carries more wiring (D_CG and OUT_P).
+A 0.17 pF CEQ brought the phase to 1.5 degrees but lifted the imbalance at the top of the band to
+0.57 dB. CEQ is now 0.13 pF, and R_AMP fell from 112 to 107 ohm to center the balance. The phase rows are
+met, the imbalance without mismatch is 0.07 dB over its project budget, and one mismatch sample of 150
+reads 1.05 dB (doc/mismatch.md).
+
+## Noise at the hot corners (open)
+
+NF on the extracted core is 5.91 dB at ss_hot and 5.85 dB at ff_hot at the top of the band, against
+4.6 dB in mid-band. The rise comes from the cancellation residue of M_CG and the amplifier (0.63 of
+F - 1 at 850 MHz), which grows with the amplifier's lag and with the delay that CEQ adds on the CS side,
+and from MB, whose noise the low-impedance X node does not suppress (0.49). The row stands in
+signoff/pending with three recorded attempts.
