@@ -39,7 +39,7 @@ T {2 units: two steps} 4660 990 0 0 0.25 0.25 {}
 T {TRIM1 switch, negligible drop} 4660 1230 0 0 0.25 0.25 {}
 T {OUTPUTS AND REPLICAS} 5000 -180 0 0 0.5 0.5 {}
 T {40 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
-T {8 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
+T {10 units: M_CGR at M_CG density} 5780 30 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5780 270 0 0 0.25 0.25 {}
 T {replica in cg_boost} 5760 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 5780 750 0 0 0.25 0.25 {}
@@ -50,7 +50,7 @@ T {small: line to VSS when off} 6340 510 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6320 750 0 0 0.25 0.25 {}
 T {2 units: 25 uA} 6900 30 0 0 0.25 0.25 {}
 T {M_A / 17.5 at M_A current density} 6900 270 0 0 0.25 0.25 {}
-T {0.62 V drop: D_CG 0.28 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
+T {D_CG 0.27 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6900 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6880 990 0 0 0.25 0.25 {}
 T {8 units: 100 uA} 7460 30 0 0 0.25 0.25 {}
@@ -694,7 +694,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5640 0 0 0 {name=MOCG
 L=1
 W=40
 nf=1
-mult=8
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -805,7 +805,7 @@ C {lab_pin.sym} 6700 240 0 0 {name=l147 sig_type=std_logic lab=VCAS_P}
 C {lab_pin.sym} 6820 240 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 6760 480 0 0 {name=RRCP
 W=0.35
-L=25
+L=24.3
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -7,15 +7,15 @@ E {}
 T {CG INPUT WITH GM BOOST} -560 -420 0 0 0.5 0.5 {}
 T {M_CG, M_AMP and their replicas at the M_CS current density and L, so every gm tracks the reference} -560 -50 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF, corner 0.8 MHz} -200 10 0 0 0.25 0.25 {}
-T {0.6 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
-T {600 ohm sink: RF_IN near 0.36 V, G_K 1.7 mS} 290 260 0 0 0.25 0.25 {}
-T {M_CG / 6.25, sets VG_CG} 670 60 0 0 0.25 0.25 {}
-T {6.25 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
+T {0.67 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
+T {400 ohm sink: RF_IN near 0.27 V, G_K 2.5 mS, wide because its match to RKR sets I_CG} 290 260 0 0 0.25 0.25 {}
+T {M_CG / 6.5, sets VG_CG} 670 60 0 0 0.25 0.25 {}
+T {6.5 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF into the amplifier gate} -200 410 0 0 0.25 0.25 {}
 T {1.25 mA at M_CS density, gm about 18 mS} 270 660 0 0 0.25 0.25 {}
 T {4 units in parallel, 25 ohm: gm RS near 0.5 halves the gain spread} 290 860 0 0 0.25 0.25 {}
 T {cascode: holds MAMP VDS near its replica, keeps MAMP drain off AMP} 270 460 0 0 0.25 0.25 {}
-T {two 213 ohm units in parallel, 107 ohm: A about 1.05 with the amplifier pole near 3 GHz} 1070 260 0 0 0.25 0.25 {}
+T {two 120 ohm units in parallel, 60 ohm: A about 0.6, so the amplifier lag needs little CEQ} 1070 260 0 0 0.25 0.25 {}
 T {MAMP / 5} 1070 660 0 0 0.25 0.25 {}
 T {5 x RS} 1070 860 0 0 0.25 0.25 {}
 N -200 80 -240 80 {lab=BOOST}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -100 210 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l13 lab=G_CG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCG
 L=0.25
-W=100
+W=130
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,8 +105,8 @@ C {lab_pin.sym} 140 100 0 0 {name=l15 lab=G_CG}
 C {lab_pin.sym} 220 160 0 0 {name=l16 lab=RF_IN}
 C {lab_pin.sym} 260 100 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RK
-W=2.85
-L=4.01
+W=5.73
+L=5.79
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 220 360 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 280 300 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MCGR
 L=0.25
-W=16
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,7 +132,7 @@ C {lab_pin.sym} 620 160 0 0 {name=l23 lab=SR}
 C {lab_pin.sym} 660 100 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 620 300 2 0 {name=RKR
 W=1.41
-L=15.0
+L=10.02
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 220 560 0 0 {name=l50 lab=DA}
 C {lab_pin.sym} 260 500 0 1 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP1
 W=5.73
-L=2.50
+L=0.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1000 360 0 0 {name=l53 lab=AMP}
 C {lab_pin.sym} 1060 300 0 1 {name=l54 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1160 300 2 0 {name=RAMP2
 W=5.73
-L=2.50
+L=0.85
 model=res_high_po
 spiceprefix=X
 mult=1}

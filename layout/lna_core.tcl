@@ -3,8 +3,8 @@
 array set mos_size {
     MCS     {800  0.25 80}
     MREP    {80   0.25 8}
-    MCG     {100  0.25 8}
-    MCGR    {16   0.25 2}
+    MCG     {130  0.25 8}
+    MCGR    {20   0.25 2}
     MAMP    {200  0.25 16}
     MAC     {40   0.15 2}
     MAMPR   {40   0.25 4}
@@ -20,10 +20,10 @@ array set res_size {
     RLN     {5.73 6.67}
     RBLD1   {5.73 6.67}
     RBLD2   {5.73 6.67}
-    RAMP1   {5.73 2.50}
-    RAMP2   {5.73 2.50}
-    RK      {2.85 4.01}
-    RKR     {1.41 15.0}
+    RAMP1   {5.73 0.85}
+    RAMP2   {5.73 0.85}
+    RK      {5.73 5.79}
+    RKR     {1.41 10.02}
     RS1     {5.73 0.51}
     RS2     {5.73 0.51}
     RS3     {5.73 0.51}
@@ -38,7 +38,7 @@ array set mim_size {
     CCC     {30 30 11}
     CGCG    {30 30 2}
     CIN     {30 30 2}
-    CEQ     {8  8  1}
+    CEQ     {6  6  1}
 }
 
 # DRAWING HELPERS
