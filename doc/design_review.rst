@@ -116,8 +116,8 @@ onward from the change of bias described in doc/bias.md and its review.
      - Equal current densities in M_CG and M_CS cannot meet the balance condition while both outputs
        carry the same DC current.
      - high
-     - The outputs carry different DC currents (0.52 and 1.26 mA at tt) through equal load units.
-       OUT_P sits about 0.33 V above OUT_N, which the AC-coupled mixer does not see.
+     - The outputs carry different DC currents (0.67 and 1.26 mA at tt) through equal load units.
+       OUT_P sits about 0.26 V above OUT_N, which the AC-coupled mixer does not see.
      - ``ac`` and ``margins`` at every corner
    * - 16
      - M_AMP drains at about 1.5 V while its replica sits at 0.45 V, so A moved from 1.91 to 2.34
@@ -129,9 +129,9 @@ onward from the change of bias described in doc/bias.md and its review.
    * - 17
      - The amplifier pole lags the CG path by about 16 degrees of A at 864 MHz.
      - medium
-     - CEQ on OUT_N delays the CS path by the same time. It is 0.13 pF, sized on the extracted core,
-       where the CG side also carries more wiring. Phase error without mismatch is 2.62 degrees at
-       worst there, and 6.1 degrees before CEQ was resized.
+     - The boost gain is 0.59, so the lag is small, and CEQ on OUT_N (0.07 pF, sized on the
+       extracted core, where the CG side also carries more wiring) delays the CS path by the rest.
+       Phase error without mismatch is 2.46 degrees at worst there, with a flat imbalance.
      - project row phase_nominal, phase row
    * - 18
      - At ss with low resistors, 1.62 V and 125 C the VCAS_P and VCAS_N source legs in bias_gm run
@@ -139,9 +139,9 @@ onward from the change of bias described in doc/bias.md and its review.
        deliver 14% and 12% less current and the cascode lines follow the supply.
      - high
      - The trim mirror legs and their diode are 40 um wide at L = 1 um, and the margins bench now
-       covers every bias_gm leg that sources a bias line. The locked corners hold 0.107 V or more.
-       The crossing still reads 0.085 V at the VCAS_P leg.
-     - project row saturation at every corner; crossings row saturation (pending)
+       covers every bias_gm leg that sources a bias line. R_K fell to 400 ohm, so VCAS_P sits lower.
+       The locked corners hold 0.117 V or more and the crossing 0.103 V.
+     - project row saturation at every corner; crossings row saturation
    * - 19
      - Supply power at 1.8 V and 27 C reads 14.22 mW with fast transistors and low resistors in the
        reviewer's own deck, because constant-gm currents go as 1/R^2. The same deck reads 12.38 mW at
@@ -149,7 +149,7 @@ onward from the change of bias described in doc/bias.md and its review.
      - medium
      - The difference at tt is the kit's ngspice settings, which the reviewer's deck did not load
        (ngbehavior=hsa, 6% less lvt current in a single-device check). Power with the final sizes is
-       10.76 mW at tt in the tran bench. The fast corner with low resistors at 1.8 V and 27 C has not
+       10.77 mW at tt in the tran bench. The fast corner with low resistors at 1.8 V and 27 C has not
        been run with the kit's settings.
      - ``tran`` at tt (power row); doc/failures.md
    * - 20
@@ -162,15 +162,16 @@ onward from the change of bias described in doc/bias.md and its review.
      - One sigma of the M_CS replica's threshold moves the imbalance by 0.14 dB, far more than any
        other device, and the imbalance row over 30 samples read 0.96 dB at ss_cold.
      - medium
-     - MREP doubled to 80 um (M_CS / 10), and the replicas of M_CG and M_AMP, RKR and RAMP enlarged.
-       The table is in doc/mismatch.md.
+     - MREP doubled to 80 um (M_CS / 10) and split around M_CS, and the replicas of M_CG and M_AMP,
+       RKR, RAMP and R_K enlarged. The worst sample is now 0.80 dB. The table is in doc/mismatch.md.
      - ``make sensitivity``; imbalance and phase rows, 30 samples at every corner
    * - 22
      - Slow transistors at 1.62 V and 125 C cross the headroom, noise and balance limits in ways the
        locked corners do not show.
      - medium
      - signoff/crossings.toml runs gain, balance, phase, NF, saturation and start-up at three crossings
-       on the extracted core. Balance, NF and the VCAS_P leg miss there and are listed.
+       on the extracted core. Gain, phase, saturation and start-up are met there. Balance and NF
+       miss and are listed.
      - ``signoff/crossings.toml``; doc/crossings.md
 
 Row 13 in detail

@@ -32,27 +32,31 @@ the bias_gm schematic, which is not drawn yet. The typical column is at tt, 1.8 
 worst column is the worst of the five locked corners. Rows that are not yet met stand in
 `signoff/pending`.
 
-| Row | Limit | Typical | Worst, corner | Status |
-|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 20.82 dB | 19.58 dB, ss_cold | met |
-| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.18 dB | 20.01 dB, ss_cold | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.24 dB, ss_cold | met |
-| S11, largest in band | at most -9 dB | -10.23 dB | -9.10 dB, ss_cold | met |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.84 dB | 5.92 dB, ss_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.76 dB | 1.05 dB, ss_cold | open |
-| Phase error, 30 mismatch samples | at most 5 deg | 2.71 deg | 4.15 deg, ss_hot | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.27 dB | 0.37 dB, ss_hot | open |
-| Phase error without mismatch (project row) | at most 3 deg | 2.26 deg | 2.62 deg, ff_hot | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 170 | 104, ff_hot | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.757 | 0.757, tt | met |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.942 | 0.940, ss_hot | met |
-| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.150 V | 0.107 V, ss_cold | met |
-| Supply power, no signal | at most 14 mW | 10.76 mW | (tt only) | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 21.90 dB | 20.38 dB, ss_cold | met |
-| Start-up settling | at most 20 us | 7.46 us | 9.32 us, ss_cold | met |
+| Row | Limit | Typical, extracted | Worst, extracted | Worst, schematic | Status |
+|---|---|---|---|---|---|
+| Differential gain from the pin, least in band | at least 13 dB | 21.21 dB | 20.12 dB, ss_cold | 20.68 dB, ss_cold | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.55 dB | 20.53 dB, ss_cold | (drawn only) | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.09 dB, ss_cold | not run | met |
+| S11, largest in band | at most -9 dB | -9.92 dB | -9.17 dB, ss_cold | -10.51 dB, ss_cold | met |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.98 dB | 6.01 dB, ss_hot | 5.75 dB, ss_hot | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.57 dB | 0.80 dB, ff_hot | not run | met |
+| Phase error, 30 mismatch samples | at most 5 deg | 3.05 deg | 3.43 deg, ff_hot | not run | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.10 dB | 0.31 dB, ff_cold | 0.40 dB, ff_cold | open |
+| Phase error without mismatch (project row) | at most 3 deg | 2.44 deg | 2.46 deg, ff_hot | 1.68 deg, ss_cold | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 152 | 95, ff_hot | not run | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.742 | 0.742, tt | not run | met |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.964 | 0.963, ss_hot | not run | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.163 V | 0.117 V, ss_cold | 0.117 V, ss_cold | met |
+| Supply power, no signal | at most 14 mW | 10.77 mW | (tt only) | not run | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.04 dB | 20.51 dB, ss_cold | not run | met |
+| Start-up settling | at most 20 us | 6.71 us | 8.42 us, ss_cold | not run | met |
+
+The schematic column comes from `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --schematic`
+for the ac, noise, sp and margins benches at the five corners, on the same netlists with estimated
+wire loads. The other rows were not run on the schematic for this commit.
 
 lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
-LVS matched, 43,648 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
+LVS matched, 42,444 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
 ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
 `doc/mismatch.md`, and the main curves of the first bias at tt in `doc/tt_gain_nf.png`, which
 `doc/plots.py` draws. A picture of the layout is in `layout/lna_core.png`.
@@ -81,8 +85,8 @@ ends SIGNOFF OPEN at best.
 
 | Port | Direction | Description |
 |---|---|---|
-| RF_IN | input | single-ended RF, 50 ohm, DC-biased on chip near 0.31 V, needs an off-chip DC block (1 nF on the bench) |
-| OUT_P, OUT_N | output | differential RF to the passive mixer, DC near VDD - 0.23 V and VDD - 0.57 V |
+| RF_IN | input | single-ended RF, 50 ohm, DC-biased on chip near 0.27 V, needs an off-chip DC block (1 nF on the bench) |
+| OUT_P, OUT_N | output | differential RF to the passive mixer, DC near VDD - 0.30 V and VDD - 0.57 V |
 | EN | input | static enable, active high, CMOS levels to VDD |
 | TRIM0, TRIM1 | input | static reference trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal, steps of about 7% |
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
@@ -94,7 +98,7 @@ Changed block ports against the plan:
   `balun_lna_open`. cg_boost also takes VCAS_N for the amplifier's cascode.
 - The core takes bias currents IB_CG and IB_AMP in place of the gate levels VG_CG and VG_AMP, because
   the replicas of M_CG and M_AMP sit in the core.
-- The sink is a 600 ohm res_high_po, so no block carries a sink bias line.
+- The sink is a 400 ohm res_high_po, so no block carries a sink bias line.
 
 ## Repository
 

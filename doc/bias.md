@@ -16,19 +16,24 @@ gm R_L or gm R_AMP, track because R_REF, R_L and R_AMP are all res_high_po.
 - The reference pair MN1 and MN2 (K = 4) is lvt at L = 0.25 um, at the M_CS current density
   (6.25 uA/um at tt, I_REF = 12.5 uA).
 - M_CS, M_CG and M_AMP each have a replica inside the core at the same density, fed by PMOS legs of
-  the trim mirror: MREP (M_CS / 10), MCGR (M_CG / 6.25, over 6.25 R_K so its source sits at the RF_IN
-  level) and MAMPR (M_AMP / 5, over 5 R_S).
+  the trim mirror: MREP (M_CS / 10, split on both sides of M_CS), MCGR (M_CG / 6.5, over 6.5 R_K so
+  its source sits at the RF_IN level) and MAMPR (M_AMP / 5, over 5 R_S).
 - The boost amplifier is a resistor-degenerated common source (25 ohm, gm R_S near 0.5) with a
   cascode MAC whose gate is on VCAS_N. The cascode holds the drain of M_AMP near 0.5 V, far closer to
-  its diode replica than the 1.5 V it would see without, and keeps the large M_AMP drain off the AMP
-  node. A = gm R_AMP / (1 + gm R_S) is about 1.05 with R_AMP = 107 ohm.
+  its diode replica than the 1.7 V it would see without, and keeps the large M_AMP drain off the AMP
+  node. With a 60 ohm load, A = gm R_AMP / (1 + gm R_S) is 0.59 at tt.
 
 Balance with equal densities needs (gm/Id)_CS / (gm/Id)_CG = (1 + A + gmb/gm) / a, which equal
 densities cannot give while both outputs carry the same DC current. We therefore let the outputs
 carry different currents. The CG branch carries a I_L / (1 + A + gmb/gm) and the CS branch carries
 I_L = I_CS / N. The loads stay equal units of res_high_po, so the AC balance holds, and OUT_P sits
-about 0.33 V above OUT_N. The bleed ratio is N = 3 with 450 ohm loads. N = 4 left G_CS near 14 mS,
+about 0.26 V above OUT_N. The bleed ratio is N = 3 with 450 ohm loads. N = 4 left G_CS near 14 mS,
 too far from the 21 mS that noise cancellation wants (doc/failures.md).
+
+The boost gain is kept low on purpose. A larger A lowers the M_CG current but delays G_M by the
+amplifier pole, and CEQ on OUT_N must then delay the CS path by the same time, which also lowers
+OUT_N at the top of the band. At A = 1.05 that slope took 0.4 dB of the imbalance budget. At
+A = 0.6 the imbalance is flat across the band and CEQ is 0.07 pF.
 
 ## Operating point at tt
 
@@ -37,31 +42,29 @@ tt, 1.8 V, 27 C:
 
 | Quantity | Value |
 |---|---|
-| Supply current | 6.18 mA (11.1 mW; the tran bench reads 10.76 mW after start-up) |
+| Supply current | 6.36 mA (11.4 mW in the operating point, 10.77 mW after start-up in the tran bench) |
 | M_CS, split to MB and two bleed units | 3.8 mA |
-| M_CG, MA, RLP | 0.52 mA |
-| Boost amplifier | 1.02 mA |
-| Reference, replicas, cascode bias legs | 0.84 mA |
-| RF_IN, D_CG, X | 0.31, 0.56, 0.28 V |
-| OUT_P, OUT_N | 1.57, 1.23 V |
-| VCAS_P, VCAS_N | 1.21, 1.14 V |
+| M_CG, MA, RLP | 0.67 mA |
+| Boost amplifier | 1.03 mA |
+| Reference, replicas, cascode bias legs | 0.86 mA |
+| RF_IN, D_CG, X | 0.27, 0.53, 0.28 V |
+| OUT_P, OUT_N | 1.50, 1.23 V |
+| VCAS_P, VCAS_N | 1.19, 1.14 V |
 
 ## Headroom at 1.62 V and 125 C
 
 Constant-gm currents rise at the hot corners, so drops do too. The CG stack is the tight one. R_K is
-600 ohm, so RF_IN sits near 0.31 V at tt. D_CG is set by the VCAS_P replica (MRCP at MA density over
-a 25 um res_high_po), about 0.25 V above RF_IN. MA is 100 um wide so that its gate-source voltage at
+400 ohm, so RF_IN sits near 0.27 V at tt. D_CG is set by the VCAS_P replica (MRCP at MA density over
+a 24.3 um res_high_po), about 0.26 V above RF_IN. MA is 100 um wide so that its gate-source voltage at
 125 C leaves the VCAS_P source leg at least 0.1 V. The trim mirror legs are 40 um wide at L = 1 um for
 the same reason. The CS side holds X near 0.28 V through the VCAS_N replica at MB density. The
 margins bench holds every core transistor and every bias_gm leg that sources a bias line to 0.1 V
-above saturation. The least is 0.107 V at ss_cold on the locked corners, and 0.085 V at the VCAS_P
+above saturation. The least is 0.117 V at ss_cold on the locked corners, and 0.103 V at the VCAS_P
 leg at the crossing of slow transistors with low resistors at 1.62 V and 125 C.
 
 ## Spread over the corners
 
-The gain on the extracted core stays within 19.6 to 20.9 dB and the imbalance without mismatch
-within 0.14 to 0.37 dB over the five corners. The largest remaining term is a temperature
-dependence of gm_CG against gm_CS, because M_CG runs with its source 0.3 V above the substrate.
-Putting M_CG in its own p-well removed gmb but not the spread. The phase lag of the boost amplifier
-(about 16 degrees of A at 864 MHz) and the heavier wiring of the CG side are matched on the other
-path by CEQ (0.13 pF) on OUT_N.
+The gain on the extracted core stays within 20.1 to 21.3 dB, and the imbalance without mismatch
+within -0.29 dB (ss_hot) and +0.31 dB (ff_cold) over the five corners. The remaining spread is a
+temperature dependence of gm_CG against gm_CS, because M_CG runs with its source 0.27 V above the
+substrate. Putting M_CG in its own p-well removed gmb but not the spread.

@@ -122,14 +122,20 @@ Each was a sizing run at the five corners with the kit's settings, and none was 
 CEQ was 0.1 pF from the schematic runs. On the extracted core the phase error was 4.8 to 6.1 degrees
 without mismatch, and OUT_P lagged, because the CG side carries more wiring (D_CG and OUT_P).
 A 0.17 pF CEQ brought the phase to 1.5 degrees but lifted the imbalance at the top of the band to
-0.57 dB. CEQ is now 0.13 pF, and R_AMP fell from 112 to 107 ohm to center the balance. The phase rows are
-met, the imbalance without mismatch is 0.07 dB over its project budget, and one mismatch sample of 150
-reads 1.05 dB (doc/mismatch.md).
+0.57 dB, and at 0.13 pF one mismatch sample of 150 still read 1.05 dB at ss_cold.
+
+## Boost gain and the balance slope
+
+With A near 1.05 the CEQ that matched the phase also lowered OUT_N by about 0.4 dB at the top of the
+band, and that slope took most of the imbalance margin. Fix: R_AMP from 107 to 60 ohm, so A is 0.59,
+with M_CG from 100 to 130 um and R_K from 600 to 400 ohm to keep G_M and the RF_IN level. CEQ fell to
+0.07 pF and the imbalance is now flat across the band. Both balance rows are met under mismatch on
+the extracted core. The lower sink raised NF by about 0.1 dB.
 
 ## Noise at the hot corners (open)
 
-NF on the extracted core is 5.91 dB at ss_hot and 5.85 dB at ff_hot at the top of the band, against
-4.6 dB in mid-band. The rise comes from the cancellation residue of M_CG and the amplifier (0.63 of
-F - 1 at 850 MHz), which grows with the amplifier's lag and with the delay that CEQ adds on the CS side,
-and from MB, whose noise the low-impedance X node does not suppress (0.49). The row stands in
-signoff/pending with three recorded attempts.
+NF on the extracted core is 6.01 dB at ss_hot and 5.95 dB at ff_hot at the top of the band. In
+mid-band at ss_hot it is 4.8 dB, of which the channel noise of M_CS alone is 0.88 of F - 1, the
+lvt device at L = 0.25 um showing an excess noise factor near 1.5 at 125 C. At the top of the band the
+cancellation residue of M_CG and the amplifier adds about 0.6. The row stands in signoff/pending
+with four recorded attempts.

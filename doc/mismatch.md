@@ -14,22 +14,23 @@ so a shift that moves the curve away from its peak reads smaller than it is.
 
 | Device | Size | Sigma | Imbalance (dB) | Phase (deg) |
 |---|---|---|---|---|
-| MAMPR (amplifier replica) | 40/0.25 um | 1.79 mV | +0.035 | +0.005 |
-| MRCN (VCAS_N replica, bias_gm) | 2/0.25 um | 8.0 mV | -0.033 | -0.033 |
+| MRCN (VCAS_N replica, bias_gm) | 2/0.25 um | 8.0 mV | -0.035 | -0.034 |
+| MREP (M_CS replica) | 80/0.25 um | 1.27 mV | -0.034 | -0.071 |
+| MCGR (M_CG replica) | 20/0.25 um | 2.53 mV | +0.033 | +0.023 |
 | M_CS | 800/0.25 um | 0.40 mV | +0.033 | +0.024 |
-| MCGR (M_CG replica) | 16/0.25 um | 2.83 mV | +0.031 | +0.024 |
-| RLP | 5.73 x 6.67 um | 0.43 % | +0.027 | -0.070 |
-| MOCG (M_CG bias leg) | 8 x 40/1 um | 0.35 mV | +0.026 | +0.020 |
-| MB | 32/0.25 um | 2.0 mV | +0.023 | +0.014 |
-| RKR | 1.41 x 15 um | 0.50 % | +0.021 | +0.016 |
-| RLN | 5.73 x 6.67 um | 0.43 % | -0.021 | +0.083 |
-| MREP (M_CS replica) | 80/0.25 um | 1.27 mV | -0.018 | -0.073 |
+| RKR (M_CG replica sink) | 1.41 x 10.02 um | 0.65 % | +0.027 | +0.019 |
+| RLP | 5.73 x 6.67 um | 0.43 % | +0.026 | -0.071 |
+| MAMPR (amplifier replica) | 40/0.25 um | 1.79 mV | +0.025 | +0.001 |
+| MOCG (M_CG bias leg) | 10 x 40/1 um | 0.31 mV | +0.024 | +0.017 |
+| MB | 32/0.25 um | 2.0 mV | +0.023 | +0.013 |
+| RLN | 5.73 x 6.67 um | 0.43 % | -0.023 | +0.075 |
 
 The first run of this table, on the tracking bias before its replicas were enlarged, had MREP at
 40 um in the lead with 0.14 dB per sigma, RKR (0.35 um wide) at 0.06 dB and RAMP (one 0.71 um long
 unit) at 0.055 dB. MREP was doubled and split on both sides of M_CS, RKR widened to 1.41 um, RAMP made
-two 2.5 um units, and the M_CG and amplifier replicas doubled. A further doubling of MREP to 160 um
-left the worst sample unchanged (1.05 dB) for 1.2 mW more, so it was not kept.
+two units, the M_CG and amplifier replicas doubled, and R_K moved from 2.85 to 5.73 um wide after it
+reached 0.06 dB in a later run. A further doubling of MREP to 160 um left the worst sample unchanged
+for 1.2 mW more, so it was not kept.
 
 ## Thirty samples on the extracted core
 
@@ -37,13 +38,13 @@ From `signoff run signoff/balun_lna.toml` (extracted lna_core, bias_gm schematic
 
 | Corner | Imbalance without mismatch | Imbalance mean, sd, worst | Phase without mismatch | Phase mean, sd, worst |
 |---|---|---|---|---|
-| tt | 0.27 dB | 0.37, 0.16, 0.76 dB | 2.26 deg | 2.30, 0.20, 2.71 deg |
-| ss_hot | 0.37 dB | 0.40, 0.19, 0.81 dB | 2.55 deg | 2.75, 0.47, 4.15 deg |
-| ss_cold | 0.29 dB | 0.52, 0.21, 1.05 dB | 2.21 deg | 2.25, 0.27, 2.67 deg |
-| ff_cold | 0.14 dB | 0.27, 0.17, 0.77 dB | 2.25 deg | 2.25, 0.27, 2.79 deg |
-| ff_hot | 0.31 dB | 0.33, 0.17, 0.67 dB | 2.62 deg | 2.74, 0.41, 3.96 deg |
+| tt | 0.10 dB | 0.19, 0.11, 0.57 dB | 2.44 deg | 2.45, 0.29, 3.05 deg |
+| ss_hot | 0.29 dB | 0.31, 0.17, 0.78 dB | 2.39 deg | 2.49, 0.35, 3.26 deg |
+| ss_cold | 0.06 dB | 0.26, 0.14, 0.70 dB | 2.35 deg | 2.35, 0.42, 3.10 deg |
+| ff_cold | 0.31 dB | 0.36, 0.17, 0.61 dB | 2.44 deg | 2.41, 0.36, 3.12 deg |
+| ff_hot | 0.22 dB | 0.25, 0.16, 0.80 dB | 2.46 deg | 2.52, 0.35, 3.43 deg |
 
-The phase row is met at every corner. The imbalance row misses in one sample of 150 (ss_cold,
-sample 4, 1.05 dB). The imbalance without mismatch rises by about 0.4 dB from the bottom to the top
-of the band, because CEQ lowers OUT_N at the top of the band while it matches the phase, and that
-slope takes most of the margin. The row stands in signoff/pending.
+Both locked rows are met at every corner. The imbalance without mismatch is flat across the band
+and spreads from -0.29 dB at ss_hot to +0.31 dB at ff_cold, so the project budget of 0.3 dB is missed
+by 0.01 dB at ff_cold. The phase error without mismatch grows linearly to about 2.4 degrees at
+864 MHz at every corner. A larger CEQ would center it, but would lower OUT_N at the top of the band.
