@@ -36,7 +36,7 @@ onward from the change of bias described in doc/bias.md and its review.
      - medium
      - Balance is held exactly and the residue is budgeted. See row 13 for the choice of sink.
      - ``noise`` at every corner; the ``terms`` bench prints G_M, G_CS and G_K at tt in ``make run``
-       (15.4, 16.4 and 3.0 mS on the schematic)
+       (17.9, 18.7 and 2.5 mS on the schematic)
    * - 4
      - Constant-gm currents raise drops and overdrives at ss_hot and at 125 C with low resistors, so
        the CG stack needs more than 1.62 V.

@@ -64,7 +64,10 @@ leg at the crossing of slow transistors with low resistors at 1.62 V and 125 C.
 
 ## Spread over the corners
 
-The gain on the extracted core stays within 20.1 to 21.3 dB, and the imbalance without mismatch
+The terms bench (schematic, short-circuit output currents at 100 MHz) reads G_M 17.9 mS, G_CS
+18.7 mS and G_K 2.5 mS at tt, and G_CS / G_M from 1.00 (ff_cold) to 1.13 (ss_hot) over the five
+corners, against 0.84 to 1.75 with the first bias. The gain on the extracted core stays within 20.1
+to 21.3 dB, and the imbalance without mismatch
 within -0.29 dB (ss_hot) and +0.31 dB (ff_cold) over the five corners. The remaining spread is a
 temperature dependence of gm_CG against gm_CS, because M_CG runs with its source 0.27 V above the
 substrate. Putting M_CG in its own p-well removed gmb but not the spread.
