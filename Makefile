@@ -75,7 +75,7 @@ signoff: $(PYTHON) netlist layout
 
 # MISMATCH SENSITIVITY
 # One run per device shifted by one sigma of the kit's mismatch, at tt. Not part of CI.
-sensitivity: $(PYTHON) netlist
+sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --schematic --out build/signoff/sensitivity
 	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
 

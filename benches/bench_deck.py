@@ -5,6 +5,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ("cg_boost", "cs_bleed", "cascode_load")  # the leaves that lna_core holds
+PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas",
+        "lna_core": "xlna.x1.xcore", "bias_gm": "xlna.x1.xbias"}  # instance paths in the bench decks
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open",
                    re.I | re.M)
 

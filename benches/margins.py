@@ -4,12 +4,9 @@ import re
 import sys
 from pathlib import Path
 
-from bench_deck import body, corner_header, netlist, simulate
+from bench_deck import CORE, PATH, body, corner_header, netlist, simulate
 
-CORE = ("cg_boost", "cs_bleed", "cascode_load")
 LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)"}
-PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas",
-        "lna_core": "xlna.x1.xcore", "bias_gm": "xlna.x1.xbias"}
 BIAS_LINES = {"ib_cs", "ib_cg", "ib_amp", "vcas_p", "vcas_n"}
 
 

@@ -6,16 +6,13 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from bench_deck import ROOT, body, corner_header, netlist, simulate
+from bench_deck import CORE, PATH, ROOT, body, corner_header, netlist, simulate
 
 sys.path.insert(0, str(ROOT))
 from balunlna import ac, sensitivity  # noqa: E402
 from balunlna.spicedata import DataError  # noqa: E402
 
-CORE = ("cg_boost", "cs_bleed", "cascode_load")
 BIAS = "bias_gm"
-PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas",
-        "bias_gm": "xlna.x1.xbias"}
 SUPPLIES = ("vdd", "vss")  # positive, then ground
 MOSFET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 RESISTOR = "sky130_fd_pr__res_high_po"

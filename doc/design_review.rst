@@ -121,13 +121,14 @@ onward from the change of bias described in doc/bias.md and its review.
      - ``ac`` and ``margins`` at every corner
    * - 16
      - M_AMP drains at about 1.5 V while its replica sits at 0.45 V, so A moved from 1.91 to 2.34
-       over the corners.
+       over the corners in sizing runs without the kit's ngspice settings.
      - medium
-     - A cascode on VCAS_N holds the M_AMP drain near 0.8 V, and 25 ohm of degeneration halves the
-       remaining spread (A from 1.14 to 1.22).
+     - A cascode on VCAS_N holds the M_AMP drain near 0.5 V, and 25 ohm of degeneration halves the
+       remaining spread (A from 1.14 to 1.22 in the same sizing runs, 0.59 now at tt).
      - ``ac`` at every corner, ``loop`` at every corner
    * - 17
-     - The amplifier pole lags the CG path by about 16 degrees of A at 864 MHz.
+     - The amplifier pole lags the CG path by about 16 degrees of A at 864 MHz (sizing runs at
+       A = 1.2, without the kit's settings).
      - medium
      - The boost gain is 0.59, so the lag is small, and CEQ on OUT_N (0.07 pF, sized on the
        extracted core, where the CG side also carries more wiring) delays the CS path by the rest.

@@ -62,29 +62,33 @@ in weak inversion at a much lower drain voltage than M_AMP, so the amplifier cur
 to 1.64 mA, and M_CG at gm/Id near 4 sat in velocity saturation while M_CS sat near 16.
 
 Fix: the bias of doc/bias.md. Every device whose gm enters the balance runs at the M_CS current density
-and L, with its replica in the core. Sizing runs with ideal mirrors showed why: gm_CS / gm_CG over the
+and L, with its replica in the core. Sizing runs with ideal mirrors (plain ngspice decks, without the
+kit's settings, see below) showed why: gm_CS / gm_CG over the
 five corners spread by 22% with M_CG at L = 0.15 um and gm/Id 4, and by 3% with M_CG at L = 0.25 um at
 the M_CS density.
 
 ## Boost amplifier gain against its replica
 
-With M_AMP at the reference density but a plain resistor load, A still moved from 1.91 (ff_hot) to 2.34
-(ff_cold). M_AMP drained at about 1.5 V while its diode replica sat at 0.45 V, and the DIBL of the
-0.25 um device differs with temperature. Fix: a cascode MAC on VCAS_N holds the M_AMP drain near 0.8 V,
-and 25 ohm of degeneration halves what is left. A then stayed within 1.14 to 1.22.
+In sizing runs without the kit's settings, with M_AMP at the reference density but a plain resistor
+load, A still moved from 1.91 (ff_hot) to 2.34 (ff_cold). M_AMP drained at about 1.5 V while its diode
+replica sat at 0.45 V, and the DIBL of the 0.25 um device differs with temperature. Fix: a cascode MAC
+on VCAS_N holds the M_AMP drain near 0.5 V, and 25 ohm of degeneration halves what is left. In the same
+sizing runs A then stayed within 1.14 to 1.22.
 
 ## Degenerated amplifier too slow
 
-The first degenerated amplifier used a 420 ohm load. Its pole fell near 1.3 GHz, because the gate of the
-wider M_CG and the drain of M_AMP loaded AMP, and the phase error rose to 17 to 20 degrees at 864 MHz.
-Fix: M_AMP at 1.25 mA with a 112 ohm load, the cascode taking the M_AMP drain off AMP, and CEQ
-(0.13 pF) on OUT_N to delay the CS path by what is left. Phase error is now below 0.9 degrees.
+In the same sizing runs the first degenerated amplifier used a 420 ohm load. Its pole fell near
+1.3 GHz, because the gate of the wider M_CG and the drain of M_AMP loaded AMP, and the phase error rose
+to 17 to 20 degrees at 864 MHz. Fix: M_AMP at 1.25 mA with a far lower load (112 ohm then, 60 ohm
+now), the cascode taking the M_AMP drain off AMP, and CEQ on OUT_N to delay the CS path by what is
+left. The phase error on the extracted core is now 2.46 degrees at worst (see below).
 
 ## Resistor widths the generator cannot draw
 
 Small resistors were first sized with any width (32.8, 7.32 and 3.28 um). The kit's Magic generator
 draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and its body comes out 0.16 um short of L.
-Fix: R_S is four 5.73 x 0.51 um units in parallel, R_AMP 5.73 x 0.71 um and R_SR 2.85 x 0.96 um.
+Fix: R_S is four 5.73 x 0.51 um units in parallel, R_AMP two 5.73 x 0.85 um units and R_SR
+5.73 x 0.96 um.
 
 ## Sizing runs without the kit's ngspice settings
 
