@@ -1,16 +1,16 @@
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile cells/xschemrc
 CELLS = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 
-.PHONY: all netlist run test pytest signoff sensitivity clean
+.PHONY: all netlist model run test pytest signoff sensitivity plots clean
 export OPENBLAS_NUM_THREADS = 1
 export MPLBACKEND = Agg
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = ac flat sp noise tran startup loop margins terms res_noise
+BENCHES = ac flat sp noise tran startup loop margins terms res_noise model
 
-all: netlist layout
+all: netlist layout model
 .DELETE_ON_ERROR:
 
 # PYTHON ENVIRONMENT
@@ -52,9 +52,18 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	  $(or $(wildcard cells/$*.sym),/dev/null) $@ > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
+# MODEL
+# OpenVAF writes the compiled model, which the [spice] section of balun_lna.toml loads in every run.
+model: build/model/balun_lna.osdi
+
+build/model/balun_lna.osdi: model/balun_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+	test -s $@
+
 # TYPICAL CORNER
 # Every bench once at tt; the figures are printed as each bench gives them.
-run: $(PYTHON) netlist layout
+run: $(PYTHON) netlist layout model
 	@printf '%-10s %-18s %s\n' bench figure value
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/balun_lna.toml $$bench --corner tt --samples 0 $$([ $$bench = terms ] && echo --schematic) > build/run.$$bench.log 2>&1; \
@@ -69,7 +78,7 @@ test: $(PYTHON) netlist pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) netlist layout
+signoff: $(PYTHON) netlist layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -79,9 +88,14 @@ sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --schematic --out build/signoff/sensitivity
 	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
 
+# PLOTS
+# Drawn from whatever signoff run of balun_lna is in build/signoff, so run 'make signoff' first.
+plots: $(PYTHON)
+	$(PYTHON) doc/plots.py
+
 # CLEAN
 clean:
-	rm -rf build/netlist build/layout
+	rm -rf build/netlist build/layout build/model
 
 # LAYOUT
 # lna_core is drawn by layout/lna_core.tcl. Its LVS schematic and the bias_gm of its bench are the

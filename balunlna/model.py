@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+
+from balunlna.spicedata import DataError
+
+SOURCE_OHM = 50.0
+
+
+# TRANSFER CURVE
+
+def cubic_coefficients(v, i, order=5):
+    """First- and third-order coefficients of i(v) about v = 0, from a least-squares polynomial.
+
+    The fit goes to fifth order so that the higher terms of a wide sweep do not leak into the third.
+    """
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    if v.shape != i.shape or v.size < 4 * order:
+        raise DataError("transfer curve: too few points or unequal vectors")
+    span = np.ptp(v)
+    if not span > 0 or not np.all(np.isfinite(i)):
+        raise DataError("transfer curve: no sweep or non-finite current")
+    coefficients = np.polynomial.polynomial.polyfit(v, i, order)
+    return float(coefficients[1]), float(coefficients[3])
+
+
+# PATH LAG
+
+def lag_seconds(transfer, freq):
+    """Time constant of the single pole that gives a complex transfer its phase at freq."""
+    phase = math.atan2(-transfer.imag, transfer.real)
+    if not -math.pi / 2 < phase < math.pi / 2:
+        raise DataError(f"path phase {math.degrees(phase):.1f} deg at {freq:.3g} Hz is beyond one pole")
+    return max(math.tan(phase), 0.0) / (2 * math.pi * freq)
+
+
+def lagged_gain(transfer, tau, freq):
+    """Low-frequency transconductance that, behind the lag tau, meets |transfer| at freq."""
+    return abs(transfer) * math.hypot(1.0, 2 * math.pi * freq * tau)
+
+
+# NORTON NOISE
+
+def norton_density(voltage_density, impedance):
+    """Current noise density (A^2/Hz) behind an output impedance, from its open-circuit voltage density (V/sqrt(Hz))."""
+    if not (voltage_density >= 0 and abs(impedance) > 0):
+        raise DataError("noise: negative density or zero impedance")
+    return float(voltage_density ** 2 / abs(impedance) ** 2)
+
+
+# TWO-TONE TEST
+
+def tone_amplitude(time, wave, freq, window):
+    """Amplitude of one tone over the last window seconds of a transient.
+
+    The window must hold a whole number of periods of every tone present, or the others leak in.
+    """
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.size < 16 or np.any(np.diff(time) <= 0):
+        raise DataError("tone: time must rise and match the wave")
+    if time[-1] - time[0] < window * (1 - 1e-6):
+        raise DataError(f"tone: the record is shorter than the {window:.4g} s window")
+    periods = round(window * freq)
+    if periods < 1 or abs(window * freq - periods) > 1e-6:
+        raise DataError(f"tone: {freq:.4g} Hz has no whole number of periods in {window:.4g} s")
+    grid = np.linspace(time[-1] - window, time[-1], 64 * periods, endpoint=False)
+    sampled = np.interp(grid, time, wave)
+    phase = 2 * np.pi * freq * grid
+    return float(2 * abs(np.mean(sampled * np.exp(-1j * phase))))
+
+
+def available_dbm(amplitude, source_ohm=SOURCE_OHM):
+    """Available power of a tone whose open-circuit amplitude is given, behind source_ohm."""
+    return 10 * math.log10(amplitude ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def intercept_dbm(input_dbm, fundamental_db, third_db, slope_tolerance=0.3):
+    """Input intercept of the slope-1 and slope-3 lines through the tone and IM3 levels.
+
+    The levels may be in any common reference. The measured slopes must be near 1 and 3, or the
+    levels are not in the small-signal range and the intercept is refused.
+    """
+    x = np.asarray(input_dbm, float)
+    fundamental, third = np.asarray(fundamental_db, float), np.asarray(third_db, float)
+    if x.size < 2 or not (x.shape == fundamental.shape == third.shape) or np.ptp(x) <= 0:
+        raise DataError("intercept: need two or more input levels with one tone and IM3 level each")
+    slope_one = np.polyfit(x, fundamental, 1)[0]
+    slope_three = np.polyfit(x, third, 1)[0]
+    if abs(slope_one - 1) > slope_tolerance / 3 or abs(slope_three - 3) > slope_tolerance:
+        raise DataError(f"intercept: slopes {slope_one:.2f} and {slope_three:.2f}, not 1 and 3")
+    line_one = np.mean(fundamental - x)
+    line_three = np.mean(third - 3 * x)
+    return float((line_one - line_three) / 2), float(slope_one), float(slope_three)
+
+
+# MODEL CARD
+
+def card(name, parameters):
+    """An ngspice .model line of the balun_lna module."""
+    words = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    return f".model {name} balun_lna {words}"

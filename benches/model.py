@@ -1,0 +1,344 @@
+"""Verilog-A model of balun_lna from block benches at the corner, held to the transistors at 400 MHz."""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench_deck import ROOT, body, corner_header, netlist, simulate
+
+sys.path.insert(0, str(ROOT))
+from balunlna import ac, model, noise, sp, spicedata  # noqa: E402
+from balunlna.spicedata import DataError  # noqa: E402
+
+CARD = "lna_card"
+SPOT = 400e6          # agreement and noise frequency
+TOP = 864e6           # path lags are fitted here
+SWEEP_HZ = 20e6       # transfer curve, where every coupling capacitor is a short
+SWEEP_V = 0.04
+TONES = (400e6, 410e6)
+TONE_DBM = (-35.0, -30.0, -25.0)
+WINDOW = 100e-9      # one period of the tone spacing
+LEAVES = ("gate_couple", "cg_boost", "cs_bleed", "cascode_load")
+LEVELS = {"rf_in": "v(rf_in)", "d_cg": "v(xlna.x1.xcore.d_cg)", "x": "v(xlna.x1.xcore.x)",
+          "out_p": "v(out_p)", "out_n": "v(out_n)", "ib_cs": "v(xlna.x1.ib_cs)", "ib_cg": "v(xlna.x1.ib_cg)",
+          "ib_amp": "v(xlna.x1.ib_amp)", "vcas_p": "v(xlna.x1.vcas_p)", "vcas_n": "v(xlna.x1.vcas_n)"}
+PINS = ("xen vdd en pin_drive\nxtrim1 vdd trim1 pin_drive\nxtrim0 0 trim0 pin_drive",
+        "xen enl en pin_drive\nxtrim1 t1l trim1 pin_drive\nxtrim0 t0l trim0 pin_drive\n"
+        "venl enl 0 {vdd}\nvt1l t1l 0 {vdd}\nvt0l t0l 0 0")
+AC_SWEEP = "ac dec 40 40e6 1e9"
+
+# The CG channel noise leaves D_CG and enters RF_IN, so the sum of both pin currents holds only the
+# noise that reaches the input node alone.
+INPUT_SENSE = {"cg_boost": "hin nin nout vrf 1\n", "cs_bleed": "hin nin 0 vrf 1\n"}
+
+# EXTRACTED WIRING
+# The extraction names each leaf's inner nets after its instance, and the leaves' own ports after lna_core's nets.
+PREFIX = {"cg_boost": "xcg_", "cs_bleed": "xcs_", "cascode_load": "xcas_"}
+PORTS = {"cg_boost": {"rf_in": "RF_IN", "d_cg": "D_CG", "ib_cg": "IB_CG", "ib_amp": "IB_AMP", "vcas_n": "VCAS_N",
+                      "amp": "AMP", "boost": "BOOST", "vdd": "VDD", "vss": "VSS"},
+         "cs_bleed": {"rf_in": "RF_IN", "x": "X", "ib_cs": "IB_CS", "vcas_n": "VCAS_N", "vdd": "VDD", "vss": "VSS"},
+         "cascode_load": {"d_cg": "D_CG", "x": "X", "vcas_p": "VCAS_P", "vcas_n": "VCAS_N", "out_p": "OUT_P",
+                          "out_n": "OUT_N", "vdd": "VDD", "vss": "VSS"}}
+QUIET = {"vdd", "vss", "ib_cs", "ib_cg", "ib_amp", "vcas_p", "vcas_n"}
+WRITE = "set wr_singlescale\nset wr_vecnames\n"
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^{name} = (\S+)", log)
+    if not match:
+        raise SystemExit(f"model: no value for {name}")
+    return float(match[1])
+
+
+def control(*lines):
+    return "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+
+
+def local(block, net):
+    if net.startswith(PREFIX[block]):
+        return net[len(PREFIX[block]):].upper()
+    return PORTS[block].get(net)
+
+
+def wiring(text):
+    """The extracted capacitors of lna_core, each given to one leaf in that leaf's own net names.
+
+    A capacitor goes to the first leaf that holds both of its signal nets. One that spans two leaves
+    goes to the leaf of its inner net (else of its first net), with the other end on VSS.
+    """
+    core = re.search(r"(?ims)^\.subckt lna_core\b(.*?)^\.ends", text)
+    if not core:
+        raise SystemExit("model: no lna_core in the netlist")
+    found = {block: [] for block in PORTS}
+    for line in core[1].replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        ends = [word.lower() for word in words[1:3]]
+        signal = [net for net in ends if net not in QUIET]
+        if not signal:
+            continue
+        owners = [block for block in PORTS if all(local(block, net) for net in signal)]
+        if owners:
+            block = owners[0]
+        else:
+            inner = [net for net in signal if any(net.startswith(prefix) for prefix in PREFIX.values())]
+            net = (inner or signal)[0]
+            homes = [block for block in PORTS if local(block, net)]
+            if not homes:
+                raise SystemExit(f"model: extracted net {net} belongs to no leaf")
+            block = homes[0]
+        nodes = [local(block, net) or "VSS" for net in ends]
+        found[block].append(f"cw{len(found[block])} {nodes[0]} {nodes[1]} {words[3]}")
+    return found
+
+
+def leaves():
+    """The schematic leaves of lna_core with the extracted capacitors of the bench's lna_core.
+
+    xschem comments out the .subckt lines of a cell netlisted alone, so they are restored here.
+    """
+    caps = wiring(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    text = []
+    for leaf in LEAVES:
+        path = ROOT / "build" / "netlist" / f"{leaf}.spice"
+        if not path.exists():
+            raise SystemExit(f"model: {path} is missing; run make netlist")
+        for line in path.read_text().splitlines():
+            line = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", line)
+            if line.lower().startswith(".ends"):
+                text += caps.get(leaf, [])
+            if line.strip().lower() != ".end":
+                text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def spot(path, names, freq):
+    """Complex vectors of an AC wrdata file at one frequency."""
+    scale, *vectors = spicedata.load(path, "frequency", list(names), complex_values=True)
+    return [complex(spicedata.value_at(scale, vector, freq)) for vector in vectors]
+
+
+# TRANSISTORS
+
+def transistors(folder):
+    """Levels, supply currents and the differential gain at 400 MHz of the whole circuit at trim codes 2, 3 and 0."""
+    deck = body("ac.sp", **{PINS[0]: PINS[1]})
+    lines = ["op", *(f"let {name} = {node}" for name, node in LEVELS.items()), "let idd = -i(vdd)",
+             "print " + " ".join(LEVELS) + " idd", AC_SWEEP, WRITE + "wrdata whole_ac.txt v(rf_in) v(out_p) v(out_n)"]
+    for code, (bit1, bit0) in (("3", ("{vdd}", "{vdd}")), ("0", ("0", "0"))):
+        vdd = os.environ["SIGNOFF_VDD"]
+        lines += [f"alter vt1l dc = {bit1.replace('{vdd}', vdd)}", f"alter vt0l dc = {bit0.replace('{vdd}', vdd)}",
+                  "ac lin 1 400e6 400e6", f"let gain_code{code} = db(abs((v(out_p) - v(out_n)) / v(rf_in)))",
+                  f"print gain_code{code}"]
+    lines += ["alter vt1l dc = " + os.environ["SIGNOFF_VDD"], "alter vt0l dc = 0", "alter venl dc = 0", "op",
+              "let idd_off = -i(vdd)", "print idd_off"]
+    deck = re.sub(r"(?ms)^\.control.*?^\.endc", lambda _: control(*lines), deck)
+    log = simulate("whole", corner_header() + netlist() + deck, folder)
+    levels = {name: printed(log, name) for name in (*LEVELS, "idd", "idd_off", "gain_code3", "gain_code0")}
+    vin, vp, vn = spot(folder / "whole_ac.txt", ("v(rf_in)", "v(out_p)", "v(out_n)"), SPOT)
+    levels["gain_db"] = 20 * math.log10(abs((vp - vn) / vin))
+    return levels
+
+
+# BLOCK BENCHES
+
+def hold(node, level):
+    """A DC feed through 1 H and an AC short through 1 F with its current sense; alter chold to open it."""
+    return (f"vfeed feed 0 {level}\nlfeed feed {node} 1\nchold {node} hold 1\nvhold hold 0 0\n"
+            f"iinj 0 {node} dc 0 ac 0\n")
+
+
+def input_block(folder, cell, levels):
+    """Short-circuit transfer and noise, output admittance, input admittance and transfer curve of one input block."""
+    node = "d_cg" if cell == "cg_boost" else "x"
+    if cell == "cg_boost":
+        instance = ("vib_cg ib_cg 0 {ib_cg}\nvib_amp ib_amp 0 {ib_amp}\nvcas_n vcas_n 0 {vcas_n}\n"
+                    "xblock rf_in d_cg ib_cg ib_amp vcas_n amp amp vdd 0 cg_boost\n")
+    else:
+        instance = "vib_cs ib_cs 0 {ib_cs}\nvcas_n vcas_n 0 {vcas_n}\nxblock rf_in x ib_cs vcas_n vdd 0 cs_bleed\n"
+    deck = (leaves() + "vdd vdd 0 {vdd}\n" + instance.format(**levels) + hold(node, levels[node])
+            + f"vrf rf_in 0 dc {levels['rf_in']} ac 1 sin({levels['rf_in']} {SWEEP_V} {SWEEP_HZ})\n"
+            + "hout nout 0 vhold 1\n" + INPUT_SENSE[cell]
+            + control("op", "let i_sink = -i(vfeed)", "print i_sink",
+                      AC_SWEEP, "let y_in = -i(vrf)", "let sink = -i(vhold)",
+                      WRITE + f"wrdata {cell}_short.txt y_in sink",
+                      "alter chold = 1e-18", "alter vrf acmag = 0", "alter iinj acmag = 1", AC_SWEEP,
+                      "let i_rev = -i(vrf)", f"wrdata {cell}_open.txt v({node}) i_rev",
+                      "alter chold = 1", "alter vrf acmag = 1", "alter iinj acmag = 0",
+                      "noise v(nout) vrf lin 1 400e6 400e6",
+                      "let s_out = onoise_spectrum^2", "print s_out",
+                      "noise v(nin) vrf lin 1 400e6 400e6",
+                      "let s_in = onoise_spectrum^2", "print s_in",
+                      "option reltol=1e-6 vntol=1e-9 abstol=1e-15",
+                      f"tran 50p {3 / SWEEP_HZ} {1 / SWEEP_HZ} 50p",
+                      "let sink = -i(vhold)", f"wrdata {cell}_curve.txt v(rf_in) sink"))
+    log = simulate(cell, corner_header() + deck, folder)
+    y_in, sink = spot(folder / f"{cell}_short.txt", ("y_in", "sink"), SPOT)
+    sink_top, = spot(folder / f"{cell}_short.txt", ("sink",), TOP)
+    z_open, i_rev = spot(folder / f"{cell}_open.txt", (f"v({node})", "i_rev"), SPOT)
+    z_open_top, = spot(folder / f"{cell}_open.txt", (f"v({node})",), TOP)
+    time, vin, curve = spicedata.load(folder / f"{cell}_curve.txt", "time", ["v(rf_in)", "sink"], complex_values=False)
+    last = time >= time[-1] - 2 / SWEEP_HZ
+    g1, g3 = model.cubic_coefficients(vin[last] - levels["rf_in"], curve[last])
+    return {"i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
+            "y_out": 1 / z_open, "y_rev": i_rev / z_open, "y_out_top": 1 / z_open_top, "s_out": printed(log, "s_out"),
+            "s_in": printed(log, "s_in"), "g1": g1, "g3": g3}
+
+
+def cascode_block(folder, levels):
+    """Input admittances, transfer to the outputs, output impedances and output noise of cascode_load."""
+    deck = (leaves() + "vdd vdd 0 {vdd}\n"
+            + f"vcas_p vcas_p 0 {levels['vcas_p']}\nvcas_n vcas_n 0 {levels['vcas_n']}\n"
+            + f"vfp fp 0 {levels['d_cg']}\nlfp fp d_cg 1\nvfn fn 0 {levels['x']}\nlfn fn x 1\n"
+            + "idcg 0 d_cg dc 0 ac 1\nix 0 x dc 0 ac 0\niop 0 out_p dc 0 ac 0\nion 0 out_n dc 0 ac 0\n"
+            + "xblock d_cg x vcas_p vcas_n out_p out_n vdd 0 cascode_load\n"
+            + control(AC_SWEEP, WRITE + "wrdata cascode_dcg.txt v(d_cg) v(out_p)",
+                      "alter idcg acmag = 0", "alter ix acmag = 1", AC_SWEEP, "wrdata cascode_x.txt v(x) v(out_n)",
+                      "alter ix acmag = 0", "alter iop acmag = 1", AC_SWEEP, "wrdata cascode_p.txt v(out_p)",
+                      "alter iop acmag = 0", "alter ion acmag = 1", AC_SWEEP, "wrdata cascode_n.txt v(out_n)",
+                      "alter ion acmag = 0", "alter idcg acmag = 1", "noise v(out_p) idcg lin 1 400e6 400e6",
+                      "let s_p = onoise_spectrum^2", "print s_p",
+                      "alter ix acmag = 1", "noise v(out_n) ix lin 1 400e6 400e6",
+                      "let s_n = onoise_spectrum^2", "print s_n"))
+    log = simulate("cascode_load", corner_header() + deck, folder)
+    found = {}
+    for freq, tag in ((SPOT, ""), (TOP, "_top"), (40e6, "_low")):
+        z_a, h_p = spot(folder / "cascode_dcg.txt", ("v(d_cg)", "v(out_p)"), freq)
+        z_b, h_n = spot(folder / "cascode_x.txt", ("v(x)", "v(out_n)"), freq)
+        z_p, = spot(folder / "cascode_p.txt", ("v(out_p)",), freq)
+        z_n, = spot(folder / "cascode_n.txt", ("v(out_n)",), freq)
+        found |= {f"y_a{tag}": 1 / z_a, f"h_p{tag}": h_p, f"y_b{tag}": 1 / z_b, f"h_n{tag}": h_n,
+                  f"z_p{tag}": z_p, f"z_n{tag}": z_n}
+    found["s_p"] = model.norton_density(math.sqrt(printed(log, "s_p")), found["z_p"])
+    found["s_n"] = model.norton_density(math.sqrt(printed(log, "s_n")), found["z_n"])
+    return found
+
+
+# PARAMETERS
+
+def parameters(levels, cg, cs, cascode):
+    """The model card from the block figures; each path current divides into its cascode and reaches its load."""
+    def path(block, y_cascode, h, z, tag=""):
+        return block["sink" + tag] * y_cascode / (y_cascode + block["y_out" + tag]) * h / z
+
+    cg_spot, cs_spot = path(cg, cascode["y_a"], cascode["h_p"], cascode["z_p"]), \
+        path(cs, cascode["y_b"], cascode["h_n"], cascode["z_n"])
+    cg_top = path(cg, cascode["y_a_top"], cascode["h_p_top"], cascode["z_p_top"], "_top")
+    cs_top = path(cs, cascode["y_b_top"], cascode["h_n_top"], cascode["z_n_top"], "_top")
+    tau_cg, tau_cs = model.lag_seconds(-cg_top, TOP), model.lag_seconds(cs_top, TOP)
+    scale_cg, scale_cs = abs(cg_spot / cg["sink"]), abs(cs_spot / cs["sink"])
+    omega = 2 * math.pi * SPOT
+    y_in = sum(block["y_in"] - block["y_rev"] * block["sink"] / (block["y_out"] + load)
+               for block, load in ((cg, cascode["y_a"]), (cs, cascode["y_b"])))
+    y_p, y_n = 1 / cascode["z_p"], 1 / cascode["z_n"]
+    step1 = 10 ** ((levels["gain_db"] - levels["gain_code0"]) / 20) - 1
+    step0 = (10 ** ((levels["gain_code3"] - levels["gain_db"]) / 20) - 1) * (1 + step1)
+    return {
+        "V_IN": levels["rf_in"], "G_M": y_in.real, "C_IN": y_in.imag / omega, "S_IN": cg["s_in"] + cs["s_in"],
+        "G_CG": model.lagged_gain(cg_spot, tau_cg, SPOT), "G3_CG": -cg["g3"] * scale_cg, "TAU_CG": tau_cg,
+        "S_CG": cg["s_out"] * scale_cg ** 2,
+        "G_CS": model.lagged_gain(cs_spot, tau_cs, SPOT), "G3_CS": cs["g3"] * scale_cs, "TAU_CS": tau_cs,
+        "S_CS": cs["s_out"] * scale_cs ** 2,
+        "R_P": 1 / (1 / cascode["z_p_low"]).real, "R_N": 1 / (1 / cascode["z_n_low"]).real,
+        "C_P": y_p.imag / omega, "C_N": y_n.imag / omega, "S_P": cascode["s_p"], "S_N": cascode["s_n"],
+        "I_P": cg["i_sink"], "I_N": cs["i_sink"],
+        "I_DD": levels["idd"] - cg["i_sink"] - cs["i_sink"], "I_OFF": max(levels["idd_off"], 0.0),
+        "TRIM_G0": step0, "TRIM_G1": step1, "TRIM_REF": 2,
+    }
+
+
+# MODEL RUNS
+
+def with_model(bench, card, **replace):
+    return body(bench, **{f".include {ROOT}/spice/balun_lna.spice": card,
+                          "xlna rf_in out_p out_n en trim0 trim1 vdd 0 balun_lna":
+                          f"nlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}"}, **replace)
+
+
+def model_ac(folder, card):
+    deck = with_model("ac.sp", card)
+    deck = re.sub(r"(?ms)^\.control.*?^\.endc", lambda _: control(
+        "op", AC_SWEEP, WRITE + "wrdata model_ac.txt v(rf_in) v(out_p) v(out_n)"), deck)
+    simulate("model_ac", corner_header() + deck, folder)
+    freq, vin, vp, vn = ac.load(folder / "model_ac.txt")
+    figures = ac.measure(freq, vin, vp, vn)
+    vin, vp, vn = spot(folder / "model_ac.txt", ("v(rf_in)", "v(out_p)", "v(out_n)"), SPOT)
+    return figures.gain_db, 20 * math.log10(abs((vp - vn) / vin))
+
+
+def model_nf(folder, card):
+    deck = with_model("noise.sp", card).replace("wrdata noise.txt", "wrdata model_noise.txt")
+    simulate("model_noise", corner_header() + deck, folder)
+    freq, inoise = spicedata.load(folder / "model_noise.txt", "frequency", ["inoise_spectrum"], complex_values=False)
+    return noise.nf_db(freq, inoise)
+
+
+def model_s11(folder, card):
+    where = folder / "model_sp"
+    where.mkdir(exist_ok=True)
+    simulate("model_sp", corner_header() + with_model("sp.sp", card), where)
+    return sp.measure(*sp.load(where))[0]
+
+
+def model_iip3(folder, card):
+    """Two tones of equal available power at 400 and 410 MHz; the IM3 products are at 390 and 420 MHz.
+
+    The pad and mixer fixtures are left out. Their diodes and switches are not in the model, and in
+    a transient they leave a floor near -80 dBV at every frequency, above the IM3 of the lower levels.
+    """
+    deck = (f"{card}\n.include {ROOT}/benches/fixtures.spice\n.param amplitude=1m\n"
+            "vdd vdd 0 {vdd}\n"
+            f"nlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
+            "xen vdd en pin_drive\nxtrim1 vdd trim1 pin_drive\nxtrim0 0 trim0 pin_drive\n"
+            "vs src mid dc 0 sin(0 {amplitude} 400e6)\nvs2 mid 0 dc 0 sin(0 {amplitude} 410e6)\n"
+            "rs src blk 50\ncblk blk rf_in 1n\n"
+            ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n")
+    amplitudes = [math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)) for dbm in TONE_DBM]
+    lines = []
+    for number, amplitude in enumerate(amplitudes):
+        lines += [f"alterparam amplitude = {amplitude:.6g}", "reset", "tran 5p 200n 99n 5p",
+                  WRITE + f"wrdata tones{number}.txt v(out_p) v(out_n)"]
+    simulate("model_tones", corner_header() + deck + control(*lines), folder)
+    fundamental, third = [], []
+    for number in range(len(amplitudes)):
+        time, vp, vn = spicedata.load(folder / f"tones{number}.txt", "time", ["v(out_p)", "v(out_n)"],
+                                      complex_values=False)
+        out = vp - vn
+        fundamental.append(20 * math.log10(model.tone_amplitude(time, out, TONES[0], WINDOW)))
+        third.append(20 * math.log10(model.tone_amplitude(time, out, 2 * TONES[0] - TONES[1], WINDOW)))
+    return model.intercept_dbm(TONE_DBM, fundamental, third)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        levels = transistors(folder)
+        cg = input_block(folder, "cg_boost", levels)
+        cs = input_block(folder, "cs_bleed", levels)
+        cascode = cascode_block(folder, levels)
+        card = model.card(CARD, parameters(levels, cg, cs, cascode))
+        (folder / "balun_lna.card").write_text(card + "\n")
+        for word in card.split()[3:]:
+            print(f"* {word}")
+
+        gain_db, spot_db = model_ac(folder, card)
+        nf_db = model_nf(folder, card)
+        s11_db = model_s11(folder, card)
+        iip3_dbm, slope_one, slope_three = model_iip3(folder, card)
+    except DataError as error:
+        raise SystemExit(f"model: {error}")
+    print(f"* transistors {levels['gain_db']:.3f} dB, model {spot_db:.3f} dB at 400 MHz")
+    print(f"* two-tone slopes {slope_one:.3f} and {slope_three:.3f}")
+    print(f"gain_err_db = {abs(spot_db - levels['gain_db']):.4f}")
+    print(f"iip3_dbm = {iip3_dbm:.4f}")
+    print(f"model_gain_db = {gain_db:.4f}")
+    print(f"model_nf_db = {nf_db:.4f}")
+    print(f"model_s11_db = {s11_db:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

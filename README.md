@@ -57,9 +57,10 @@ wire loads. The other rows were not run on the schematic for this commit.
 
 lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
 LVS matched, 42,444 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
-ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
-`doc/mismatch.md`, and the main curves of the first bias at tt in `doc/tt_gain_nf.png`, which
-`doc/plots.py` draws. A picture of the layout is in `layout/lna_core.png`.
+ranges (doc/crossings.md). The bias scheme is in `doc/bias.md` and the balance under mismatch in
+`doc/mismatch.md`. `make plots` draws the gain, NF and S11 of the extracted core at the five corners
+(`doc/gain_nf_s11.png`) and the balance of the mismatch samples (`doc/balance_hist.png`) from the
+last `signoff run signoff/balun_lna.toml`. A picture of the layout is in `layout/lna_core.png`.
 
 ## Commands
 
@@ -68,6 +69,7 @@ make run          # netlist every cell and run every bench once at the typical c
 make test         # what CI runs: netlists, layout, pytest, signoff run on each configuration, then signoff/pending
 make layout       # draw lna_core with layout/lna_core.tcl into build/layout
 make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
+make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
 ```
 
 Both targets make the Python environment in build/venv from the pinned packages of
