@@ -93,6 +93,22 @@ def intercept_dbm(input_dbm, fundamental_db, third_db, slope_tolerance=0.3):
     return float((line_one - line_three) / 2), float(slope_one), float(slope_three)
 
 
+# COMPRESSION
+
+def compression_dbm(input_dbm, gain_db, drop_db=1.0):
+    """Input level at which the gain first falls drop_db below its value at the lowest level, linear between levels."""
+    x, gain = np.asarray(input_dbm, float), np.asarray(gain_db, float)
+    if x.size < 2 or x.shape != gain.shape or np.any(np.diff(x) <= 0) or not np.all(np.isfinite(gain)):
+        raise DataError("compression: need rising input levels with one finite gain each")
+    fall = gain[0] - gain
+    beyond = np.flatnonzero(fall >= drop_db)
+    if not beyond.size:
+        raise DataError(f"compression: the gain has not fallen {drop_db:g} dB by {x[-1]:g} dBm")
+    step = beyond[0]
+    share = (drop_db - fall[step - 1]) / (fall[step] - fall[step - 1])
+    return float(x[step - 1] + share * (x[step] - x[step - 1]))
+
+
 # MODEL CARD
 
 def card(name, parameters):

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-SCALES = ("frequency", "time")
+SCALES = ("frequency", "time", "v-sweep")  # ngspice names the scale of a DC sweep v-sweep
 COVER_TOLERANCE = 1e-3  # a sweep may stop this fraction short of a band edge
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")

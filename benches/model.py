@@ -16,14 +16,13 @@ from balunlna.spicedata import DataError  # noqa: E402
 CARD = "lna_card"
 SPOT = 400e6          # agreement and noise frequency
 TOP = 864e6           # path lags are fitted here
-SWEEP_HZ = 20e6       # transfer curve, where every coupling capacitor is a short
-SWEEP_V = 0.04
+SWEEP_V = 0.02        # transfer curve, either side of the operating point
 TONES = (400e6, 410e6)
 TONE_DBM = (-35.0, -30.0, -25.0)
 WINDOW = 100e-9      # one period of the tone spacing
 LEAVES = ("gate_couple", "cg_boost", "cs_bleed", "cascode_load")
 LEVELS = {"rf_in": "v(rf_in)", "d_cg": "v(xlna.x1.xcore.d_cg)", "x": "v(xlna.x1.xcore.x)",
-          "out_p": "v(out_p)", "out_n": "v(out_n)", "ib_cs": "v(xlna.x1.ib_cs)", "ib_cg": "v(xlna.x1.ib_cg)",
+          "out_p": "v(out_p)", "out_n": "v(out_n)", "amp": "v(xlna.amp)", "ib_cs": "v(xlna.x1.ib_cs)", "ib_cg": "v(xlna.x1.ib_cg)",
           "ib_amp": "v(xlna.x1.ib_amp)", "vcas_p": "v(xlna.x1.vcas_p)", "vcas_n": "v(xlna.x1.vcas_n)"}
 PINS = ("xen vdd en pin_drive\nxtrim1 vdd trim1 pin_drive\nxtrim0 0 trim0 pin_drive",
         "xen enl en pin_drive\nxtrim1 t1l trim1 pin_drive\nxtrim0 t0l trim0 pin_drive\n"
@@ -161,7 +160,7 @@ def input_block(folder, cell, levels):
     else:
         instance = "vib_cs ib_cs 0 {ib_cs}\nvcas_n vcas_n 0 {vcas_n}\nxblock rf_in x ib_cs vcas_n vdd 0 cs_bleed\n"
     deck = (leaves() + "vdd vdd 0 {vdd}\n" + instance.format(**levels) + hold(node, levels[node])
-            + f"vrf rf_in 0 dc {levels['rf_in']} ac 1 sin({levels['rf_in']} {SWEEP_V} {SWEEP_HZ})\n"
+            + f"vrf rf_in 0 dc {levels['rf_in']} ac 1\n"
             + "hout nout 0 vhold 1\n" + INPUT_SENSE[cell]
             + control("op", "let i_sink = -i(vfeed)", "print i_sink",
                       AC_SWEEP, "let y_in = -i(vrf)", "let sink = -i(vhold)",
@@ -172,21 +171,43 @@ def input_block(folder, cell, levels):
                       "noise v(nout) vrf lin 1 400e6 400e6",
                       "let s_out = onoise_spectrum^2", "print s_out",
                       "noise v(nin) vrf lin 1 400e6 400e6",
-                      "let s_in = onoise_spectrum^2", "print s_in",
-                      "option reltol=1e-6 vntol=1e-9 abstol=1e-15",
-                      f"tran 50p {3 / SWEEP_HZ} {1 / SWEEP_HZ} 50p",
-                      "let sink = -i(vhold)", f"wrdata {cell}_curve.txt v(rf_in) sink"))
+                      "let s_in = onoise_spectrum^2", "print s_in"))
     log = simulate(cell, corner_header() + deck, folder)
     y_in, sink = spot(folder / f"{cell}_short.txt", ("y_in", "sink"), SPOT)
     sink_top, = spot(folder / f"{cell}_short.txt", ("sink",), TOP)
     z_open, i_rev = spot(folder / f"{cell}_open.txt", (f"v({node})", "i_rev"), SPOT)
     z_open_top, = spot(folder / f"{cell}_open.txt", (f"v({node})",), TOP)
-    time, vin, curve = spicedata.load(folder / f"{cell}_curve.txt", "time", ["v(rf_in)", "sink"], complex_values=False)
-    last = time >= time[-1] - 2 / SWEEP_HZ
-    g1, g3 = model.cubic_coefficients(vin[last] - levels["rf_in"], curve[last])
+    low, = spot(folder / f"{cell}_short.txt", ("sink",), 40e6)
+    g1, g3 = transfer_curve(folder, cell, levels)
+    g3 *= (abs(low) / abs(g1)) ** 3
     return {"i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
             "y_out": 1 / z_open, "y_rev": i_rev / z_open, "y_out_top": 1 / z_open_top, "s_out": printed(log, "s_out"),
             "s_in": printed(log, "s_in"), "g1": g1, "g3": g3}
+
+
+def transfer_curve(folder, cell, levels):
+    """First- and third-order coefficients of the sink current from a DC sweep of the input.
+
+    At DC the coupling capacitors are open, so the swept input is added to each coupled gate's bias
+    line as well: the M_CS gate line for cs_bleed, and for cg_boost the amplifier's gate line and,
+    through a VCVS, the change of AMP on the M_CG gate line.
+    """
+    if cell == "cg_boost":
+        inputs = ("vrf rf_in rf_line dc {rf_in}\nerf rf_line 0 sweep 0 1\n"
+                  "vib_amp ib_amp amp_line dc {ib_amp}\neamp amp_line 0 sweep 0 1\n"
+                  "vib_cg ib_cg cg_line dc {ib_cg}\necg cg_line 0 amp amp_level 1\nvamp amp_level 0 {amp}\n"
+                  "vcas_n vcas_n 0 {vcas_n}\nvhold d_cg 0 {d_cg}\n"
+                  "xblock rf_in d_cg ib_cg ib_amp vcas_n amp amp vdd 0 cg_boost\n")
+    else:
+        inputs = ("vrf rf_in 0 {rf_in}\nvib_cs ib_cs cs_line dc {ib_cs}\necs cs_line 0 sweep 0 1\n"
+                  "vcas_n vcas_n 0 {vcas_n}\nvhold x 0 {x}\nxblock rf_in x ib_cs vcas_n vdd 0 cs_bleed\n")
+    deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n" + inputs.format(**levels)
+            + ".options reltol=1e-7 vntol=1e-10 abstol=1e-15\n"
+            + control(f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 40}", "let sink = -i(vhold)",
+                      WRITE + f"wrdata {cell}_dc.txt sink"))
+    simulate(f"{cell}_dc", corner_header() + deck, folder)
+    sweep, sink = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink"], complex_values=False)
+    return model.cubic_coefficients(sweep, sink)
 
 
 def cascode_block(folder, levels):
@@ -289,13 +310,15 @@ def model_iip3(folder, card):
 
     The pad and mixer fixtures are left out. Their diodes and switches are not in the model, and in
     a transient they leave a floor near -80 dBV at every frequency, above the IM3 of the lower levels.
+    The DC block is 1 uF. With 1 nF its charging tail after the tones start lasts the whole record
+    and leaks into the IM3 bins about 95 dB under the tones.
     """
     deck = (f"{card}\n.include {ROOT}/benches/fixtures.spice\n.param amplitude=1m\n"
             "vdd vdd 0 {vdd}\n"
             f"nlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
             "xen vdd en pin_drive\nxtrim1 vdd trim1 pin_drive\nxtrim0 0 trim0 pin_drive\n"
             "vs src mid dc 0 sin(0 {amplitude} 400e6)\nvs2 mid 0 dc 0 sin(0 {amplitude} 410e6)\n"
-            "rs src blk 50\ncblk blk rf_in 1n\n"
+            "rs src blk 50\ncblk blk rf_in 1u\n"
             ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n")
     amplitudes = [math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)) for dbm in TONE_DBM]
     lines = []

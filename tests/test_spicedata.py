@@ -26,7 +26,7 @@ def simulate(deck, folder, outputs):
 @pytest.fixture(scope="module")
 def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
-    simulate("rc.cir", folder, ["rc_ac.txt", "rc_tran.txt", "rc_noise.txt"])
+    simulate("rc.cir", folder, ["rc_ac.txt", "rc_tran.txt", "rc_noise.txt", "rc_dc.txt"])
     return folder
 
 
@@ -47,6 +47,13 @@ def test_tran_vectors_are_real(rc_run):
     assert list(data) == ["time", "v(in)", "v(out)", "i(vin)"]
     assert not any(np.iscomplexobj(values) for values in data.values())
     np.testing.assert_allclose(data["v(in)"], np.sin(2 * np.pi * 1e6 * data["time"]), atol=1e-6)
+
+
+def test_dc_sweep_vectors(rc_run):
+    data = spicedata.read(rc_run / "rc_dc.txt")
+    assert list(data) == ["v-sweep", "v(out)"]
+    np.testing.assert_allclose(data["v(out)"], data["v-sweep"], atol=1e-9)
+    np.testing.assert_allclose(data["v-sweep"], [-1, -0.5, 0, 0.5, 1])
 
 
 def test_noise_plot_vectors(rc_run):

@@ -13,5 +13,7 @@ wrdata rc_tran.txt v(in) v(out) i(vin)
 noise v(out) vin dec 10 1k 100meg
 setplot noise1
 wrdata rc_noise.txt onoise_spectrum inoise_spectrum
+dc vin -1 1 0.5
+wrdata rc_dc.txt v(out)
 .endc
 .end

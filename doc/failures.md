@@ -143,3 +143,41 @@ mid-band at ss_hot it is 4.8 dB, of which the channel noise of M_CS alone is 0.8
 lvt device at L = 0.25 um showing an excess noise factor near 1.5 at 125 C. At the top of the band the
 cancellation residue of M_CG and the amplifier adds about 0.6. The row stands in signoff/pending
 with four recorded attempts.
+
+## Model input admittance from bare leaves
+
+The first model card took Y_in from the cg_boost and cs_bleed schematics with D_CG and X held at AC
+ground. Its C_IN was 1.5 pF against 2.3 pF on the extracted core, and the model read S11 -13.3 dB
+where the transistors read -9.9 dB at tt. Two terms were missing: the extracted wiring on the input
+side (M_CS gate to VSS alone is 0.23 pF) and the Miller part of the M_CS gate-drain capacitance,
+which X, loaded by M_B and the bleeders, puts back on the pin. Fix: the model bench adds every
+extracted capacitor of lna_core to the leaf that holds its nets, and takes Y_in with each block's
+output loaded by the cascode's input admittance, y11 - y12 y21 / (y22 + Y_L). The model now reads
+S11 -10.0 dB at tt.
+
+## Input-node noise of the CS block
+
+The model's NF read 9.7 dB at tt against 4.98 dB on the transistors. The input-node noise of each
+block was taken as the sum of its RF_IN and output currents, which removes the M_CG channel noise in
+cg_boost but adds the whole M_CS channel noise in cs_bleed, where no channel runs from X to RF_IN.
+Fix: cs_bleed's input-node noise is its RF_IN current alone. The model NF is now within 0.2 dB of the
+transistors at every corner.
+
+## Third-order term from a transient
+
+The first transfer curve was a 20 MHz sine at the pin, in the hope that every coupling capacitor is a
+short there. The fitted third-order term of cg_boost ran from -0.57 to +0.01 A/V3 with the order of
+the fit and the amplitude, because the coupled gates charge through their bias resistors after the
+sine starts and drift through the whole record. Fix: a DC sweep in which the bias lines of the
+coupled gates move with the input (the M_CS gate line, the amplifier gate line, and the M_CG gate
+line following AMP through a VCVS), scaled to the RF transconductance. Fifth-order fits over
+10, 15 and 20 mV now agree within 4% at tt.
+
+## Two-tone floor
+
+The first two-tone runs kept the pad and mixer fixtures and the 1 nF DC block. Every 10 MHz bin from
+10 to 890 MHz held -80 to -90 dBV, so the IM3 slope read 1.2 and the intercept was refused. Without
+the fixtures the floor fell only to about -117 dBV, still linear in the input, and that part was the
+tail of the 1 nF DC block after the tones start (a 100 ns time constant in a 100 ns window). Fix: the
+two-tone run drives the model alone through 50 ohm and a 1 uF block. The floor is now below -170 dBV
+and the IM3 slope is 3.00.
