@@ -9,10 +9,10 @@ SOURCE_OHM = 50.0
 
 # TRANSFER CURVE
 
-def cubic_coefficients(v, i, order=5):
-    """First- and third-order coefficients of i(v) about v = 0, from a least-squares polynomial.
+def taylor_coefficients(v, i, order=5):
+    """First-, second- and third-order coefficients of i(v) about v = 0, from a least-squares polynomial.
 
-    The fit goes to fifth order so that the higher terms of a wide sweep do not leak into the third.
+    The fit goes to fifth order so that the higher terms of a wide sweep do not leak into the lower.
     """
     v, i = np.asarray(v, float), np.asarray(i, float)
     if v.shape != i.shape or v.size < 4 * order:
@@ -21,7 +21,7 @@ def cubic_coefficients(v, i, order=5):
     if not span > 0 or not np.all(np.isfinite(i)):
         raise DataError("transfer curve: no sweep or non-finite current")
     coefficients = np.polynomial.polynomial.polyfit(v, i, order)
-    return float(coefficients[1]), float(coefficients[3])
+    return float(coefficients[1]), float(coefficients[2]), float(coefficients[3])
 
 
 # PATH LAG

@@ -177,16 +177,16 @@ def input_block(folder, cell, levels):
     sink_top, = spot(folder / f"{cell}_short.txt", ("sink",), TOP)
     z_open, i_rev = spot(folder / f"{cell}_open.txt", (f"v({node})", "i_rev"), SPOT)
     z_open_top, = spot(folder / f"{cell}_open.txt", (f"v({node})",), TOP)
-    low, = spot(folder / f"{cell}_short.txt", ("sink",), 40e6)
-    g1, g3 = transfer_curve(folder, cell, levels)
-    g3 *= (abs(low) / abs(g1)) ** 3
-    return {"i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
+    low, y_low = spot(folder / f"{cell}_short.txt", ("sink", "y_in"), 40e6)
+    (g1, g2, g3), (k1, k2, k3) = transfer_curve(folder, cell, levels)
+    scale, scale_in = abs(low) / abs(g1), y_low.real / k1 if k1 else 0.0
+    return {"g2": g2 * scale ** 2, "g3": g3 * scale ** 3, "k2": k2 * scale_in ** 2, "k3": k3 * scale_in ** 3,"i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
             "y_out": 1 / z_open, "y_rev": i_rev / z_open, "y_out_top": 1 / z_open_top, "s_out": printed(log, "s_out"),
-            "s_in": printed(log, "s_in"), "g1": g1, "g3": g3}
+            "s_in": printed(log, "s_in")}
 
 
 def transfer_curve(folder, cell, levels):
-    """First- and third-order coefficients of the sink current from a DC sweep of the input.
+    """Taylor coefficients of the sink current and of the input current from a DC sweep of the input.
 
     At DC the coupling capacitors are open, so the swept input is added to each coupled gate's bias
     line as well: the M_CS gate line for cs_bleed, and for cg_boost the amplifier's gate line and,
@@ -204,10 +204,13 @@ def transfer_curve(folder, cell, levels):
     deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n" + inputs.format(**levels)
             + ".options reltol=1e-7 vntol=1e-10 abstol=1e-15\n"
             + control(f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 40}", "let sink = -i(vhold)",
-                      WRITE + f"wrdata {cell}_dc.txt sink"))
+                      "let source = -i(vrf)", WRITE + f"wrdata {cell}_dc.txt sink source"))
     simulate(f"{cell}_dc", corner_header() + deck, folder)
-    sweep, sink = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink"], complex_values=False)
-    return model.cubic_coefficients(sweep, sink)
+    sweep, sink, source = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink", "source"],
+                                         complex_values=False)
+    # The M_CS gate moves alone in the cs_bleed sweep, so only cg_boost has an input curve.
+    return model.taylor_coefficients(sweep, sink), \
+        model.taylor_coefficients(sweep, source) if cell == "cg_boost" else (0.0, 0.0, 0.0)
 
 
 def cascode_block(folder, levels):
@@ -260,9 +263,12 @@ def parameters(levels, cg, cs, cascode):
     step0 = (10 ** ((levels["gain_code3"] - levels["gain_db"]) / 20) - 1) * (1 + step1)
     return {
         "V_IN": levels["rf_in"], "G_M": y_in.real, "C_IN": y_in.imag / omega, "S_IN": cg["s_in"] + cs["s_in"],
-        "G_CG": model.lagged_gain(cg_spot, tau_cg, SPOT), "G3_CG": -cg["g3"] * scale_cg, "TAU_CG": tau_cg,
+        "G2_IN": cg["k2"], "G3_IN": cg["k3"],
+        "G_CG": model.lagged_gain(cg_spot, tau_cg, SPOT), "G2_CG": -cg["g2"] * scale_cg,
+        "G3_CG": -cg["g3"] * scale_cg, "TAU_CG": tau_cg,
         "S_CG": cg["s_out"] * scale_cg ** 2,
-        "G_CS": model.lagged_gain(cs_spot, tau_cs, SPOT), "G3_CS": cs["g3"] * scale_cs, "TAU_CS": tau_cs,
+        "G_CS": model.lagged_gain(cs_spot, tau_cs, SPOT), "G2_CS": cs["g2"] * scale_cs,
+        "G3_CS": cs["g3"] * scale_cs, "TAU_CS": tau_cs,
         "S_CS": cs["s_out"] * scale_cs ** 2,
         "R_P": 1 / (1 / cascode["z_p_low"]).real, "R_N": 1 / (1 / cascode["z_n_low"]).real,
         "C_P": y_p.imag / omega, "C_N": y_n.imag / omega, "S_P": cascode["s_p"], "S_N": cascode["s_n"],

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
 each fault that they showed, what was done about it and the test or run that covers it. Rows 1 to 10
 are from the review of the architecture, rows 11 to 13 from a second reading of the plan, and rows 14
-onward from the change of bias described in doc/bias.md and its review.
+to 22 from the change of bias described in doc/bias.md and its review. Rows 23 onward are cases met
+while the behavioural model was built, kept in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +175,51 @@ onward from the change of bias described in doc/bias.md and its review.
        on the extracted core. Gain, phase, saturation and start-up are met there. Balance and NF
        miss and are listed.
      - ``signoff/crossings.toml``; doc/crossings.md
+   * - 23
+     - A model built from the leaf schematics alone lacks the extracted wiring on the input and the
+       Miller part of the M_CS gate-drain capacitance, so its C_IN was 1.5 pF against 2.3 pF and its
+       S11 read -13.3 dB where the extracted core reads -9.9 dB at tt.
+     - medium
+     - The model bench adds every extracted capacitor of lna_core to the leaf that holds its nets and
+       takes Y_in with each block loaded by its cascode. The model's S11 is within 0.15 dB of the
+       transistors' at every corner.
+     - ``model`` at every corner (model_s11 against s11)
+   * - 24
+     - Each path's noise modelled as an output current alone cannot be cancelled, so the model
+       would overstate NF by the whole M_CG and amplifier share.
+     - medium
+     - The CG noise current flows from OUT_P to RF_IN in the model, as the channel noise does. The
+       model's NF is within 0.2 dB of the transistors' at every corner.
+     - ``model`` at every corner (model_nf against nf); pytest test_model_cancels_cg_noise_only_at_balance
+   * - 25
+     - A DC sweep of the pin cannot give the RF transfer curve, because C_C and the gate couplings of
+       M_CG and the amplifier are open at DC, and a 20 MHz transient left the third-order term of
+       cg_boost uncertain by a factor of 50 (doc/failures.md).
+     - medium
+     - The DC sweep moves the coupled gate lines with the input, the M_CG gate line through a VCVS
+       on AMP, and the coefficients are scaled by the ratio of the RF and DC transconductances.
+     - ``model`` at every corner; pytest test_taylor_coefficients_of_known_polynomial
+   * - 26
+     - Two tones through the pad and mixer fixtures and a 1 nF block leave a floor near -80 dBV in
+       every bin, so IM3 at the lower levels is not seen and an intercept from it is meaningless.
+     - medium
+     - The two-tone run drives the model alone through a 1 uF block. The bench refuses slopes more
+       than 0.1 and 0.3 from 1 and 3.
+     - ``model`` at every corner; pytest test_intercept_refuses_a_floor
+   * - 27
+     - The model's IIP3 is an extrapolation of polynomial terms taken from DC, and M_CG cuts off at
+       about 38 mV at the pin node at tt, which two tones of about -25 dBm reach at their peaks.
+     - medium
+     - A two-tone run on the transistors (extracted core, the same source and levels) stands beside
+       the model's figure in the datasheet. Not in CI.
+     - two-tone on the transistors at tt and ss_cold, doc/datasheet.md
+   * - 28
+     - A slip in a leaf schematic after the layout is drawn reaches the model, whose block parameters
+       come from the schematics, but none of the rows on the extracted core.
+     - low
+     - The model's agreement row holds the model to the drawn core. The planted bleeder slip
+       (N = 4 sizes in cs_bleed) is caught by it, and LVS catches any such slip as well.
+     - fault bleed_ratio_model (spec:model_agree); ``signoff/lna_core.toml`` LVS
 
 Row 13 in detail
 ----------------

@@ -16,19 +16,20 @@ CASES = ROOT / "tests" / "cases"
 
 # FITTING
 
-def test_cubic_coefficients_of_known_polynomial():
+def test_taylor_coefficients_of_known_polynomial():
     v = np.linspace(-0.05, 0.05, 201)
     i = 1e-3 + 0.02 * v + 0.4 * v ** 2 - 0.1 * v ** 3 + 5 * v ** 5
-    first, third = model.cubic_coefficients(v, i)
+    first, second, third = model.taylor_coefficients(v, i)
     assert first == pytest.approx(0.02, rel=1e-6)
+    assert second == pytest.approx(0.4, rel=1e-6)
     assert third == pytest.approx(-0.1, rel=1e-4)
 
 
-def test_cubic_coefficients_refuse_short_or_flat_input():
+def test_taylor_coefficients_refuse_short_or_flat_input():
     with pytest.raises(DataError):
-        model.cubic_coefficients([0.0, 0.1, 0.2], [0.0, 1.0, 2.0])
+        model.taylor_coefficients([0.0, 0.1, 0.2], [0.0, 1.0, 2.0])
     with pytest.raises(DataError):
-        model.cubic_coefficients(np.zeros(40), np.arange(40.0))
+        model.taylor_coefficients(np.zeros(40), np.arange(40.0))
 
 
 def test_lag_of_one_pole_and_its_gain():
@@ -102,6 +103,22 @@ def test_available_power():
 
 def test_card_line():
     assert model.card("lna", {"G_M": 0.02, "R_P": 450.0}) == ".model lna balun_lna G_M=0.02 R_P=450"
+
+
+# COMPRESSION
+
+def test_compression_of_a_known_cubic():
+    # A compressive cubic loses 1 dB where 1 - k P = 10^(-1/20); here at -7.6 dBm.
+    levels = np.arange(-30.0, 1.0)
+    k = (1 - 10 ** -0.05) / 10 ** (-7.6 / 10)
+    gain = 20 + 20 * np.log10(1 - k * 10 ** (levels / 10))
+    assert model.compression_dbm(levels, gain) == pytest.approx(-7.6, abs=0.02)
+
+
+def test_compression_refuses_an_expanding_curve():
+    levels = np.arange(-30.0, 11.0)
+    with pytest.raises(DataError):
+        model.compression_dbm(levels, 20 + 20 * np.log10(1 + 0.1 * 10 ** (levels / 10)))
 
 
 # COMPILED MODEL

@@ -9,7 +9,8 @@ beta-multiplier constant-gm reference biases every stage, so every gain goes as 
 
 The technique is that of "Wideband Balun-LNA Employing gm-Boosting Feedback Technique and CBLD Circuit
 for Digital Televisions Tuner Application" (Section III, with its 2.8 V design point in Section IV), carried to a
-1.62 V minimum supply.
+1.62 V minimum supply. EN and TRIM are static pins decoded by transistors in bias_gm and there is no
+clocked logic, so the project has no RTL, no digital flow and no logic fault.
 
 ```
           +----------------------------------- lna_core -----------------------------------+
@@ -50,6 +51,16 @@ worst column is the worst of the five locked corners. Rows that are not yet met 
 | Supply power, no signal | at most 14 mW | 10.77 mW | (tt only) | not run | met |
 | Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.04 dB | 20.51 dB, ss_cold | not run | met |
 | Start-up settling | at most 20 us | 6.71 us | 8.42 us, ss_cold | not run | met |
+| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.22 dB, ss_cold | (model) | met |
+| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -2.5 dBm | -5.5 dBm, ss_cold | (model) | met |
+| Model gain, least in band (project row) | at least 13 dB | 21.55 dB | 20.63 dB, ss_cold | (model) | met |
+| Model NF, largest in band (project row) | at most 5.5 dB | 4.88 dB | 6.19 dB, ss_hot | (model) | open |
+| Model S11, largest in band (project row) | at most -9 dB | -10.00 dB | -9.12 dB, ss_hot | (model) | met |
+
+The model rows come from the model bench, which builds the Verilog-A model's card at each corner
+from block benches and runs the model through the same fixtures. The agreement row compares the
+model with the extracted core. The datasheet (`doc/datasheet.md`) tags every figure model, schematic
+or extracted, with the bench and corner that made it.
 
 The schematic column comes from `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --schematic`
 for the ac, noise, sp and margins benches at the five corners, on the same netlists with estimated
@@ -70,6 +81,8 @@ make test         # what CI runs: netlists, layout, pytest, signoff run on each 
 make layout       # draw lna_core with layout/lna_core.tcl into build/layout
 make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
 make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
+make model        # compile model/balun_lna.va with OpenVAF into build/model
+make records      # IIP3 over the band, compression and IIP3 at every corner on the model, into doc/records.md (not in CI)
 ```
 
 Both targets make the Python environment in build/venv from the pinned packages of
@@ -109,8 +122,9 @@ Changed block ports against the plan:
 | cells | xschem leaf cells: bias_gm, cg_boost, cs_bleed, cascode_load, gate_couple |
 | spice | lna_core and balun_lna, with their estimated wire loads in separate files |
 | benches | ngspice decks, the fixtures (pad and ESD, mixer load, pin drivers) and the command benches |
-| balunlna | measurement code: AC gain and balance, mixed-mode S-parameters, NF, flatness, loop gain, transient gain, start-up |
-| tests | pytest, with the decks and data the tests keep in tests/cases |
+| balunlna | measurement code: AC gain and balance, mixed-mode S-parameters, NF, flatness, loop gain, transient gain, start-up, model fitting and two-tone intercept |
+| model | Verilog-A model of balun_lna, compiled by OpenVAF |
+| tests | pytest, with the decks and data the tests keep in tests/cases, and the planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | layout | Magic Tcl script of lna_core, its LVS wrapper and a picture of the layout |
-| doc | bias scheme, design review table, design failures, plots |
+| doc | datasheet, bias scheme, mismatch, crossings, model records, design review table, design failures, plots |

@@ -1,0 +1,343 @@
+# pepbalun-lna datasheet
+
+pepbalun-lna is an inductorless single-to-differential balun-LNA for the RF input of a terrestrial
+and cable digital-TV tuner, 48 to 864 MHz, on SKY130 1.8 V devices. A common-gate input stage
+(M_CG), whose gm is boosted by a local inverting amplifier, sets the 50 ohm match. A common-source
+stage (M_CS) with a bleeding transistor and bleed resistor cancels the noise of M_CG at the
+differential output, and both outputs drive equal cascoded res_high_po loads. A constant-gm
+reference with start-up biases every stage, so every gain goes as R_L / R_REF. EN and TRIM are
+static pins decoded by transistors in bias_gm, and there is no clocked logic, so the IP has no RTL,
+no digital flow and no logic fault.
+
+The core (lna_core: cg_boost, cs_bleed and cascode_load) is drawn in Magic, DRC clean and LVS
+matched, 42,444 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
+(capacitance only) biased by the bias_gm schematic. Such a figure is tagged "extracted".
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RF_IN | input | DC 0.27 V at tt, 0.20 V at ss_cold to 0.34 V at ss_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
+| OUT_P | output | DC 1.50 V at tt, 1.23 V at ss_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
+| OUT_N | output | DC 1.23 V at tt, 0.87 V at ss_hot | inverting RF output, as OUT_P |
+| EN | input | CMOS, 0 or VDD | enable, active high; low turns every branch off |
+| TRIM0, TRIM1 | input | CMOS, 0 or VDD | static bias trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal |
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | supply | 0 V | ground and substrate |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Source | 50 ohm, 1 nF off-chip DC block |
+| Load on each output | passive-mixer switch pair behind 2 pF (one switch on), 2 kohm and 50 fF to 0.6 V |
+| Pin | ESD diodes and 0.1 pF of pad metal |
+| Trim code | 2; code 3 raises the gain at 400 MHz by 0.48 dB and code 0 lowers it by 1.09 dB at tt (model bench, extracted) |
+
+The five corners of sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors
+high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low).
+Mismatch rows take 30 fixed-seed samples at each corner.
+
+## Results
+
+Every figure is from `signoff run signoff/balun_lna.toml` on the commit that carries this datasheet,
+at the bench and corner named. The source tag says what was simulated: "extracted" is the Magic
+extraction of lna_core with the bias_gm schematic, and "model" is the Verilog-A model with its card
+from the model bench at that corner.
+
+| Figure | Limit | Typical (tt) | Worst | Tag | Bench, corner of the worst |
+|---|---|---|---|---|---|
+| Differential gain from RF_IN, least in band | at least 13 dB | 21.21 dB | 20.12 dB | extracted | ac, ss_cold |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.09 dB | extracted | flat, ss_cold |
+| S11, largest in band | at most -9 dB | -9.92 dB | -9.17 dB | extracted | sp, ss_cold |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.98 dB | 6.01 dB, not met | extracted | noise, ss_hot |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.58 dB | 0.80 dB | extracted | ac, ff_hot sample 1 |
+| Phase error, 30 mismatch samples | at most 5 deg | 3.05 deg | 3.43 deg | extracted | ac, ff_hot sample 1 |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 152 | 95 | extracted | sp, ff_hot |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.742 | 0.742 | extracted | sp, tt |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.964 | 0.963 | extracted | loop, ss_hot |
+| Supply power, no signal | at most 14 mW | 10.77 mW | (tt only) | extracted | tran, tt |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.04 dB | 20.51 dB | extracted | tran, ss_cold |
+| Start-up settling | at most 20 us | 6.71 us | 8.42 us | extracted | startup, ss_cold |
+| Supply current with EN low | at most 50 uA | 0.003 uA | 0.20 uA | extracted | startup, ff_hot |
+| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.22 dB | model and extracted | model, ss_cold |
+| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -2.5 dBm | -5.5 dBm | model | model, ss_cold |
+| Model gain, least in band | at least 13 dB | 21.55 dB | 20.63 dB | model | model, ss_cold |
+| Model NF, largest in band | at most 5.5 dB | 4.88 dB | 6.19 dB, not met | model | model, ss_hot |
+| Model S11, largest in band | at most -9 dB | -10.00 dB | -9.12 dB | model | model, ss_hot |
+| Gain of the drawn core alone | at least 13 dB | 21.55 dB | 20.53 dB | extracted | core (signoff/lna_core.toml), ss_cold |
+
+The project's own budgets are met except one. The imbalance without mismatch reads 0.31 dB at
+ff_cold against its 0.3 dB budget (ac bench), the phase error without mismatch 2.46 deg against
+3 deg, and the least saturation margin 0.117 V against 0.1 V (margins bench, ss_cold).
+
+NF is not met at the two hot corners. It is 4.8 dB in mid-band at ss_hot, where the channel noise
+of M_CS alone is 0.88 of F - 1, and rises at the top of the band with the cancellation residue of
+M_CG and the amplifier. The row stands in signoff/pending with four recorded attempts
+(doc/failures.md), and the model's NF row stands with it.
+
+## Behavioural model
+
+model/balun_lna.va is one Verilog-A module with the pins of balun_lna, compiled by OpenVAF
+(`make model`). It holds:
+
+- the input admittance G_M + j w C_IN about the RF_IN level, with second- and third-order terms
+  G2_IN and G3_IN, high-passed at 100 kHz so that the pin keeps one operating point, and the
+  input-node noise of the sink;
+- the CG path as a current G_CG v + G2_CG v^2 + G3_CG v^3 into OUT_P, behind a one-pole lag TAU_CG,
+  with its white noise current S_CG flowing from OUT_P to RF_IN, as the channel noise of M_CG does,
+  so that the CS path sees it at the pin and cancels it;
+- the CS path as G_CS v + G2_CS v^2 + G3_CS v^3 out of OUT_N behind TAU_CS, with white noise S_CS
+  at OUT_N;
+- each load as R and C with its own white noise current;
+- the supply current, EN as a static switch, and TRIM as a relative step of both paths.
+
+The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each corner:
+
+1. The whole circuit on the extracted core gives the operating point, the supply current with EN
+   high and low, and the differential gain at 400 MHz at trim codes 2, 3 and 0.
+2. cg_boost, cs_bleed and cascode_load run alone at that operating point. Their internal nodes are
+   not reachable in a flat extraction, so these are the leaf schematics, with every extracted
+   capacitor of lna_core added to the leaf that holds its nets. They give the short-circuit path
+   transconductances, the output admittances of the input blocks and the input admittances of the
+   cascodes (each path divides its current into its cascode), the noise currents from .noise at
+   400 MHz, and the second- and third-order coefficients from a DC sweep in which the bias lines of
+   the AC-coupled gates move with the input, scaled by the ratio of the RF and DC transconductances.
+3. The card is written, and the model runs the ac, noise and sp benches with the same fixtures,
+   and a two-tone test at 400 and 410 MHz at -35, -30 and -25 dBm per tone. IIP3 is the crossing of
+   the slope-1 and slope-3 lines, and the bench refuses slopes further than 0.1 and 0.3 from them.
+
+| Corner | Gain at 400 MHz, transistors | Model | Error | NF, transistors | Model NF | S11, transistors | Model S11 | Model IIP3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22.14 dB | 22.23 dB | 0.10 dB | 4.98 dB | 4.88 dB | -9.92 dB | -10.00 dB | -2.5 dBm |
+| ss_hot | 22.38 dB | 22.52 dB | 0.14 dB | 6.01 dB | 6.19 dB | -9.19 dB | -9.12 dB | -0.3 dBm |
+| ss_cold | 21.33 dB | 21.55 dB | 0.22 dB | 4.48 dB | 4.32 dB | -9.17 dB | -9.23 dB | -5.5 dBm |
+| ff_cold | 21.89 dB | 21.87 dB | 0.01 dB | 4.07 dB | 3.91 dB | -10.25 dB | -10.40 dB | -4.1 dBm |
+| ff_hot | 21.42 dB | 21.41 dB | 0.01 dB | 5.95 dB | 5.97 dB | -9.71 dB | -9.68 dB | +0.5 dBm |
+
+The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The
+two-tone test leaves out the pad and mixer fixtures and uses a 1 uF DC block, because their
+transient floor would otherwise sit above the IM3 of the lower levels (doc/failures.md).
+
+The model's IIP3 comes mostly from its second-order terms. The second-order current of the input,
+flowing into the source, puts the difference and sum frequencies on the pin, and the paths' own
+second-order terms mix them back onto 390 and 420 MHz. We held the model's figure against a two-tone
+run on the transistors, which is not part of CI. It drives the extracted core with bias_gm through
+50 ohm and a 1 uF block, without the pad and mixer fixtures, at the same three levels.
+
+| Corner | IIP3, transistors | IIP3, model | Slopes on the transistors |
+|---|---|---|---|
+| tt | +2.0 dBm | -2.6 dBm | 1.00 and 3.01 |
+| ss_cold | -0.8 dBm | -5.5 dBm | 1.00 and 2.73 |
+
+The model reads 4.6 to 4.7 dB low. Its second-order products at the output are 2 to 4 dB above the
+transistors' (at -35 dBm and tt the differential output at 10 MHz reads -58 dBV on the model and
+-62.5 dBV on the transistors), and IM3 that comes from them goes as their square. The model is
+therefore pessimistic for IIP3, and we left it so. Note also that M_CG cuts off at about 38 mV at the
+pin node at tt (0.67 mA over 17.4 mS), which two tones of about -25 dBm reach at their peaks, so
+neither figure extends to higher levels. doc/records.md has the longer records on the model.
+
+## Plots
+
+doc/plots.py draws the plots from the same `signoff run` (`make plots`):
+
+- doc/gain_nf_s11.png: gain, NF and S11 over frequency at the five corners, extracted core;
+- doc/balance_hist.png: imbalance and phase error of the 30 mismatch samples at each corner,
+  extracted core;
+- layout/lna_core.png: the drawn core (`make layout/lna_core.png`).
+
+![Gain, NF and S11 at the five corners](gain_nf_s11.png)
+
+![Imbalance and phase over mismatch](balance_hist.png)
+
+## Characterization
+
+| Figure | Command |
+|---|---|
+| Every row and both circuit faults | `signoff run signoff/balun_lna.toml` |
+| DRC, LVS, the core's gain and the layout fault | `signoff run signoff/lna_core.toml` |
+| Short benches at the crossings of the ranges | `signoff run signoff/crossings.toml` (doc/crossings.md) |
+| One bench at one corner | `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --samples 0` |
+| Every bench at tt, as a table | `make run` |
+| Model card and model figures at one corner | `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0`, card in the run folder as balun_lna.card |
+| IIP3 over the band, 1 dB compression, IIP3 at every corner | `make records` (model, not in CI; doc/records.md) |
+| Mismatch sensitivity per device | `make sensitivity` (doc/mismatch.md) |
+| Plots | `make plots` |
+
+Two circuit faults and one layout fault are planted in CI. A VCAS_P replica resistor drawn short
+(tests/faults/cascode_bias_short.patch) is caught by the saturation row. Bleeders sized for N = 4
+in the cs_bleed schematic (tests/faults/bleed_ratio_model.patch) are caught by the model's agreement
+row. In runs of the patched copy at each corner they moved the model's gain 0.6 to 0.9 dB from the
+drawn core's at four corners, and by less than 0.01 dB at ff_hot. A cascode drawn
+at L = 0.15 um (tests/faults/cascode_length_layout.patch) is caught by LVS.
+
+## Changes from the published 2.8 V form
+
+The core keeps the topology of "Wideband Balun-LNA Employing gm-Boosting Feedback Technique and
+CBLD Circuit for Digital Televisions Tuner Application" (Section III). It has a CG input with boosted
+gm, a CS stage with a bleeding transistor and bleed resistor, and equal cascoded loads on both
+outputs. That paper's design point (Section IV and Table I) is a 2.8 V supply with 3 kohm loads
+carrying 0.9 mA each, N = 5 and 2.5 mW. Taken as printed, the point does not fit its own supply,
+because 0.9 mA in 3 kohm drops 2.7 V, and 2.5 mW at 2.8 V is 0.89 mA for the whole LNA. We kept the
+topology and the bleed rule R_BLD = R_L / (N - 1), and sized the rest for a 1.62 V minimum supply.
+
+| Quantity | Published form | This design |
+|---|---|---|
+| Supply | 2.8 V | 1.8 V nominal, 1.62 V minimum |
+| Loads (R_LP, R_LN here) | 3 kohm | 450 ohm res_high_po, 5.73 x 6.67 um |
+| Bleed ratio N | 5 | 3 |
+| R_BLD | R_L / (N - 1) = 750 ohm | two 450 ohm units, each under its own M_BLD (32/0.25 um), 225 ohm in all |
+| DC current in the loads | 0.9 mA in each | 1.25 mA in R_LN, 0.67 mA in R_LP (1) |
+| M_CS current | not given | 3.76 mA (1) |
+| CG and CS transconductance | 12 mS each | G_M 17.9 mS, G_CS 18.7 mS (2) |
+| gm boost of the CG input | CS gain fed back, 1 + gmCS RCS in its Eq. (4) | separate degenerated CS amplifier M_AMP, A = 0.59 (3) |
+
+(1) Margins bench at tt, 1.8 V, 27 C, on the extracted lna_core, read from its deck as described
+below. (2) Terms bench at tt on the schematic, from doc/bias.md. (3) doc/bias.md, at tt.
+
+The gain now comes from gm rather than from load resistance. Every device whose gm enters the
+balance (M_CS, M_CG, M_AMP and the reference pair) is nfet_01v8_lvt, for its lower flicker noise,
+at L = 0.25 um and one current density, so that their gm track over the corners (doc/bias.md,
+doc/failures.md).
+
+### Headroom at 1.62 V
+
+The figures below are from the margins bench of signoff/balun_lna.toml at each corner, run with
+`signoff sim signoff/balun_lna.toml margins --corner CORNER --samples 0`. In these runs lna_core is
+its Magic extraction and bias_gm is the schematic. RF_IN, D_CG, X and the margins are printed by the
+bench. OUT_P, OUT_N, VCAS_P, VCAS_N and the branch currents come from the deck that the bench leaves,
+rerun with those signals printed at the end of the same 8 us transient. The rerun reads the same
+RF_IN, D_CG and X as the bench. The three 1.62 V corners are ss_cold (-40 C, high
+resistors), ss_hot (125 C, high resistors) and ff_hot (125 C, low resistors), and tt is given for
+reference.
+
+| Level or current | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| RF_IN | 0.270 V | 0.198 V | 0.344 V | 0.328 V |
+| D_CG | 0.531 V | 0.382 V | 0.619 V | 0.638 V |
+| X | 0.278 V | 0.221 V | 0.322 V | 0.306 V |
+| OUT_P | 1.499 V | 1.399 V | 1.234 V | 1.252 V |
+| OUT_N | 1.235 V | 1.227 V | 0.871 V | 0.914 V |
+| VCAS_P | 1.195 V | 1.109 V | 1.331 V | 1.240 V |
+| VCAS_N | 1.137 V | 1.058 V | 1.251 V | 1.205 V |
+| I_CG in M_CG, MA and R_LP | 0.669 mA | 0.444 mA | 0.717 mA | 0.904 mA |
+| I_L in MB and R_LN | 1.253 mA | 0.788 mA | 1.390 mA | 1.736 mA |
+| I_CS in M_CS | 3.759 mA | 2.365 mA | 4.171 mA | 5.207 mA |
+
+| Margin above saturation (V_DS - V_DSAT) | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| M_CG | 0.163 V | 0.117 V | 0.138 V | 0.167 V |
+| MA | 0.867 V | 0.951 V | 0.473 V | 0.462 V |
+| M_CS | 0.184 V | 0.157 V | 0.190 V | 0.167 V |
+| MB and each M_BLD | 0.763 V | 0.879 V | 0.264 V | 0.313 V |
+| M_AMP | 0.297 V | 0.207 V | 0.295 V | 0.357 V |
+| MAC | 1.167 V | 1.188 V | 0.864 V | 0.784 V |
+| VCAS_P source leg (bias_gm) | 0.509 V | 0.440 V | 0.169 V | 0.252 V |
+| VCAS_N source leg (bias_gm) | 0.567 V | 0.491 V | 0.250 V | 0.288 V |
+| IB_CG leg, least of the current legs (bias_gm) | 0.747 V | 0.633 V | 0.467 V | 0.518 V |
+| Least, sat_margin_v | 0.163 V | 0.117 V | 0.138 V | 0.167 V |
+
+In the CG stack the limit is at the bottom.
+
+- R_K (400 ohm) places RF_IN at 0.20 to 0.34 V, and the VCAS_P replica places D_CG 0.18 to 0.31 V
+  above it. M_CG has the least margin in the design, 0.117 V at ss_cold.
+- Above D_CG there is room. MA keeps at least 0.46 V and R_LP drops at most 0.39 V, because R_LP
+  carries only the CG current.
+- D_CG is not raised into that room, because VCAS_P sits a V_GS of MA above it, and the PMOS leg
+  that sources VCAS_P is already down to 0.169 V at ss_hot. MA is 100 um wide to keep that V_GS
+  small at 125 C.
+
+The CS stack is the one that fills the supply.
+
+- The VCAS_N replica holds X at 0.22 to 0.32 V, and M_CS keeps at least 0.157 V.
+- The constant-gm currents rise when hot, so I_L goes from 0.79 mA at ss_cold to 1.74 mA at ff_hot.
+  R_LN drops 0.75 V of the 1.62 V at ss_hot, which leaves MB with 0.264 V.
+- Each M_BLD with its R_BLD unit is a copy of the MB and R_LN branch, so the bleed node sits at the
+  OUT_N level (within 0.1 mV in these runs) and M_BLD has the margin of MB. I_CS / I_L reads 3.00 at
+  each corner, so the bleed costs no headroom.
+
+### Loads and bleed ratio
+
+- The loads are 450 ohm because R_LN already takes 0.75 V at ss_hot. A 3 kohm load would leave the
+  CS stack no useful current at 1.62 V.
+- N = 3 in place of 5. Because the bleed costs no headroom, N is set by noise and power. With
+  N = 4, G_CS sat near 14 mS at tt where cancellation wants about 21 mS, and N = 2 with 300 ohm
+  loads gave NF of 5.77 to 5.93 dB at the hot corners (doc/failures.md).
+- The two outputs do not carry the same DC current, unlike the published form. R_LP carries the CG
+  current, which is a I_L / (1 + A + gmb/gm) for balance (a is the coupling ratio of C_C), and
+  I_L / I_CG reads 1.78 to 1.94 in the runs above. The loads stay equal, so the AC balance holds,
+  and OUT_P sits 0.17 to 0.36 V above OUT_N.
+
+### Added bias
+
+The published form shows no bias circuit. bias_gm and the replicas in the core were added so that
+every gain goes as R_L / R_REF and tracks over the corners.
+
+- A beta-multiplier constant-gm reference, MN1 (2/0.25 um) and MN2 (8/0.25 um, K = 4) in lvt, with
+  R_REF in res_high_po (1 x 16.7 um) and 20/2 um PMOS mirrors. I_REF is 12.5 uA at tt.
+- A trim mirror on TRIM[1:0] in binary steps of about 7 %, with code 2 nominal. Its 40/1 um PMOS
+  legs feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and VCAS_P (2). The legs are wide
+  so that the VCAS_P leg keeps 0.1 V of margin at 125 C.
+- Replicas in the core at the M_CS density. MREP (80/0.25 um, M_CS / 10) is split on both sides of
+  M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and MAMPR
+  (40/0.25 um) sits over RSR.
+- Cascode bias lines. VCAS_P comes from MRCP (5.7/0.15 um, at the MA density) over a 0.35 x 24.3 um
+  res_high_po, and VCAS_N from MRCN (2/0.25 um, at the MB density) over a 0.69 x 5 um res_high_po.
+  IB_CG, IB_AMP, VCAS_P and VCAS_N are each decoupled by three 30 x 30 um MIM units.
+- Start-up and enable. While EN is low, VBP and VBT are pulled to VDD, VBN, IB_CG, IB_AMP, VCAS_P
+  and VCAS_N to VSS, and the start-up node SU is held low. When EN rises, MSI (0.42/4 um PMOS)
+  injects into VBN until MSC, a leg of the reference mirror, charges SU (a 20 x 20 um MIM) and turns
+  MSI off.
+
+## Comparison with published inductorless balun-LNAs
+
+The rows are the two reference papers and the works that their comparison tables list. Figures are
+typed as each paper prints them, with bands converted to MHz. They are simulated or measured
+results in other processes and at other supplies, as marked where the paper says which. A dash is a
+figure that the table does not give.
+
+| Work | Band (MHz) | S11 (dB) | Gain (dB) | NF (dB) | IIP3 (dBm) | Power (mW) | Supply (V) |
+|---|---|---|---|---|---|---|---|
+| Wideband Balun-LNA Employing gm-Boosting Feedback Technique and CBLD Circuit for Digital Televisions Tuner Application (simulated) | 48-864 | <-10 | 24 | 5 | - | 2.5 | 2.8 |
+| *Listed in Table I of that paper* | | | | | | | |
+| A CMOS active feedback balun-LNA with high IIP2 for wideband digital TV receivers | 50-860 | <-8.5 | 17-18 | 2.5-3 | - | 30 | 1.2 |
+| A wideband inductorless LNA with local feedback and noise cancelling for low-power low-voltage applications | 200-3800 | <-10 | 16-19 | 2.8-3.4 | - | 5.7 | 1 |
+| A 0.008 mm2 1-6.2 GHz Receiver Front-End with Inverter–Base Shunt-Feedback Balun-LNA | 1000-6200 | <-10 | 48.2 | 3.4-4.2 | - | 22.2 | 1.8 |
+| A PVT Insensitive Noise Canceling Balun-LNA for TV Receiver Application | 10-1000 | <-10 | 14.5 | 2.5 | - | 3.6 | 1.2 |
+| A 0.061-mm2 1-11GHz noise-cancelling low-noise amplifier employing active feedforward with simultaneous current and noise reduction | 1000-11000 | <-10 | 14-17 | 3.5-5.5 | - | 9 | 1.2 |
+| Reference [30] of "Wideband Balun-LNA Employing gm-Boosting Feedback Technique and CBLD Circuit for Digital Televisions Tuner Application" | 20-2000 | <-10 | 18.5 | 2.5-3.5 | - | 4.1 | 1 |
+| A 50-MHz–1-ghz 2.3-dB NF Noisecancelling Balun-LNA Employing a Modified Current-Bleeding Technique and Balanced loads | 50-1000 | <-10 | 24-30 | 2.2-3.3 | - | 19.8 | 2.2 |
+| Broadband balun-LNA employing local feedback gm-boosting technique and balanced loads for low-power low-voltage applications | 50-1300 | <-10 | 24-27.5 | 2.3-3 | - | 5.7 | 1 |
+| A broadband PVT-insensitive all-nMOS noise-cancelling balun-LNA for subgigahertz wireless communication applications | 100-1000 | <-10 | 14 | 2.4 | - | 2.7 | 1.2 |
+| An inductorless wideband gm-boosted balun LNA with nMOS-pMOS configuration and capability coupled loads for sub-GHz IOT applications | 130-930 | <-10 | 16.6-19.6 | 3.6-5 | - | 3 | 1.8 |
+| A Low-Power Inductor-Less Linear Wideband CMOS Balun-LNA Using Current Reuse And Linearity Techniques (simulated) | 300-5000 | <-11 | 15.4-16.1 | 3.25-3.7 | +5 | 2.97 | 1.2 |
+| *Listed in Table II of that paper* | | | | | | | |
+| A UWB CMOS Low-Noise Amplifier with Noise Reduction and Linearity Improvement Techniques (simulated) | 2400-10400 | <-11.2 | 9.5 | 3.5 | +13.1 | 14.8 | 1.2 |
+| A 50-MHz-1-GHz 2.3-dB NF Noise-Cancelling Balun-LNA Employing a Modified Current-Bleeding Technique and Balanced Loads (measured) | 50-1000 | <-10 | 24-30 | 2.3-3.3 | -1.7 | 19.8 | 2.2 |
+| A Low Power Wideband Balun-LNA Employing Local Feedback, Modified Current-Bleeding Technique, and Balanced Loads (simulated) | 650-8500 | <-13 | 17 | 2.75-3.5 | -1.358 | 7.4 | 1 |
+| An inductor-less CMOS broadband balun gm-boosting LNA exploiting noise cancellation techniques (measured) | 100-6000 | <-10 | 15.5 | 3-4 | +1.5 | 14 | 1.8 |
+| Broadband Balun-LNA Employing Local Feedback gm-Boosting Technique and Balanced Loads for Low-Power Low-Voltage Applications (measured) | 50-2100 | - | 24-27.5 | 2.3-3 | -2.2 | 5.7 | 1 |
+| A Wideband Differential Linear Low-Noise Transconductance Amplifier With Active-Combiner Feedback in Complementary MGTR Configurations (measured) | 100-3100 | - | 7.2 | 2.5-3.4 | +17.8 | 23.9 | 1.8 |
+| An Inductorless Wideband Gm-Boosted Balun LNA With nMOS-pMOS Configuration and Capacitively Coupled Loads for Sub-GHz IoT Applications (measured) | 700-2200 | - | 21.9-26.8 | 2.9-3.8 | +11.4 | 15.1 | 1 |
+| A Blocker-Tolerant Receiver Front End Employing Dual-Band N-Path Balun-LNA for 5G New Radio Cellular Applications (simulated) | 130-930 | <-10 | 16.6-19.6 | 3.6-5 | -8.5 | 3 | 1.8 |
+| A Reconfigurable Balun-LNA and Tunable Filter With Frequency-Optimized Harmonic Rejection for Sub-GHz and 2.4 GHz IoT Receivers (measured) | 50-700 | - | 26.5 | <4.25 | -11.5 | 33.6 | 1.2 |
+| An Inductorless Low Power Wideband Push-Pull Balun LNA with Dual Stage Noise Cancellation and IIP2/IIP3 Linearity Modes for Sub-GHz Wireless Applications (measured) | 65-840 | <-10 | 12.5-15.5 | 3.2-5 | +8.3 | 6.4 | 1.8 |
+| A Linear Wideband CMOS Balun-LNA With Balanced Loads (simulated) | 470-3300 | <-10 | 19.45-22 | 2.57-3.5 | +2.81 | 12.5 | 1.5 |
+| Reference [18] of "A Low-Power Inductor-Less Linear Wideband CMOS Balun-LNA Using Current Reuse And Linearity Techniques" (measured) | 2100-5200 | <-10 | 12.7-15.7 | 1.46-1.96 | - | 16 | 1 |
+| This work (extracted core; IIP3 from the model) | 48-864 | <-9.17 | 20.1-21.3 | 4.1-6.0 | -5.5 to +0.5 | 10.8 | 1.8 (1.62 to 1.98) |
+
+Notes on the table:
+
+- Titles are given as each paper's reference list prints them, so a work listed by both papers can
+  be spelled differently. Two works are cited by reference number because their titles name a
+  process.
+- The first paper's Table I gives voltage gain and no IIP3, and does not say which rows are
+  measured. Its own row is simulated (Section IV). Its text gives the band as 48 to 864 MHz, while
+  its Table I prints 0.04 to 0.864 GHz.
+- The second paper's Table II gives S21 as the gain, and its own band is the -1 dB gain bandwidth.
+  Its row for the N-path balun-LNA carries the same band, S11, gain, NF, power and supply as the
+  first paper gives for its reference [44].
+- Not every listed work is inductorless or covers the TV band. They are the works that the two
+  papers compare against.
