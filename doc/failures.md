@@ -181,3 +181,20 @@ the fixtures the floor fell only to about -117 dBV, still linear in the input, a
 tail of the 1 nF DC block after the tones start (a 100 ns time constant in a 100 ns window). Fix: the
 two-tone run drives the model alone through 50 ohm and a 1 uF block. The floor is now below -170 dBV
 and the IM3 slope is 3.00.
+
+## IIP3 of a cubic-only model
+
+With third-order terms alone the model read IIP3 +7.1 dBm at tt, and a two-tone run on the extracted
+core at the same levels read about +2 dBm. The cubic terms of the two paths have opposite signs, so
+their IM3 partly cancels at the output, while the transistors also make IM3 from second-order
+products mixed again. Fix: second-order terms on the input and on each path, from the same DC sweep.
+The model now reads 4.6 to 4.7 dB below the transistors at tt and ss_cold, because its second-order
+products are 2 to 4 dB stronger than theirs. We kept the pessimistic model.
+
+## Operating point of the input polynomial
+
+A plain polynomial on the pin current has a second root where G_M v + G3_IN v^3 = 0, near 1.7 V at
+tt, and with the DC block open the operating point landed there and the transient failed at once.
+Bounding the terms with a tanh let the operating point fail to converge at ss_hot with the pad
+diodes on the pin, and distorted the IM3 slope. Fix: the input polynomial acts on the pin voltage
+less its 100 kHz low pass, so it carries no DC and the pin has one operating point.
