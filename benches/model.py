@@ -5,8 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from bench_deck import ROOT, body, corner_header, netlist, simulate
 
 sys.path.insert(0, str(ROOT))
@@ -128,12 +126,11 @@ def transistors(folder):
     deck = body("ac.sp", **{PINS[0]: PINS[1]})
     lines = ["op", *(f"let {name} = {node}" for name, node in LEVELS.items()), "let idd = -i(vdd)",
              "print " + " ".join(LEVELS) + " idd", AC_SWEEP, WRITE + "wrdata whole_ac.txt v(rf_in) v(out_p) v(out_n)"]
-    for code, (bit1, bit0) in (("3", ("{vdd}", "{vdd}")), ("0", ("0", "0"))):
-        vdd = os.environ["SIGNOFF_VDD"]
-        lines += [f"alter vt1l dc = {bit1.replace('{vdd}', vdd)}", f"alter vt0l dc = {bit0.replace('{vdd}', vdd)}",
-                  "ac lin 1 400e6 400e6", f"let gain_code{code} = db(abs((v(out_p) - v(out_n)) / v(rf_in)))",
-                  f"print gain_code{code}"]
-    lines += ["alter vt1l dc = " + os.environ["SIGNOFF_VDD"], "alter vt0l dc = 0", "alter venl dc = 0", "op",
+    high = os.environ["SIGNOFF_VDD"]
+    for code, level in (("3", high), ("0", "0")):
+        lines += [f"alter vt1l dc = {level}", f"alter vt0l dc = {level}", "ac lin 1 400e6 400e6",
+                  f"let gain_code{code} = db(abs((v(out_p) - v(out_n)) / v(rf_in)))", f"print gain_code{code}"]
+    lines += [f"alter vt1l dc = {high}", "alter vt0l dc = 0", "alter venl dc = 0", "op",
               "let idd_off = -i(vdd)", "print idd_off"]
     deck = re.sub(r"(?ms)^\.control.*?^\.endc", lambda _: control(*lines), deck)
     log = simulate("whole", corner_header() + netlist() + deck, folder)
