@@ -1,7 +1,7 @@
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile cells/xschemrc
 CELLS = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 
-.PHONY: all netlist model run test pytest signoff sensitivity plots clean
+.PHONY: all netlist model run test pytest signoff sensitivity records plots clean
 export OPENBLAS_NUM_THREADS = 1
 export MPLBACKEND = Agg
 VENV = build/venv
@@ -87,6 +87,12 @@ signoff: $(PYTHON) netlist layout model
 sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 	signoff sim signoff/balun_lna.toml sensitivity --corner tt --samples 0 --schematic --out build/signoff/sensitivity
 	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
+
+# MODEL RECORDS
+# IIP3 over the band, P1dB and IIP3 of the model at the five corners, with a transistor check at tt and
+# ss_cold, into doc/records.md. Not part of CI.
+records: $(PYTHON) netlist layout model
+	$(PYTHON) benches/records.py
 
 # PLOTS
 # Drawn from whatever signoff run of balun_lna is in build/signoff, so run 'make signoff' first.

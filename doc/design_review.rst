@@ -207,12 +207,13 @@ while the behavioural model was built, kept in the same form.
        than 0.1 and 0.3 from 1 and 3.
      - ``model`` at every corner; pytest test_intercept_refuses_a_floor
    * - 27
-     - The model's IIP3 is an extrapolation of polynomial terms taken from DC, and M_CG cuts off at
-       about 38 mV at the pin node at tt, which two tones of about -25 dBm reach at their peaks.
+     - The model's IIP3 is an extrapolation of polynomial terms taken from DC, and a polynomial
+       cannot show compression.
      - medium
-     - A two-tone run on the transistors (extracted core, the same source and levels) stands beside
-       the model's figure in the datasheet. Not in CI.
-     - two-tone on the transistors at tt and ss_cold, doc/datasheet.md
+     - ``make records`` repeats the two-tone test on the extracted core at tt and ss_cold and sweeps
+       its compression at tt. The model reads 4.5 to 4.6 dB below the transistors and gives no
+       P1dB, and the datasheet gives both. Not in CI.
+     - ``make records``; doc/records.md
    * - 28
      - A slip in a leaf schematic after the layout is drawn reaches the model, whose block parameters
        come from the schematics, but none of the rows on the extracted core.

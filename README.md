@@ -82,7 +82,7 @@ make layout       # draw lna_core with layout/lna_core.tcl into build/layout
 make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
 make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
 make model        # compile model/balun_lna.va with OpenVAF into build/model
-make records      # IIP3 over the band, compression and IIP3 at every corner on the model, into doc/records.md (not in CI)
+make records      # IIP3 over the band, compression and IIP3 on the model, and a transistor check, into doc/records.md (not in CI)
 ```
 
 Both targets make the Python environment in build/venv from the pinned packages of

@@ -123,21 +123,22 @@ transient floor would otherwise sit above the IM3 of the lower levels (doc/failu
 
 The model's IIP3 comes mostly from its second-order terms. The second-order current of the input,
 flowing into the source, puts the difference and sum frequencies on the pin, and the paths' own
-second-order terms mix them back onto 390 and 420 MHz. We held the model's figure against a two-tone
-run on the transistors, which is not part of CI. It drives the extracted core with bias_gm through
-50 ohm and a 1 uF block, without the pad and mixer fixtures, at the same three levels.
+second-order terms mix them back onto 390 and 420 MHz. `make records` (not part of CI) repeats the
+two-tone test on the transistors, the extracted core with the bias_gm schematic driven as the model
+is, and adds a one-tone compression sweep (doc/records.md).
 
-| Corner | IIP3, transistors | IIP3, model | Slopes on the transistors |
-|---|---|---|---|
-| tt | +2.0 dBm | -2.6 dBm | 1.00 and 3.01 |
-| ss_cold | -0.8 dBm | -5.5 dBm | 1.00 and 2.73 |
+| Corner | IIP3, extracted | IIP3, model | P1dB at 400 MHz, extracted | P1dB, model |
+|---|---|---|---|---|
+| tt | +2.0 dBm | -2.5 dBm | -11.0 dBm | failed |
+| ss_cold | -0.8 dBm | -5.5 dBm | not run | failed |
 
-The model reads 4.6 to 4.7 dB low. Its second-order products at the output are 2 to 4 dB above the
+The model reads 4.5 to 4.6 dB low. Its second-order products at the output are 2 to 4 dB above the
 transistors' (at -35 dBm and tt the differential output at 10 MHz reads -58 dBV on the model and
 -62.5 dBV on the transistors), and IM3 that comes from them goes as their square. The model is
-therefore pessimistic for IIP3, and we left it so. Note also that M_CG cuts off at about 38 mV at the
-pin node at tt (0.67 mA over 17.4 mS), which two tones of about -25 dBm reach at their peaks, so
-neither figure extends to higher levels. doc/records.md has the longer records on the model.
+therefore pessimistic for IIP3, and we left it so. Its polynomial does not compress, so the model
+gives no P1dB: at ss_cold and ff_cold its gain rises with level, and at the other corners the run
+stops between -12 and -10 dBm with too small a time step at RF_IN. The
+transistors hold their gain to -20 dBm and compress 1 dB at -11.0 dBm at tt.
 
 ## Plots
 
@@ -169,8 +170,8 @@ doc/plots.py draws the plots from the same `signoff run` (`make plots`):
 Two circuit faults and one layout fault are planted in CI. A VCAS_P replica resistor drawn short
 (tests/faults/cascode_bias_short.patch) is caught by the saturation row. Bleeders sized for N = 4
 in the cs_bleed schematic (tests/faults/bleed_ratio_model.patch) are caught by the model's agreement
-row. In runs of the patched copy at each corner they moved the model's gain 0.6 to 0.9 dB from the
-drawn core's at four corners, and by less than 0.01 dB at ff_hot. A cascode drawn
+row. In `signoff sim` runs of the model bench on a patched copy, outside CI, they moved the model's
+gain 0.6 to 0.9 dB from the drawn core's at four corners, and by less than 0.01 dB at ff_hot. A cascode drawn
 at L = 0.15 um (tests/faults/cascode_length_layout.patch) is caught by LVS.
 
 ## Changes from the published 2.8 V form

@@ -188,7 +188,7 @@ With third-order terms alone the model read IIP3 +7.1 dBm at tt, and a two-tone 
 core at the same levels read about +2 dBm. The cubic terms of the two paths have opposite signs, so
 their IM3 partly cancels at the output, while the transistors also make IM3 from second-order
 products mixed again. Fix: second-order terms on the input and on each path, from the same DC sweep.
-The model now reads 4.6 to 4.7 dB below the transistors at tt and ss_cold, because its second-order
+The model now reads 4.5 to 4.6 dB below the transistors at tt and ss_cold, because its second-order
 products are 2 to 4 dB stronger than theirs. We kept the pessimistic model.
 
 ## Operating point of the input polynomial
