@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from balunlna import tran
 from balunlna.spicedata import DataError
 
 SOURCE_OHM = 50.0
@@ -63,15 +64,18 @@ def tone_amplitude(time, wave, freq, window):
     periods = round(window * freq)
     if periods < 1 or abs(window * freq - periods) > 1e-6:
         raise DataError(f"tone: {freq:.4g} Hz has no whole number of periods in {window:.4g} s")
-    grid = np.linspace(time[-1] - window, time[-1], 64 * periods, endpoint=False)
-    sampled = np.interp(grid, time, wave)
-    phase = 2 * np.pi * freq * grid
-    return float(2 * abs(np.mean(sampled * np.exp(-1j * phase))))
+    grid = np.linspace(time[-1] - window, time[-1], tran.POINTS_PER_PERIOD * periods, endpoint=False)
+    return float(tran.tone_amplitude(grid, np.interp(grid, time, wave), freq))
 
 
 def available_dbm(amplitude, source_ohm=SOURCE_OHM):
     """Available power of a tone whose open-circuit amplitude is given, behind source_ohm."""
     return 10 * math.log10(amplitude ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def source_amplitude(dbm, source_ohm=SOURCE_OHM):
+    """Open-circuit amplitude of a tone of the given available power behind source_ohm."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
 
 
 def intercept_dbm(input_dbm, fundamental_db, third_db, slope_tolerance=0.3):

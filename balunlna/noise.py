@@ -10,6 +10,11 @@ from balunlna.spicedata import DataError
 BAND = (48e6, 864e6)
 
 
+def nf_curve_db(inoise, rs=50.0, t0=290.0):
+    """Noise figure at each point of an input-referred noise density (V/sqrt(Hz)) of a source behind rs."""
+    return 10 * np.log10(np.asarray(inoise) ** 2 / (4 * BOLTZMANN * t0 * rs))
+
+
 def nf_db(freq, inoise, rs=50.0, t0=290.0, band=BAND):
     """Largest noise figure in band from the input-referred noise density (V/sqrt(Hz)) of a source behind rs."""
     freq, (inoise,) = spicedata.sweep(freq, inoise=inoise)
@@ -20,8 +25,7 @@ def nf_db(freq, inoise, rs=50.0, t0=290.0, band=BAND):
     spicedata.check_cover(freq, band)
 
     _, density = spicedata.over_band(freq, band, inoise)
-    factor = density ** 2 / (4 * BOLTZMANN * t0 * rs)
-    return float(10 * np.log10(factor.max()))
+    return float(nf_curve_db(density, rs, t0).max())
 
 
 def main(argv=None):

@@ -18,7 +18,6 @@ SWEEP_V = 0.02        # transfer curve, either side of the operating point
 TONES = (400e6, 410e6)
 TONE_DBM = (-35.0, -30.0, -25.0)
 WINDOW = 100e-9      # one period of the tone spacing
-LEAVES = ("gate_couple", "cg_boost", "cs_bleed", "cascode_load")
 LEVELS = {"rf_in": "v(rf_in)", "d_cg": "v(xlna.x1.xcore.d_cg)", "x": "v(xlna.x1.xcore.x)",
           "out_p": "v(out_p)", "out_n": "v(out_n)", "amp": "v(xlna.amp)", "ib_cs": "v(xlna.x1.ib_cs)", "ib_cg": "v(xlna.x1.ib_cg)",
           "ib_amp": "v(xlna.x1.ib_amp)", "vcas_p": "v(xlna.x1.vcas_p)", "vcas_n": "v(xlna.x1.vcas_n)"}
@@ -94,22 +93,22 @@ def wiring(text):
 
 
 def leaves():
-    """The schematic leaves of lna_core with the extracted capacitors of the bench's lna_core.
-
-    xschem comments out the .subckt lines of a cell netlisted alone, so they are restored here.
-    """
+    """The schematic of lna_core (the LVS netlist that make builds) with the extracted capacitors in its leaves."""
     caps = wiring(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    text = []
-    for leaf in LEAVES:
-        path = ROOT / "build" / "netlist" / f"{leaf}.spice"
-        if not path.exists():
-            raise SystemExit(f"model: {path} is missing; run make netlist")
-        for line in path.read_text().splitlines():
-            line = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", line)
-            if line.lower().startswith(".ends"):
-                text += caps.get(leaf, [])
-            if line.strip().lower() != ".end":
-                text.append(line)
+    path = ROOT / "build" / "netlist" / "lna_core.spice"
+    if not path.exists():
+        raise SystemExit(f"model: {path} is missing; run make layout")
+    text, cell = [], None
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] == [".ends"]:
+            text += caps.get(cell, [])
+        text.append(line)
+    missing = set(caps) - set(re.findall(r"(?im)^\.subckt (\S+)", "\n".join(text)))
+    if missing:
+        raise SystemExit(f"model: no .subckt {', '.join(sorted(missing))} in {path}")
     return "\n".join(text) + "\n"
 
 
@@ -308,34 +307,45 @@ def model_s11(folder, card):
     return sp.measure(*sp.load(where))[0]
 
 
-def model_iip3(folder, card):
-    """Two tones of equal available power at 400 and 410 MHz; the IM3 products are at 390 and 420 MHz.
+def model_circuit(card):
+    return f"{card}\n.include {ROOT}/benches/fixtures.spice\nnlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
+
+
+def transients(name, folder, circuit, settings):
+    """Differential output of one two-tone transient per parameter setting, all in one deck.
 
     The pad and mixer fixtures are left out. Their diodes and switches are not in the model, and in
     a transient they leave a floor near -80 dBV at every frequency, above the IM3 of the lower levels.
     The DC block is 1 uF. With 1 nF its charging tail after the tones start lasts the whole record
-    and leaks into the IM3 bins about 95 dB under the tones.
+    and leaks into the IM3 bins about 95 dB under the tones. The first setting goes on the .param
+    line and later ones through alterparam and reset, so a deck of one run is not parsed twice.
     """
-    deck = (f"{card}\n.include {ROOT}/benches/fixtures.spice\n.param amplitude=1m\n"
-            "vdd vdd 0 {vdd}\n"
-            f"nlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
-            "xen vdd en pin_drive\nxtrim1 vdd trim1 pin_drive\nxtrim0 0 trim0 pin_drive\n"
-            "vs src mid dc 0 sin(0 {amplitude} 400e6)\nvs2 mid 0 dc 0 sin(0 {amplitude} 410e6)\n"
+    values = {"amplitude": 1e-3, "second": 1e-3, "low": TONES[0], "high": TONES[1]} | settings[0]
+    deck = (circuit + ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
+            + f"\nvdd vdd 0 {{vdd}}\n{PINS[0]}\n"
+            "vs src mid dc 0 sin(0 {amplitude} {low})\nvs2 mid 0 dc 0 sin(0 {second} {high})\n"
             "rs src blk 50\ncblk blk rf_in 1u\n"
             ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n")
-    amplitudes = [math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)) for dbm in TONE_DBM]
     lines = []
-    for number, amplitude in enumerate(amplitudes):
-        lines += [f"alterparam amplitude = {amplitude:.6g}", "reset", "tran 5p 200n 99n 5p",
-                  WRITE + f"wrdata tones{number}.txt v(out_p) v(out_n)"]
-    simulate("model_tones", corner_header() + deck + control(*lines), folder)
-    fundamental, third = [], []
-    for number in range(len(amplitudes)):
-        time, vp, vn = spicedata.load(folder / f"tones{number}.txt", "time", ["v(out_p)", "v(out_n)"],
+    for number, values in enumerate(settings):
+        if number:
+            lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()] + ["reset"]
+        lines += ["tran 5p 200n 99n 5p", WRITE + f"wrdata {name}{number}.txt v(out_p) v(out_n)"]
+    simulate(name, corner_header() + deck + control(*lines), folder)
+    waves = []
+    for number in range(len(settings)):
+        time, vp, vn = spicedata.load(folder / f"{name}{number}.txt", "time", ["v(out_p)", "v(out_n)"],
                                       complex_values=False)
-        out = vp - vn
-        fundamental.append(20 * math.log10(model.tone_amplitude(time, out, TONES[0], WINDOW)))
-        third.append(20 * math.log10(model.tone_amplitude(time, out, 2 * TONES[0] - TONES[1], WINDOW)))
+        waves.append((time, vp - vn))
+    return waves
+
+
+def model_iip3(folder, card):
+    """Two tones of equal available power at 400 and 410 MHz; the IM3 products are at 390 and 420 MHz."""
+    settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in TONE_DBM]
+    waves = transients("model_tones", folder, model_circuit(card), settings)
+    fundamental = [20 * math.log10(model.tone_amplitude(*wave, TONES[0], WINDOW)) for wave in waves]
+    third = [20 * math.log10(model.tone_amplitude(*wave, 2 * TONES[0] - TONES[1], WINDOW)) for wave in waves]
     return model.intercept_dbm(TONE_DBM, fundamental, third)
 
 

@@ -9,14 +9,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as bench  # noqa: E402
-from bench_deck import ROOT, corner_header, simulate  # noqa: E402
-from balunlna import model, spicedata  # noqa: E402
+from bench_deck import ROOT  # noqa: E402
+from balunlna import model  # noqa: E402
 from balunlna.spicedata import DataError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LOW_TONES = (50e6, 100e6, 200e6, 400e6, 600e6, 850e6)
-SPACING = 10e6
-SPOT = 400e6
+SPOT, SPACING = bench.TONES[0], bench.TONES[1] - bench.TONES[0]
 SWEEP_DBM = tuple(range(-30, 11))
 STRETCH_DBM = -10.0
 CHECK_CORNERS = ("tt", "ss_cold")         # two-tone check on the transistors
@@ -26,8 +25,6 @@ AHEAD = 2                                  # transistor sweep levels in flight
 RECORDS = ROOT / "build" / "records"
 NOTE = ROOT / "doc" / "records.md"
 
-RUN = "tran 5p 200n 99n 5p"
-
 # WHOLE PERIODS
 for low in LOW_TONES:
     for freq in (low, low + SPACING, low - SPACING, low + 2 * SPACING):
@@ -36,40 +33,6 @@ for low in LOW_TONES:
 
 
 # MODEL RUNS
-
-def amplitude(dbm):
-    return math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
-def model_circuit(card):
-    return f"{card}\n.include {ROOT}/benches/fixtures.spice\nnlna rf_in out_p out_n en trim0 trim1 vdd 0 {bench.CARD}\n"
-
-
-def transients(name, folder, circuit, settings):
-    """Differential output of one transient per parameter setting, all in one deck.
-
-    The first setting goes on the .param line and later ones through alterparam and reset, so a deck
-    of one run is not parsed twice.
-    """
-    values = {"amplitude": 1e-3, "second": 1e-3, "low": 400e6, "high": 410e6} | settings[0]
-    deck = (circuit + ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
-            + f"\nvdd vdd 0 {{vdd}}\n{bench.PINS[0]}\n"
-            "vs src mid dc 0 sin(0 {amplitude} {low})\nvs2 mid 0 dc 0 sin(0 {second} {high})\n"
-            "rs src blk 50\ncblk blk rf_in 1u\n"
-            ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n")
-    lines = []
-    for number, values in enumerate(settings):
-        if number:
-            lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()] + ["reset"]
-        lines += [RUN, bench.WRITE + f"wrdata {name}{number}.txt v(out_p) v(out_n)"]
-    simulate(name, corner_header() + deck + bench.control(*lines), folder)
-    waves = []
-    for number in range(len(settings)):
-        stamps, vp, vn = spicedata.load(folder / f"{name}{number}.txt", "time", ["v(out_p)", "v(out_n)"],
-                                        complex_values=False)
-        waves.append((stamps, vp - vn))
-    return waves
-
 
 def level_db(wave, freq):
     return 20 * math.log10(model.tone_amplitude(*wave, freq, bench.WINDOW))
@@ -82,9 +45,9 @@ def trouble(folder, deck):
 
 
 def band(folder, circuit):
-    settings = [{"low": low, "high": low + SPACING, "amplitude": amplitude(dbm), "second": amplitude(dbm)}
+    settings = [{"low": low, "high": low + SPACING, "amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)}
                 for low in LOW_TONES for dbm in bench.TONE_DBM]
-    waves = iter(transients("band", folder, circuit, settings))
+    waves = iter(bench.transients("band", folder, circuit, settings))
     found = {}
     for low in LOW_TONES:
         runs = [next(waves) for _ in bench.TONE_DBM]
@@ -105,8 +68,8 @@ def compression(folder, circuit):
     gain = []
     for number, dbm in enumerate(SWEEP_DBM):
         try:
-            wave, = transients(f"sweep{number}", folder, circuit,
-                               [{"low": SPOT, "amplitude": amplitude(dbm), "second": 0}])
+            wave, = bench.transients(f"sweep{number}", folder, circuit,
+                               [{"low": SPOT, "amplitude": model.source_amplitude(dbm), "second": 0}])
         except SystemExit as error:
             reached = f", the gain had changed {gain[-1] - gain[0]:+.2f} dB at {dbm - 1:+d} dBm" if gain else ""
             raise SystemExit(f"P1dB sweep at {dbm:+d} dBm{trouble(folder, f'sweep{number}')}{reached}: {error}")
@@ -157,7 +120,7 @@ def transistor_levels(name, deck, setting, tones):
     try:
         circuit = transistor_circuit(name)
         folder.mkdir(exist_ok=True)
-        wave, = transients(deck, folder, circuit, [setting])
+        wave, = bench.transients(deck, folder, circuit, [setting])
         return [level_db(wave, freq) for freq in tones]
     except subprocess.TimeoutExpired:
         return f"{deck}: ngspice ran past 600 s; see {folder / deck}.log"
@@ -167,12 +130,12 @@ def transistor_levels(name, deck, setting, tones):
 
 def tone_job(name, number):
     dbm = bench.TONE_DBM[number]
-    setting = {"low": SPOT, "high": SPOT + SPACING, "amplitude": amplitude(dbm), "second": amplitude(dbm)}
+    setting = {"low": SPOT, "high": SPOT + SPACING, "amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)}
     return transistor_levels, name, f"tones{number}", setting, (SPOT, SPOT - SPACING)
 
 
 def sweep_job(number):
-    setting = {"low": SPOT, "amplitude": amplitude(CHECK_SWEEP_DBM[number]), "second": 0}
+    setting = {"low": SPOT, "amplitude": model.source_amplitude(CHECK_SWEEP_DBM[number]), "second": 0}
     return transistor_levels, "tt", f"sweep{number}", setting, (SPOT,)
 
 
@@ -252,7 +215,7 @@ def corner(name):
     folder = out / "records"
     folder.mkdir(exist_ok=True)
     card = (run / "balun_lna.card").read_text().strip()
-    circuit = model_circuit(card)
+    circuit = bench.model_circuit(card)
     for key, record, given, failed in (("band", band, circuit, lambda cause: {low: cause for low in LOW_TONES}),
                                        ("compression", compression, circuit, lambda cause: (cause, None)),
                                        ("iip3", spot_iip3, card, lambda cause: cause)):

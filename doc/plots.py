@@ -54,11 +54,6 @@ def bench_folder(run, bench, corner, files):
     return folder
 
 
-def nf_curve_db(inoise, rs=50.0, t0=290.0):
-    # noise.nf_db reports only the largest value in band, so the curve repeats its factor
-    return 10 * np.log10(inoise ** 2 / (4 * noise.BOLTZMANN * t0 * rs))
-
-
 def corner_curves(run, corner):
     """Gain, NF and S11 curves of one corner with the worst in-band figures of the bench modules."""
     folder = bench_folder(run, "ac", corner, ["ac.txt"])
@@ -68,7 +63,7 @@ def corner_curves(run, corner):
 
     folder = bench_folder(run, "noise", corner, ["noise.txt"])
     freq, inoise = spicedata.load(folder / "noise.txt", "frequency", ["inoise_spectrum"], complex_values=False)
-    nf = (freq, nf_curve_db(inoise))
+    nf = (freq, noise.nf_curve_db(inoise))
     nf_db = noise.nf_db(freq, inoise)
 
     folder = bench_folder(run, "sp", corner, ["sp1.txt", "sp2.txt", "sp3.txt"])

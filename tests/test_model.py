@@ -97,8 +97,9 @@ def test_intercept_refuses_a_floor():
         model.intercept_dbm(levels[:1], levels[:1], levels[:1])
 
 
-def test_available_power():
+def test_available_power_and_its_inverse():
     assert model.available_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
+    assert model.available_dbm(model.source_amplitude(-27.0)) == pytest.approx(-27.0)
 
 
 def test_card_line():

@@ -6,7 +6,7 @@ the five corners. Every figure is from the model and is tagged model, except in 
 at the end, where the figures of the transistors are tagged extracted. The records are kept out of
 CI and are made with `make records` (benches/records.py), which takes the card of each corner from
 `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out build/records/CORNER`.
-The run that wrote this note took 5.9 min with at most three ngspice runs at a time.
+The run that wrote this note took 6.7 min with at most three ngspice runs at a time.
 
 The model is driven as in the two-tone run of the model bench. A 50 ohm source feeds RF_IN through
 a 1 uF DC block, and EN and the trim pins (code 2) are set through pin_drive. The pad and mixer
