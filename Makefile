@@ -89,10 +89,20 @@ sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 	cp build/signoff/sensitivity/spec/sensitivity/tt/sensitivity.csv build/sensitivity.csv
 
 # MODEL RECORDS
-# IIP3 over the band, P1dB and IIP3 of the model at the five corners, with a transistor check at tt and
-# ss_cold, into doc/records.md. Not part of CI.
+# IIP3 over the band, P1dB and IIP3 of the model at the five corners, with the transistors' IIP3 and P1dB at
+# every corner, into doc/records.md. Not part of CI.
 records: $(PYTHON) netlist layout model
 	$(PYTHON) benches/records.py
+
+# NOISE BUDGET
+# Each device's share of the noise factor at the spot frequencies of benches/noise_budget.sp, at
+# one corner (make noise-budget CORNER=ss_hot). Not part of CI.
+CORNER ?= tt
+
+.PHONY: noise-budget
+noise-budget: $(PYTHON) netlist layout model
+	signoff sim signoff/balun_lna.toml noise_budget --corner $(CORNER) --samples 0 --out build/noise-budget/$(CORNER)
+	@cat build/noise-budget/$(CORNER)/spec/noise_budget/$(CORNER)/noise_budget.md
 
 # PLOTS
 # Drawn from whatever signoff run of balun_lna is in build/signoff, so run 'make signoff' first.
