@@ -25,6 +25,29 @@ def taylor_coefficients(v, i, order=5):
     return float(coefficients[1]), float(coefficients[2]), float(coefficients[3])
 
 
+# OUTPUT KNEE
+
+def knee_voltage(out, inner, slope=0.5):
+    """Output level at which the cascode leaves saturation, from a DC sweep of its drain at a fixed current.
+
+    Swept down from the top, the cascode's source (inner) stays put while it is saturated and follows
+    the drain once it is not. The knee is where d(inner)/d(out) first reaches slope, linear between points.
+    """
+    out, inner = np.asarray(out, float), np.asarray(inner, float)
+    if out.shape != inner.shape or out.size < 8 or np.any(np.diff(out) <= 0) or not np.all(np.isfinite(inner)):
+        raise DataError("knee: need a rising sweep with one finite level each")
+    follow = np.diff(inner) / np.diff(out)
+    middle = 0.5 * (out[1:] + out[:-1])
+    if follow[-1] >= slope:
+        raise DataError(f"knee: the cascode is not saturated at the top of the sweep ({out[-1]:.3g} V)")
+    below = np.flatnonzero(follow >= slope)
+    if not below.size:
+        raise DataError(f"knee: the cascode stays saturated down to {out[0]:.3g} V")
+    step = below[-1]
+    share = (slope - follow[step]) / (follow[step + 1] - follow[step])
+    return float(middle[step] + share * (middle[step + 1] - middle[step]))
+
+
 # PATH LAG
 
 def lag_seconds(transfer, freq):
@@ -78,11 +101,11 @@ def source_amplitude(dbm, source_ohm=SOURCE_OHM):
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
 
 
-def intercept_dbm(input_dbm, fundamental_db, third_db, slope_tolerance=0.3):
+def intercept_dbm(input_dbm, fundamental_db, third_db, one_tolerance=0.1, three_tolerance=0.3):
     """Input intercept of the slope-1 and slope-3 lines through the tone and IM3 levels.
 
-    The levels may be in any common reference. The measured slopes must be near 1 and 3, or the
-    levels are not in the small-signal range and the intercept is refused.
+    The levels may be in any common reference. The measured slopes must be within the tolerances of
+    1 and 3, or the levels are not in the small-signal range and the intercept is refused.
     """
     x = np.asarray(input_dbm, float)
     fundamental, third = np.asarray(fundamental_db, float), np.asarray(third_db, float)
@@ -90,7 +113,7 @@ def intercept_dbm(input_dbm, fundamental_db, third_db, slope_tolerance=0.3):
         raise DataError("intercept: need two or more input levels with one tone and IM3 level each")
     slope_one = np.polyfit(x, fundamental, 1)[0]
     slope_three = np.polyfit(x, third, 1)[0]
-    if abs(slope_one - 1) > slope_tolerance / 3 or abs(slope_three - 3) > slope_tolerance:
+    if abs(slope_one - 1) > one_tolerance or abs(slope_three - 3) > three_tolerance:
         raise DataError(f"intercept: slopes {slope_one:.2f} and {slope_three:.2f}, not 1 and 3")
     line_one = np.mean(fundamental - x)
     line_three = np.mean(third - 3 * x)

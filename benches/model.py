@@ -209,7 +209,7 @@ def transfer_curve(folder, cell, levels):
         model.taylor_coefficients(sweep, source) if cell == "cg_boost" else (0.0, 0.0, 0.0)
 
 
-def cascode_block(folder, levels):
+def cascode_block(folder, levels, cg, cs):
     """Input admittances, transfer to the outputs, output impedances and output noise of cascode_load."""
     deck = (leaves() + "vdd vdd 0 {vdd}\n"
             + f"vcas_p vcas_p 0 {levels['vcas_p']}\nvcas_n vcas_n 0 {levels['vcas_n']}\n"
@@ -235,7 +235,20 @@ def cascode_block(folder, levels):
                   f"z_p{tag}": z_p, f"z_n{tag}": z_n}
     found["s_p"] = model.norton_density(math.sqrt(printed(log, "s_p")), found["z_p"])
     found["s_n"] = model.norton_density(math.sqrt(printed(log, "s_n")), found["z_n"])
-    return found
+    return found | knees(folder, levels, cg["i_sink"], cs["i_sink"])
+
+
+def knees(folder, levels, i_p, i_n):
+    """Output levels at which each cascode of cascode_load leaves saturation, at its branch's quiescent current."""
+    deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n"
+            + f"vcas_p vcas_p 0 {levels['vcas_p']}\nvcas_n vcas_n 0 {levels['vcas_n']}\n"
+            + f"idcg d_cg 0 {i_p}\nix x 0 {i_n}\neop out_p 0 sweep 0 1\neon out_n 0 sweep 0 1\n"
+            + "xblock d_cg x vcas_p vcas_n out_p out_n vdd 0 cascode_load\n"
+            + control(f"dc vsweep 0.05 {os.environ['SIGNOFF_VDD']} 0.005",
+                      WRITE + "wrdata cascode_knee.txt v(d_cg) v(x)"))
+    simulate("cascode_knee", corner_header() + deck, folder)
+    sweep, d_cg, x = spicedata.load(folder / "cascode_knee.txt", "v-sweep", ["v(d_cg)", "v(x)"], complex_values=False)
+    return {"knee_p": model.knee_voltage(sweep, d_cg), "knee_n": model.knee_voltage(sweep, x)}
 
 
 # PARAMETERS
@@ -268,7 +281,7 @@ def parameters(levels, cg, cs, cascode):
         "S_CS": cs["s_out"] * scale_cs ** 2,
         "R_P": 1 / (1 / cascode["z_p_low"]).real, "R_N": 1 / (1 / cascode["z_n_low"]).real,
         "C_P": y_p.imag / omega, "C_N": y_n.imag / omega, "S_P": cascode["s_p"], "S_N": cascode["s_n"],
-        "I_P": cg["i_sink"], "I_N": cs["i_sink"],
+        "I_P": cg["i_sink"], "I_N": cs["i_sink"], "V_KNEE_P": cascode["knee_p"], "V_KNEE_N": cascode["knee_n"],
         "I_DD": levels["idd"] - cg["i_sink"] - cs["i_sink"], "I_OFF": max(levels["idd_off"], 0.0),
         "TRIM_G0": step0, "TRIM_G1": step1, "TRIM_REF": 2,
     }
@@ -311,12 +324,11 @@ def model_circuit(card):
     return f"{card}\n.include {ROOT}/benches/fixtures.spice\nnlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
 
 
-def transients(name, folder, circuit, settings):
+def transients(name, folder, circuit, settings, step=5e-12):
     """Differential output of one two-tone transient per parameter setting, all in one deck.
 
-    The pad and mixer fixtures are left out. Their diodes and switches are not in the model, and in
-    a transient they leave a floor near -80 dBV at every frequency, above the IM3 of the lower levels.
-    The DC block is 1 uF. With 1 nF its charging tail after the tones start lasts the whole record
+    The model bench leaves the pad and mixer fixtures out of the circuit, so that the figure is the
+    model's own. The records add the mixer loads where their tables say so. The DC block is 1 uF. With 1 nF its charging tail after the tones start lasts the whole record
     and leaks into the IM3 bins about 95 dB under the tones. The first setting goes on the .param
     line and later ones through alterparam and reset, so a deck of one run is not parsed twice.
     """
@@ -330,7 +342,7 @@ def transients(name, folder, circuit, settings):
     for number, values in enumerate(settings):
         if number:
             lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()] + ["reset"]
-        lines += ["tran 5p 200n 99n 5p", WRITE + f"wrdata {name}{number}.txt v(out_p) v(out_n)"]
+        lines += [f"tran {step:.4g} 200n 99n {step:.4g}", WRITE + f"wrdata {name}{number}.txt v(out_p) v(out_n)"]
     simulate(name, corner_header() + deck + control(*lines), folder)
     waves = []
     for number in range(len(settings)):
@@ -355,7 +367,7 @@ def main():
         levels = transistors(folder)
         cg = input_block(folder, "cg_boost", levels)
         cs = input_block(folder, "cs_bleed", levels)
-        cascode = cascode_block(folder, levels)
+        cascode = cascode_block(folder, levels, cg, cs)
         card = model.card(CARD, parameters(levels, cg, cs, cascode))
         (folder / "balun_lna.card").write_text(card + "\n")
         for word in card.split()[3:]:
@@ -364,13 +376,22 @@ def main():
         gain_db, spot_db = model_ac(folder, card)
         nf_db = model_nf(folder, card)
         s11_db = model_s11(folder, card)
-        iip3_dbm, slope_one, slope_three = model_iip3(folder, card)
     except DataError as error:
         raise SystemExit(f"model: {error}")
+
+    # A refused two-tone fit leaves iip3 unprinted, so that its row reads not measured while
+    # the agreement and small-signal rows still get their figures.
+    try:
+        iip3_dbm, slope_one, slope_three = model_iip3(folder, card)
+    except DataError as error:
+        iip3_dbm = None
+        print(f"model: no IIP3: {error}", file=sys.stderr)
+        print(f"* no IIP3: {error}")
     print(f"* transistors {levels['gain_db']:.3f} dB, model {spot_db:.3f} dB at 400 MHz")
-    print(f"* two-tone slopes {slope_one:.3f} and {slope_three:.3f}")
     print(f"gain_err_db = {abs(spot_db - levels['gain_db']):.4f}")
-    print(f"iip3_dbm = {iip3_dbm:.4f}")
+    if iip3_dbm is not None:
+        print(f"* two-tone slopes {slope_one:.3f} and {slope_three:.3f}")
+        print(f"iip3_dbm = {iip3_dbm:.4f}")
     print(f"model_gain_db = {gain_db:.4f}")
     print(f"model_nf_db = {nf_db:.4f}")
     print(f"model_s11_db = {s11_db:.4f}")

@@ -18,10 +18,13 @@ LOW_TONES = (50e6, 100e6, 200e6, 400e6, 600e6, 850e6)
 SPOT, SPACING = bench.TONES[0], bench.TONES[1] - bench.TONES[0]
 SWEEP_DBM = tuple(range(-30, 11))
 STRETCH_DBM = -10.0
-CHECK_CORNERS = ("tt", "ss_cold")         # two-tone check on the transistors
-CHECK_SWEEP_DBM = tuple(range(-30, 1, 2))  # compression check on the transistors, at tt
+CHECK_SWEEP_DBM = (-30,) + tuple(range(-20, 1, 2))  # transistor compression, reference first
+LEVEL_SETS = tuple((top - 10, top - 5, top) for top in (-25.0, -30.0, -35.0, -40.0, -45.0))
+STEPS = (5e-12, 2.5e-12)                   # transistor two-tone, then once halved
+SLOPE_TOLERANCE = 0.1                      # transistor two-tone, both slopes
+STEP_CHANGE_DB = 0.2                       # largest change of the transistor IIP3 when the step is halved
+MIXER_LOADS = "xmixp out_p vdd 0 mixer_load\nxmixn out_n vdd 0 mixer_load\n"
 SLOTS = 3                                  # ngspice runs at a time
-AHEAD = 2                                  # transistor sweep levels in flight
 RECORDS = ROOT / "build" / "records"
 NOTE = ROOT / "doc" / "records.md"
 
@@ -95,13 +98,24 @@ def spot_iip3(folder, card):
         return str(error)
 
 
+def loaded_iip3(folder, circuit):
+    """The two-tone of the model bench with the mixer loads on the outputs."""
+    settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in bench.TONE_DBM]
+    waves = bench.transients("loaded_tones", folder, circuit, settings)
+    try:
+        return model.intercept_dbm(bench.TONE_DBM, [level_db(wave, SPOT) for wave in waves],
+                                   [level_db(wave, SPOT - SPACING) for wave in waves])
+    except DataError as error:
+        return str(error)
+
+
 # TRANSISTOR RUNS
 
-def transistor_circuit(name):
+def transistor_circuit(name, loaded=True):
     """The extracted lna_core and bias_gm schematic that signoff prepared for the model bench at one corner.
 
     cells.spice must come ahead of balun_lna.spice, whose schematic lna_core ngspice then ignores as a
-    redefinition.
+    redefinition. Loaded, each output carries the mixer load of the product's benches.
     """
     out = RECORDS / name
     run = out / "spec" / "model" / name
@@ -111,16 +125,17 @@ def transistor_circuit(name):
     os.environ["SIGNOFF_HEADER"] = str(run / "header.spice")
     os.environ["SPICE_USERINIT_DIR"] = str(out / "spice")
     return (f".include {run}/cells.spice\n.include {ROOT}/spice/balun_lna.spice\n"
-            f".include {ROOT}/benches/fixtures.spice\nxlna rf_in out_p out_n en trim0 trim1 vdd 0 balun_lna\n")
+            f".include {ROOT}/benches/fixtures.spice\nxlna rf_in out_p out_n en trim0 trim1 vdd 0 balun_lna\n"
+            + (MIXER_LOADS if loaded else ""))
 
 
-def transistor_levels(name, deck, setting, tones):
+def transistor_levels(name, deck, setting, tones, step=STEPS[0], loaded=True):
     """Output levels (dB) of the given tones in one transistor run, or the cause of its failure."""
     folder = RECORDS / name / "transistors"
     try:
-        circuit = transistor_circuit(name)
+        circuit = transistor_circuit(name, loaded)
         folder.mkdir(exist_ok=True)
-        wave, = bench.transients(deck, folder, circuit, [setting])
+        wave, = bench.transients(deck, folder, circuit, [setting], step)
         return [level_db(wave, freq) for freq in tones]
     except subprocess.TimeoutExpired:
         return f"{deck}: ngspice ran past 600 s; see {folder / deck}.log"
@@ -128,30 +143,63 @@ def transistor_levels(name, deck, setting, tones):
         return str(error)
 
 
-def tone_job(name, number):
-    dbm = bench.TONE_DBM[number]
+def tone_deck(loaded, dbm, step):
+    return f"{'mixer' if loaded else 'open'}{-dbm:g}_{step * 1e12:g}ps".replace(".", "p")
+
+
+def tone_job(name, loaded, dbm, step):
     setting = {"low": SPOT, "high": SPOT + SPACING, "amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)}
-    return transistor_levels, name, f"tones{number}", setting, (SPOT, SPOT - SPACING)
+    return transistor_levels, name, tone_deck(loaded, dbm, step), setting, (SPOT, SPOT - SPACING), step, loaded
 
 
-def sweep_job(number):
+def sweep_job(name, number):
     setting = {"low": SPOT, "amplitude": model.source_amplitude(CHECK_SWEEP_DBM[number]), "second": 0}
-    return transistor_levels, "tt", f"sweep{number}", setting, (SPOT,)
+    return transistor_levels, name, f"sweep{number}", setting, (SPOT,)
 
 
-def check_iip3(name, runs):
-    """Transistor IIP3 at 400 MHz from the tone runs by number, and the cause of a failed run."""
-    for number, found in sorted(runs.items()):
-        if isinstance(found, str):
-            where = trouble(RECORDS / name / "transistors", f"tones{number}")
-            cause = f"two-tone run at {bench.TONE_DBM[number]:+g} dBm{where}: {found}"
-            return cause, cause
-    tones = [runs[number][0] for number in range(len(bench.TONE_DBM))]
-    products = [runs[number][1] for number in range(len(bench.TONE_DBM))]
+def fitted(name, loaded, levels, runs, step):
+    """IIP3 of one level set at one step, or the cause of a failed run or a refused fit."""
+    for dbm in levels:
+        if isinstance(runs[dbm, step], str):
+            where = trouble(RECORDS / name / "transistors", tone_deck(loaded, dbm, step))
+            return f"two-tone run at {dbm:+g} dBm{where}: {runs[dbm, step]}"
     try:
-        return model.intercept_dbm(bench.TONE_DBM, tones, products), None
+        return model.intercept_dbm(levels, [runs[dbm, step][0] for dbm in levels], [runs[dbm, step][1] for dbm in levels],
+                                   SLOPE_TOLERANCE, SLOPE_TOLERANCE)
     except DataError as error:
-        return str(error), None
+        return str(error)
+
+
+def two_tone(name, loaded, runs):
+    """Where the transistor two-tone of one corner stands: the runs it still needs, or its record.
+
+    A level set is fitted at the first step and then at the halved step. A set whose slopes miss at
+    either step is refused and the next, lower set is tried.
+    """
+    record = {"refused": [], "levels": None, "iip3": None, "halved": None}
+    for levels in LEVEL_SETS:
+        missing = [(dbm, STEPS[0]) for dbm in levels if (dbm, STEPS[0]) not in runs]
+        if missing:
+            return missing, record
+        found = fitted(name, loaded, levels, runs, STEPS[0])
+        if isinstance(found, str) and found.startswith("intercept:"):
+            record["refused"].append((levels, found))
+            continue
+        record["levels"], record["iip3"] = levels, found
+        if isinstance(found, str):
+            return [], record
+        missing = [(dbm, STEPS[1]) for dbm in levels if (dbm, STEPS[1]) not in runs]
+        if missing:
+            return missing, record
+        halved = fitted(name, loaded, levels, runs, STEPS[1])
+        if isinstance(halved, str) and halved.startswith("intercept:"):
+            record["refused"].append((levels, f"at {STEPS[1] * 1e12:g} ps, {halved}"))
+            record["levels"], record["iip3"] = None, None
+            continue
+        record["halved"] = halved
+        return [], record
+    record["iip3"] = "every level set was refused"
+    return [], record
 
 
 def swept(runs):
@@ -168,13 +216,13 @@ def swept(runs):
     return gain, None, True
 
 
-def check_compression(runs):
+def check_compression(name, runs):
     """Transistor P1dB at 400 MHz with the gain change at the last level, and the cause of a failed run."""
     gain, failure, _ = swept(runs)
     if failure:
         dbm = CHECK_SWEEP_DBM[len(gain)]
-        reached = f", the gain had changed {gain[-1] - gain[0]:+.2f} dB at {dbm - 2:+d} dBm" if gain else ""
-        where = trouble(RECORDS / "tt" / "transistors", f"sweep{len(gain)}")
+        reached = f", the gain had changed {gain[-1] - gain[0]:+.2f} dB at {CHECK_SWEEP_DBM[len(gain) - 1]:+d} dBm" if gain else ""
+        where = trouble(RECORDS / name / "transistors", f"sweep{len(gain)}")
         cause = f"P1dB sweep at {dbm:+d} dBm{where}{reached}: {failure}"
         return (cause, None), cause
     levels = CHECK_SWEEP_DBM[:len(gain)]
@@ -208,7 +256,8 @@ def corner(name):
     if not (run / "balun_lna.card").exists() or not (out / "spice" / ".spiceinit").exists():
         cause = f"the model bench left no card or .spiceinit, see build/records/{name}.log"
         found["broken"].append(cause)
-        return found | {"band": {low: cause for low in LOW_TONES}, "compression": (cause, None), "iip3": cause}
+        return found | {"band": {low: cause for low in LOW_TONES}, "compression": (cause, None), "iip3": cause,
+                        "loaded": cause}
 
     os.environ["SIGNOFF_HEADER"] = str(run / "header.spice")
     os.environ["SPICE_USERINIT_DIR"] = str(out / "spice")
@@ -217,8 +266,9 @@ def corner(name):
     card = (run / "balun_lna.card").read_text().strip()
     circuit = bench.model_circuit(card)
     for key, record, given, failed in (("band", band, circuit, lambda cause: {low: cause for low in LOW_TONES}),
-                                       ("compression", compression, circuit, lambda cause: (cause, None)),
-                                       ("iip3", spot_iip3, card, lambda cause: cause)):
+                                       ("compression", compression, circuit + MIXER_LOADS, lambda cause: (cause, None)),
+                                       ("iip3", spot_iip3, card, lambda cause: cause),
+                                       ("loaded", loaded_iip3, circuit + MIXER_LOADS, lambda cause: cause)):
         try:
             found[key] = record(folder, given)
         except (SystemExit, DataError) as error:
@@ -250,11 +300,47 @@ def reached(change):
 
 
 def slopes(value):
-    return "failed" if isinstance(value, str) else f"{value[1]:.3f}, {value[2]:.3f}"
+    return "failed" if isinstance(value, str) or value is None else f"{value[1]:.3f}, {value[2]:.3f}"
+
+
+def less(first, second, form="{:+.2f}"):
+    if isinstance(first, str) or isinstance(second, str) or first is None or second is None:
+        return "failed"
+    return form.format((first[0] if isinstance(first, tuple) else first) - (second[0] if isinstance(second, tuple) else second))
+
+
+def level_set(levels):
+    return "failed" if levels is None else " / ".join(f"{dbm:g}" for dbm in levels)
+
+
+def design():
+    """The commit the netlists were built from, marked when the tree differs from it."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown (git failed)"
+
+
+def transistor_rows(name, loaded, record, failures):
+    """Table row of one transistor two-tone, with its failures and refused level sets added to failures."""
+    tag = "mixer loads" if loaded else "open outputs"
+    for levels, cause in record["refused"]:
+        failures.append(f"{name}, extracted, {tag}: level set {level_set(levels)} dBm refused ({cause}), moved down.")
+    iip3, halved = record["iip3"], record["halved"]
+    if iip3 is None or (halved is None and not isinstance(iip3, str)):
+        failures.append(f"IIP3 at 400 MHz, {name}, extracted, {tag}: the runs did not all finish.")
+    elif isinstance(iip3, str):
+        failures.append(f"IIP3 at 400 MHz, {name}, extracted, {tag}: {iip3}.")
+    elif isinstance(halved, str):
+        failures.append(f"IIP3 at 400 MHz, {name}, extracted, {tag}, halved step: {halved}.")
+    elif halved is not None and abs(halved[0] - iip3[0]) > STEP_CHANGE_DB:
+        failures.append(f"IIP3 at 400 MHz, {name}, extracted, {tag}: halving the step moved it by "
+                        f"{halved[0] - iip3[0]:+.2f} dB, more than {STEP_CHANGE_DB:g} dB.")
+    return (f"{level_set(record['levels'])} | {cell(iip3)} | {slopes(iip3)} | {cell(halved)} | "
+            f"{less(halved, iip3)}")
 
 
 def note(results, check, minutes):
-    failures, band_rows, sweep_rows, spot_rows = [], [], [], []
+    failures, band_rows, sweep_rows, spot_rows, tone_rows, compression_rows = [], [], [], [], [], []
     results = {name: {key: relative(value) for key, value in found.items()} for name, found in results.items()}
     check = relative(check)
     for name, found in results.items():
@@ -268,114 +354,117 @@ def note(results, check, minutes):
         for low, value in found["band"].items():
             refused(f"IIP3 at {low / 1e6:g} MHz", value)
 
-        p1db, change = found["compression"]
+        refused("P1dB", found["compression"][0])
+        refused("IIP3 at 400 MHz", found["iip3"])
+        refused("IIP3 at 400 MHz with the mixer loads", found["loaded"])
         spot = found["iip3"]
-        distance = None if isinstance(p1db, str) or isinstance(spot, str) else spot[0] - p1db
-        sweep_rows.append(f"| {name} | {cell(p1db)} | {reached(change)} | {cell(distance)} |")
-        refused("P1dB", p1db)
-
-        refused("IIP3 at 400 MHz", spot)
         verdict = "failed" if isinstance(spot, str) else ("met" if spot[0] >= STRETCH_DBM else "missed")
         printed = "none" if found["printed"] is None else f"{found['printed']:.2f}"
         spot_rows.append(f"| {name} | {cell(spot)} | {slopes(spot)} | {printed} | {verdict} |")
 
     # TRANSISTOR CHECK
-    failures += [f"extracted, {cause}." for cause in check["broken"]]
-    check_rows = []
-    for name, value in check["iip3"].items():
-        spot = results[name]["iip3"]
-        distance = None if isinstance(value, str) or isinstance(spot, str) else spot[0] - value[0]
-        check_rows.append(f"| {name} | {cell(value)} | {slopes(value)} | {cell(spot)} | {cell(distance, '{:+.2f}')} |")
-        if isinstance(value, str) and f"{name}, {value}" not in check["broken"]:
-            failures.append(f"IIP3 at 400 MHz, {name}, extracted: {value}.")
-    p1db, change = check["compression"]
-    spot = check["iip3"]["tt"]
-    distance = None if isinstance(p1db, str) or isinstance(spot, str) else spot[0] - p1db
-    model_p1db, model_change = results["tt"]["compression"]
-    check_sweep = (f"| tt | {cell(p1db)} | {reached(change)} | {cell(distance)} | {cell(model_p1db)} "
-                   f"| {reached(model_change)} |")
-    if isinstance(p1db, str) and f"tt, {p1db}" not in check["broken"]:
-        failures.append(f"P1dB, tt, extracted: {p1db}.")
+    for name, found in check.items():
+        failures += [f"{name}, extracted: {cause}." for cause in found["broken"]]
+        model_found = results[name]
+        for loaded, key in ((True, "loaded"), (False, "iip3")):
+            record = found["two_tone"][loaded]
+            row = transistor_rows(name, loaded, record, failures)
+            tone_rows.append(f"| {name} | {'mixer loads' if loaded else 'open'} | {row} | {cell(model_found[key])} "
+                             f"| {less(model_found[key], record['iip3'])} |")
+        p1db, change = found["compression"]
+        model_p1db, model_change = model_found["compression"]
+        if isinstance(p1db, str) and p1db not in found["broken"]:
+            failures.append(f"P1dB, {name}, extracted: {p1db}.")
+        iip3 = found["two_tone"][True]["iip3"]
+        compression_rows.append(f"| {name} | {cell(p1db)} | {reached(change)} | {less(iip3, p1db)} | {cell(model_p1db)} "
+                                f"| {reached(model_change)} | {less(model_p1db, p1db)} |")
+    sweep_rows = compression_rows
 
     heads = " | ".join(f"{low / 1e6:g} MHz" for low in LOW_TONES)
     return f"""# Linearity records of the model
 
 The Verilog-A model of balun_lna (model/balun_lna.va) is fitted at each corner by the model bench,
 to the extracted lna_core with the bias_gm schematic. We record its linearity here over the band and
-the five corners. Every figure is from the model and is tagged model, except in the transistor check
-at the end, where the figures of the transistors are tagged extracted. The records are kept out of
-CI and are made with `make records` (benches/records.py), which takes the card of each corner from
-`signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out build/records/CORNER`.
-The run that wrote this note took {minutes:.1f} min with at most three ngspice runs at a time.
+the five corners, and check it against the transistors at 400 MHz. Figures of the model are tagged
+model, and those of the transistors extracted (extracted lna_core with the bias_gm schematic).
 
-The model is driven as in the two-tone run of the model bench. A 50 ohm source feeds RF_IN through
-a 1 uF DC block, and EN and the trim pins (code 2) are set through pin_drive. The pad and mixer
-fixtures are left out, because their diodes and switches are not in the model and leave a transient
-floor above the IM3 of the lower levels. Levels are available power per tone. Every transient runs
-200 ns, and the tones are read over the last 100 ns. That is one period of the 10 MHz spacing, so
-every tone and IM3 product has a whole number of periods in it.
+The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
+card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
+build/records/CORNER`. The run of `make records` that wrote this note took {minutes:.1f} min with at
+most three ngspice runs at a time, on the netlists built from commit {design()}. The
+transistors were run at 400 MHz only, and the model's band records with open outputs only.
 
-## IIP3 over the band
+## Drive
 
-Two tones 10 MHz apart at -35, -30 and -25 dBm each. The intercept is that of the slope-1 and
-slope-3 lines through the lower tone and the lower IM3 product, and it is refused when the fitted
-slopes are more than 0.1 from 1 or 0.3 from 3. The table gives IIP3 in dBm (model) by lower tone.
+A 50 ohm source feeds RF_IN through a 1 uF DC block, and EN and the trim pins (code 2) are set
+through pin_drive, as in the two-tone run of the model bench. Levels are available power per tone.
+Every transient runs 200 ns with a 5 ps step, and the tones are read over the last 100 ns. That is
+one period of the 10 MHz spacing, so every tone and IM3 product has a whole number of periods in it.
+The pad fixture is never placed. The mixer load of the product's benches (mixer_load, one switch on)
+is placed on each output where a table says so.
+
+## Model IIP3 over the band
+
+Two tones 10 MHz apart at -35, -30 and -25 dBm each, open outputs. The intercept is that of the
+slope-1 and slope-3 lines through the lower tone and the lower IM3 product. It is refused when the
+fitted slopes are more than 0.1 from 1 or 0.3 from 3. The table gives IIP3 in dBm (model) by lower
+tone.
 
 | Corner | {heads} |
 |---|{'---|' * len(LOW_TONES)}
 {chr(10).join(band_rows)}
 
-## Input 1 dB compression at 400 MHz
+## Model IIP3 at 400 and 410 MHz
 
-One tone, swept up from -30 dBm in 1 dB steps. P1dB is interpolated between the steps where the
-gain has fallen 1 dB below its value at -30 dBm. The model has no headroom limit. Its only
-nonlinearity is the low-order polynomial fitted to the transfer curves of the transistors, so P1dB
-here is the compression of that polynomial. A compressive cubic alone gives P1dB = IIP3 - 9.6 dB,
-and the last column is there to compare with it. A cubic of the same sign as the linear term expands
-instead and never compresses, and P1dB then fails. The sweep stops at the first level past 1 dB of
-compression, or at +10 dBm. A compressive cubic alone loses all its gain at its IIP3, so it
-compresses within the sweep whenever its IIP3 is below +10 dBm.
-
-| Corner | P1dB (dBm, model) | Gain change at the last level (model) | IIP3 - P1dB at 400 MHz (dB) |
-|---|---|---|---|
-{chr(10).join(sweep_rows)}
-
-## IIP3 at 400 and 410 MHz
-
-This is the figure of the iip3 row in CI, from the model bench's own two-tone run on the same card.
-The figure that the model bench printed in the same signoff sim is given alongside. The stretch row
-of the specification asks for at least -10 dBm at 400 MHz with 10 MHz spacing.
+This is the figure of the iip3 row in CI, from the model bench's own two-tone run on the same card
+with open outputs. The figure that the model bench printed in the same signoff sim is given
+alongside. The stretch row of the specification asks for at least -10 dBm at 400 MHz with 10 MHz
+spacing.
 
 | Corner | IIP3 (dBm, model) | Slopes | Model bench print (dBm) | Stretch row |
 |---|---|---|---|---|
 {chr(10).join(spot_rows)}
 
-## Transistor check
+## Transistor two-tone at 400 and 410 MHz
 
-The two-tone test is repeated on the transistors at tt and ss_cold, and the compression sweep at tt,
-to show how far the polynomial of the model can be trusted. The circuit is the one the model is
-fitted to, the extracted lna_core with the bias_gm schematic, as signoff prepared it for the model
-bench of that corner (cells.spice and header.spice in build/records/CORNER/spec/model/CORNER). It is
-placed in balun_lna and driven as the model is above, with the same options and window. The decks
-are kept in build/records/CORNER/transistors. A transistor run takes close to a minute, so the check
-is kept to the spot frequency.
+The transistors are the circuit that the model is fitted to, as signoff prepared it for the model
+bench of that corner (cells.spice and header.spice in build/records/CORNER/spec/model/CORNER),
+placed in balun_lna and driven as above. The decks are kept in build/records/CORNER/transistors.
+Each corner is run with the mixer loads, which is the product's figure, and with open outputs, which
+is how the model bench runs the model.
 
-Two tones at 400 and 410 MHz, at -35, -30 and -25 dBm each, with the slope limits given above. The
-model column is the figure of the previous table.
+A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again with the step
+halved to 2.5 ps. It is refused when either fitted slope at either step is more than
+{SLOPE_TOLERANCE:g} from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
+at the lowest. The change of IIP3 when the step is halved must stay within {STEP_CHANGE_DB:g} dB.
+The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
+for open outputs).
 
-| Corner | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 (dBm, model) | Model less extracted (dB) |
-|---|---|---|---|---|
-{chr(10).join(check_rows)}
+| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|---|---|
+{chr(10).join(tone_rows)}
 
-One tone at 400 MHz at tt, one deck per level, swept up from -30 dBm in 2 dB steps. The sweep stops
-at the first level where the gain has fallen 1 dB below its value at -30 dBm, or at 0 dBm. The model
-columns are those of the 1 dB sweep above.
+## Input 1 dB compression at 400 MHz
 
-| Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) |
-|---|---|---|---|---|---|
-{check_sweep}
+One tone with the mixer loads. The transistors are run one deck per level at -30 dBm and then from
+{CHECK_SWEEP_DBM[1]} dBm up in 2 dB steps, and the model at every 1 dB from -30 dBm. The sweep
+stops at the first level where the gain has fallen 1 dB below its value at -30 dBm, or at the last
+level (0 dBm for the transistors, +10 dBm for the model). P1dB is interpolated between the last
+two levels. The IIP3 - P1dB column uses the transistor IIP3 with the mixer loads. A compressive
+cubic alone would give 9.6 dB.
+
+The model compresses through its branch limits. Each branch current stays between zero and the
+current that pulls its output down to the knee of its cascode (V_KNEE_P, V_KNEE_N, fitted from a DC
+sweep of cascode_load), and each polynomial is held at its turning point, where its device has cut
+off.
+
+| Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|
+{chr(10).join(sweep_rows)}
 
 ## Failures
+
+Refused level sets are listed here as well, with the fit that refused them.
 
 {chr(10).join(f"- {line}" for line in failures) if failures else "None in the run that wrote this note."}
 """
@@ -384,55 +473,62 @@ columns are those of the 1 dB sweep above.
 def main():
     start = time.monotonic()
     RECORDS.mkdir(parents=True, exist_ok=True)
-    results, tones, sweep = {}, {name: {} for name in CHECK_CORNERS}, {}
-    waiting = [("corner", name, (corner, name)) for name in CORNERS]
-    pending, running = [], {}
+    results, ready = {}, []
+    tones = {name: {loaded: {} for loaded in (True, False)} for name in CORNERS}
+    sweeps = {name: {} for name in CORNERS}
+    waiting = list(CORNERS)
+    running = {}
 
     # SCHEDULE
-    # The transistor runs of a corner wait for its signoff sim. The compression sweep goes first,
-    # AHEAD levels at a time, because it is the longest chain. A level that was started above the
-    # point where the sweep stops is run out and ignored.
+    # The transistor runs of a corner wait for its signoff sim. Each corner keeps one sweep level in
+    # flight, because the sweep stops at P1dB, and the two-tone runs fill the other slots.
+    def next_jobs():
+        jobs = [(("corner", name), (corner, name)) for name in waiting]
+        flying = set(running.values())
+        for name in ready:
+            gain, _, stopped = swept(sweeps[name])
+            number = len(sweeps[name])
+            if not stopped and not any(key[:2] == ("sweep", name) for key in flying):
+                jobs.append((("sweep", name, number), sweep_job(name, number)))
+        for name in ready:
+            for loaded in (True, False):
+                missing, _ = two_tone(name, loaded, tones[name][loaded])
+                jobs += [(("tones", name, loaded, *run), tone_job(name, loaded, *run)) for run in missing]
+        return [(key, call) for key, call in jobs if key not in flying]
+
     with ProcessPoolExecutor(SLOTS) as pool:
-        while waiting or pending or running:
-            while len(running) < SLOTS:
-                if pending and sum(tag == "sweep" for tag, _ in running.values()) < AHEAD:
-                    number = pending.pop(0)
-                    running[pool.submit(*sweep_job(number))] = ("sweep", number)
-                elif waiting:
-                    tag, key, call = waiting.pop(0)
-                    running[pool.submit(*call)] = (tag, key)
-                else:
-                    break
+        while True:
+            for key, call in next_jobs()[:SLOTS - len(running)]:
+                running[pool.submit(*call)] = key
+                if key[0] == "corner":
+                    waiting.remove(key[1])
+            if not running:
+                break
             done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
-                tag, key = running.pop(future)
-                if tag == "corner":
-                    results[key] = future.result()
-                    if key in CHECK_CORNERS:
-                        waiting += [("tones", (key, number), tone_job(key, number))
-                                    for number in range(len(bench.TONE_DBM))]
-                    if key == "tt":
-                        pending = list(range(len(CHECK_SWEEP_DBM)))
-                elif tag == "tones":
-                    tones[key[0]][key[1]] = future.result()
+                key = running.pop(future)
+                if key[0] == "corner":
+                    results[key[1]] = future.result()
+                    ready.append(key[1])
+                elif key[0] == "sweep":
+                    sweeps[key[1]][key[2]] = future.result()
                 else:
-                    sweep[key] = future.result()
-                    if swept(sweep)[2]:
-                        pending = []
+                    tones[key[1]][key[2]][key[3], key[4]] = future.result()
 
     # TRANSISTOR RECORDS
     results = {name: results[name] for name in CORNERS}
-    check = {"iip3": {}, "broken": []}
-    for name in CHECK_CORNERS:
-        check["iip3"][name], broken = check_iip3(name, tones[name])
-        check["broken"] += [f"{name}, {broken}"] if broken else []
-    check["compression"], broken = check_compression(sweep)
-    check["broken"] += [f"tt, {broken}"] if broken else []
+    check = {}
+    for name in CORNERS:
+        found = {"two_tone": {loaded: two_tone(name, loaded, tones[name][loaded])[1] for loaded in (True, False)},
+                 "broken": []}
+        found["compression"], broken = check_compression(name, sweeps[name])
+        found["broken"] += [broken] if broken else []
+        check[name] = found
 
     NOTE.write_text(note(results, check, (time.monotonic() - start) / 60))
     print(NOTE.read_text())
     broken = [f"{name}: {cause}" for name, found in results.items() for cause in found["broken"]]
-    broken += [f"extracted, {cause}" for cause in check["broken"]]
+    broken += [f"{name}, extracted: {cause}" for name, found in check.items() for cause in found["broken"]]
     for line in broken:
         print(f"records: {line}", file=sys.stderr)
     return 1 if broken else 0

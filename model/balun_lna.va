@@ -1,4 +1,4 @@
-// Behavioural model of the CG-CS noise-cancelling balun-LNA, small signal with a third-order term.
+// Behavioural model of the CG-CS noise-cancelling balun-LNA, small signal with a third-order term and bounded path currents.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -7,6 +7,57 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     electrical RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS;
     electrical CG, CS;  // input as each path sees it, after the path's own lag
     electrical NL;      // input level, low-passed
+
+    // SMOOTH LIMITS
+    // soft_plus is ln(1 + exp(y / width)) * width, written so that exp never overflows.
+    analog function real soft_plus;
+        input y, width;
+        real y, width;
+        soft_plus = max(y, 0) + width * ln(1 + exp(-abs(y) / width));
+    endfunction
+
+    analog function real soft_clip;
+        input x, low, high, width_low, width_high;
+        real x, low, high, width_low, width_high;
+        soft_clip = x + soft_plus(low - x, width_low) - soft_plus(x - high, width_high);
+    endfunction
+
+    // Nearest root on the side given (+1 or -1) of a + 2 b v + 3 c v^2, the slope of a v + b v^2 + c v^3,
+    // or 10 V on that side where the cubic keeps rising.
+    analog function real turning_point;
+        input a, b, c, side;
+        real a, b, c, side, disc, q, root1, root2, found;
+        begin
+            found = side * 10;
+            disc = b * b - 3 * a * c;
+            if (disc >= 0) begin
+                q = -(b + (b >= 0 ? 1 : -1) * sqrt(disc));
+                if (q != 0) begin
+                    root1 = a / q;
+                    if (root1 * side > 1e-6 && abs(root1) < abs(found))
+                        found = root1;
+                    if (c != 0) begin
+                        root2 = q / (3 * c);
+                        if (root2 * side > 1e-6 && abs(root2) < abs(found))
+                            found = root2;
+                    end
+                end
+            end
+            turning_point = found;
+        end
+    endfunction
+
+    // Each polynomial is held between its turning points, where its device has cut off, so that no
+    // path turns back on itself and the input conductance never goes negative.
+    analog function real held;
+        input v, a, b, c, share;
+        real v, a, b, c, share, low, high;
+        begin
+            low = turning_point(a, b, c, -1);
+            high = turning_point(a, b, c, 1);
+            held = soft_clip(v, low, high, -low * share, high * share);
+        end
+    endfunction
 
     // INPUT
     parameter real V_IN = 0.4 from (0:inf);      // RF_IN level, V
@@ -39,6 +90,8 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     parameter real S_N = 0 from [0:inf);
     parameter real I_P = 1e-3 from [0:inf);      // quiescent sink at OUT_P
     parameter real I_N = 1e-3 from [0:inf);
+    parameter real V_KNEE_P = 0.6 from [0:inf);  // lowest output level with the cascode saturated
+    parameter real V_KNEE_N = 0.4 from [0:inf);
 
     // SUPPLY AND PINS
     parameter real I_DD = 3e-3 from [0:inf);     // supply current besides the two loads
@@ -49,7 +102,11 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     parameter real V_EDGE = 0.05 from (0:inf);   // width of the pin decoding
     parameter real TAU_NL = 1.6e-6 from (0:inf); // high pass ahead of the input polynomial, 100 kHz
 
-    real on, bit0, bit1, trim, v_in, v_ac, v_cg, v_cs, vdd;
+    // The knee of every limit is 1/128 of its branch's quiescent current, or of the distance to its
+    // turning point. It is never taken from the supply, which source stepping takes near zero.
+    localparam real EDGE = 1.0 / 128;
+
+    real on, bit0, bit1, trim, v_in, v_ac, v_cg, v_cs, vdd, u_in, u_cg, u_cs, high_p, high_n, width_p, width_n;
 
     analog begin
         // STATIC PINS
@@ -67,7 +124,8 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
         v_in = V(RF_IN, VSS) - V_IN;
         I(NL, VSS) <+ V(NL, VSS) - v_in + TAU_NL * ddt(V(NL, VSS));
         v_ac = v_in - V(NL, VSS);
-        I(RF_IN, VSS) <+ (on * G_M + 1e-9) * v_in + on * (G2_IN * v_ac * v_ac + G3_IN * v_ac * v_ac * v_ac)
+        u_in = held(v_ac, G_M, G2_IN, G3_IN, EDGE);
+        I(RF_IN, VSS) <+ (on * G_M + 1e-9) * v_in + on * (G2_IN * u_in * u_in + G3_IN * u_in * u_in * u_in)
                          + C_IN * ddt(V(RF_IN, VSS));
         I(RF_IN, VSS) <+ white_noise(on * S_IN, "input");
 
@@ -76,15 +134,27 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
         I(CS, VSS) <+ V(CS, VSS) - v_in + TAU_CS * ddt(V(CS, VSS));
         v_cg = V(CG, VSS);
         v_cs = V(CS, VSS);
+        u_cg = held(v_cg, G_CG, G2_CG, G3_CG, EDGE);
+        u_cs = held(v_cs, G_CS, G2_CS, G3_CS, EDGE);
+
+        // BRANCH LIMITS
+        // A branch carries no less than zero, and no more than pulls its output down to the knee
+        // through its load.
+        high_p = (vdd - V_KNEE_P) / R_P;
+        high_n = (vdd - V_KNEE_N) / R_N;
+        width_p = EDGE * max(I_P, 1e-6);
+        width_n = EDGE * max(I_N, 1e-6);
 
         // CG PATH
         // The CG noise current runs from the drain side to the input node, as the channel noise of
         // the CG device does, so the CS path sees it at RF_IN and cancels it at the outputs.
-        I(OUT_P, VSS) <+ on * (I_P - trim * (G_CG * v_cg + G2_CG * v_cg * v_cg + G3_CG * v_cg * v_cg * v_cg));
+        I(OUT_P, VSS) <+ on * soft_clip(I_P - trim * (G_CG * u_cg + G2_CG * u_cg * u_cg + G3_CG * u_cg * u_cg * u_cg),
+                                        0, high_p, width_p, width_p);
         I(OUT_P, RF_IN) <+ white_noise(on * S_CG, "cg");
 
         // CS PATH
-        I(OUT_N, VSS) <+ on * (I_N + trim * (G_CS * v_cs + G2_CS * v_cs * v_cs + G3_CS * v_cs * v_cs * v_cs));
+        I(OUT_N, VSS) <+ on * soft_clip(I_N + trim * (G_CS * u_cs + G2_CS * u_cs * u_cs + G3_CS * u_cs * u_cs * u_cs),
+                                        0, high_n, width_n, width_n);
         I(OUT_N, VSS) <+ white_noise(on * S_CS, "cs");
 
         // LOADS

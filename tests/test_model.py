@@ -2,16 +2,19 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from balunlna import model
+from balunlna import model, spicedata
 from balunlna.spicedata import DataError
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import records  # noqa: E402
 
 
 # FITTING
@@ -168,3 +171,135 @@ def test_model_enable_low(compiled):
     found = run_card(compiled, en="0")
     assert found["idd"] == pytest.approx(2e-6, rel=1e-2)
     assert found["gain"] < 1e-6
+
+
+# BRANCH LIMITS
+
+def run_clip(folder, **params):
+    deck = (CASES / "model_clip.cir").read_text()
+    line = ".param " + " ".join(f"{name}={value}" for name, value in
+                                ({"g2cg": "0", "g3cs": "0", "amp": "10m"} | params).items())
+    (folder / "clip.cir").write_text(re.sub(r"(?m)^\.param .*$", line, deck))
+    done = subprocess.run(["ngspice", "-b", "clip.cir"], cwd=folder, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/usr/local/bin:/bin", "SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    time, out_p, out_n = spicedata.load(folder / "tone.txt", "time", ["v(out_p)", "v(out_n)"], complex_values=False)
+    found["tone"] = model.tone_amplitude(time, out_p - out_n, 10e6, 100e-9)
+    return found
+
+
+def test_model_branches_stop_at_cut_off_and_knee(compiled):
+    # 0.2 V drives 4 mA against a 1 mA branch: the cut-off branch sits at 1.8 V, the other at its 0.8 V knee.
+    found = run_clip(compiled)
+    assert found["p_high"] == pytest.approx(1.8, abs=1e-3)
+    assert found["p_low"] == pytest.approx(0.8, abs=1e-3)
+    assert found["n_high"] == pytest.approx(0.8, abs=1e-3)
+    assert found["n_low"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_model_polynomials_hold_at_their_turning_points(compiled):
+    # 20m v - 0.2 v^2 turns at 50 mV with 0.5 mA, and 20m v - 2 v^3 at 57.7 mV with 0.770 mA.
+    found = run_clip(compiled, g2cg="-0.2", g3cs="-2")
+    assert found["p_high"] == pytest.approx(1.8 - 500 * 0.5e-3, abs=1e-3)
+    assert found["n_high"] == pytest.approx(1.8 - 500 * (1e-3 + 0.7698e-3), abs=1e-3)
+    assert found["n_low"] == pytest.approx(1.8 - 500 * (1e-3 - 0.7698e-3), abs=1e-3)
+
+
+def test_model_gain_falls_with_level(compiled):
+    # Small signal: 40 mS into 500 ohm. At 100 mV each branch is clipped at half its swing, which keeps
+    # 2 / pi * (asin(0.5) + 0.5 * sqrt(0.75)) = 0.609 of the fundamental.
+    small = run_clip(compiled, amp="10m")["tone"] / 10e-3
+    large = run_clip(compiled, amp="100m")["tone"] / 100e-3
+    kept = 2 / math.pi * (math.asin(0.5) + 0.5 * math.sqrt(0.75))
+    assert small == pytest.approx(20.0, rel=1e-3)
+    assert large == pytest.approx(20.0 * kept, rel=1e-2)
+
+
+# OUTPUT KNEE
+
+def knee_sweep(corner=0.6):
+    out = np.linspace(0.05, 1.8, 351)
+    return out, np.where(out > corner, 0.5 + 0.02 * (out - corner), out - corner + 0.5)
+
+
+def test_knee_of_a_known_cascode():
+    out, inner = knee_sweep(0.6)
+    assert model.knee_voltage(out, inner) == pytest.approx(0.6, abs=3e-3)
+    out, inner = knee_sweep(0.35)
+    assert model.knee_voltage(out, inner) == pytest.approx(0.35, abs=3e-3)
+
+
+def test_knee_refuses_bad_sweeps():
+    out, inner = knee_sweep(0.6)
+    with pytest.raises(DataError):
+        model.knee_voltage(out, out)                      # never saturated
+    with pytest.raises(DataError):
+        model.knee_voltage(out, np.full_like(out, 0.5))   # never leaves saturation
+    with pytest.raises(DataError):
+        model.knee_voltage(out[::-1], inner[::-1])        # falling sweep
+    garbled = inner.copy()
+    garbled[100] = np.nan
+    with pytest.raises(DataError):
+        model.knee_voltage(out, garbled)
+
+
+def test_intercept_tolerance_of_the_third_order_slope():
+    # An IM3 slope of 2.8 passes the default 0.3 and is refused at 0.1; 3.08 passes both.
+    levels = np.array([-35.0, -30.0, -25.0])
+    for slope, tight in ((2.8, False), (3.08, True)):
+        third = slope * levels - 40
+        assert model.intercept_dbm(levels, levels + 20, third)[2] == pytest.approx(slope)
+        if tight:
+            assert model.intercept_dbm(levels, levels + 20, third, three_tolerance=0.1)[2] == pytest.approx(slope)
+        else:
+            with pytest.raises(DataError):
+                model.intercept_dbm(levels, levels + 20, third, three_tolerance=0.1)
+
+
+# TRANSISTOR TWO-TONE RECORD
+
+def tone_runs(sets, third_slope, step):
+    # Gain 20 dB and IIP3 +5 dBm on the 3:1 slope; third_slope bends the IM3 line above -30 dBm.
+    runs = {}
+    for dbm in {level for levels in sets for level in levels}:
+        third = 3 * dbm + 20 - 10 + (third_slope - 3) * max(dbm + 30, 0)
+        runs[dbm, step] = [dbm + 20, third]
+    return runs
+
+
+def test_two_tone_record_moves_down_and_halves_the_step():
+    first, second = records.LEVEL_SETS[:2]
+    runs = tone_runs([first, second], 2.5, records.STEPS[0])
+    missing, record = records.two_tone("tt", True, {key: runs[key] for key in runs if key[0] in first})
+    assert set(missing) == {(dbm, records.STEPS[0]) for dbm in second if dbm not in first}
+    missing, record = records.two_tone("tt", True, runs)
+    assert record["levels"] == second and len(record["refused"]) == 1
+    assert record["iip3"][0] == pytest.approx(5.0) and record["halved"] is None
+    assert set(missing) == {(dbm, records.STEPS[1]) for dbm in second}
+    runs |= tone_runs([second], 3.0, records.STEPS[1])
+    runs[second[0], records.STEPS[1]] = [second[0] + 20, 3 * second[0] + 10.3]  # IM3 0.3 dB up at one level
+    missing, record = records.two_tone("tt", True, runs)
+    assert missing == [] and record["halved"][0] == pytest.approx(4.95)
+
+
+def test_two_tone_record_keeps_a_failed_run():
+    first = records.LEVEL_SETS[0]
+    runs = tone_runs([first], 3.0, records.STEPS[0])
+    runs[first[1], records.STEPS[0]] = "tones: ngspice failed (timestep too small)"
+    missing, record = records.two_tone("tt", False, runs)
+    assert missing == [] and "timestep too small" in record["iip3"] and record["halved"] is None
+    failures = []
+    records.transistor_rows("tt", False, record, failures)
+    assert len(failures) == 1 and "timestep too small" in failures[0]
+
+
+def test_two_tone_record_refuses_a_set_that_misses_at_the_halved_step():
+    first, second = records.LEVEL_SETS[:2]
+    runs = tone_runs([first, second], 3.0, records.STEPS[0]) | tone_runs([first, second], 3.0, records.STEPS[1])
+    runs[first[2], records.STEPS[1]][1] += 3.0  # IM3 slope 3.6 at the halved step
+    missing, record = records.two_tone("tt", True, runs)
+    assert missing == [] and record["levels"] == second
+    assert len(record["refused"]) == 1 and record["refused"][0][1].startswith("at 2.5 ps")
+    assert record["iip3"][0] == pytest.approx(5.0) and record["halved"][0] == pytest.approx(5.0)
