@@ -2,7 +2,7 @@
 .include spice/balun_lna.spice
 .include benches/fixtures.spice
 
-.param tramp=1u ttone=7.2u tstop=7.26u
+.param tramp=1u ttone=25.2u tstop=25.26u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 xlna rf_in out_p out_n en trim0 trim1 vdd 0 balun_lna
 
@@ -31,7 +31,7 @@ rtick tick 0 1k
 set num_threads=1
 save v(rf_in) v(out_p) v(out_n) v(vdd) i(vdd)
 run
-meas tran idd_avg avg i(vdd) from=5u to=7u
+meas tran idd_avg avg i(vdd) from=23u to=25u
 let supply = v(vdd)
 let power_mw = -idd_avg*supply[length(supply)-1]*1e3
 print power_mw

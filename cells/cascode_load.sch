@@ -9,7 +9,7 @@ T {wide: low 1/gm at D_CG for the CG path phase} 70 60 0 0 0.25 0.25 {}
 T {450 ohm unit: lower load noise, 0.3 V drop at tt} 90 -140 0 0 0.25 0.25 {}
 T {L=0.25: output resistance near MA at 2.5 times its current} 470 60 0 0 0.25 0.25 {}
 T {450 ohm unit, equal to RLP, 0.57 V drop at tt} 490 -140 0 0 0.25 0.25 {}
-T {0.07 pF: delays OUT_N by the boost amplifier lag and the CG-side wiring} 850 -140 0 0 0.25 0.25 {}
+T {0.1 pF: delays OUT_N by the boost amplifier lag, the CG-side wiring and the faster M_CS} 850 -140 0 0 0.25 0.25 {}
 N 20 70 20 40 {lab=OUT_P}
 N -20 100 -60 100 {lab=VCAS_P}
 N 20 130 20 160 {lab=D_CG}
@@ -86,6 +86,6 @@ mult=1}
 C {lab_pin.sym} 420 -160 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 420 -40 0 0 {name=l21 lab=OUT_N}
 C {lab_pin.sym} 480 -100 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -160 0 0 {name=l23 lab=OUT_N}
 C {lab_pin.sym} 800 -40 0 0 {name=l24 lab=VSS}

@@ -7,7 +7,7 @@ E {}
 T {CG INPUT WITH GM BOOST} -560 -420 0 0 0.5 0.5 {}
 T {M_CG, M_AMP and their replicas at the M_CS current density and L, so every gm tracks the reference} -560 -50 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF, corner 0.8 MHz} -200 10 0 0 0.25 0.25 {}
-T {0.67 mA at M_CS density, G_M = gm (1 + A) + gmb} 270 60 0 0 0.25 0.25 {}
+T {0.67 mA, G_M = gm (1 + A) + gmb; 126 um balances M_CS at L=0.2} 270 60 0 0 0.25 0.25 {}
 T {400 ohm sink: RF_IN near 0.27 V, G_K 2.5 mS, wide because its match to RKR sets I_CG} 290 260 0 0 0.25 0.25 {}
 T {M_CG / 6.5, sets VG_CG} 670 60 0 0 0.25 0.25 {}
 T {6.5 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -100 210 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l13 lab=G_CG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCG
 L=0.25
-W=130
+W=126
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,9 +6,9 @@ S {}
 E {}
 T {CS STAGE WITH CURRENT BLEEDING} -560 -420 0 0 0.5 0.5 {}
 T {N = 3: M_CS carries three load currents, two go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
-T {M_CS / 10: 0.45 mA sets 4.5 mA, large because it leads the imbalance sensitivity} -330 60 0 0 0.25 0.25 {}
+T {M_CS / 10 at the M_CS L, large because it leads the imbalance sensitivity} -330 60 0 0 0.25 0.25 {}
 T {CMF=11: 20 pF, a near 0.91} -200 10 0 0 0.25 0.25 {}
-T {about 63 mS at 4.5 mA, L=0.25 for flicker} 270 60 0 0 0.25 0.25 {}
+T {L=0.2: less gate capacitance per gm, for S11 and the top-of-band noise; lvt keeps flicker low} 270 60 0 0 0.25 0.25 {}
 T {unit of MB} 670 -140 0 0 0.25 0.25 {}
 T {unit of RLN, 450 ohm} 690 -340 0 0 0.25 0.25 {}
 T {unit of MB} 970 -140 0 0 0.25 0.25 {}
@@ -46,8 +46,8 @@ C {opin.sym} -440 -230 0 0 {name=p4 lab=X}
 C {iopin.sym} -440 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -440 -170 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=MREP
-L=0.25
-W=80
+L=0.22
+W=70.4
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +68,8 @@ C {lab_pin.sym} -240 120 0 0 {name=l12 lab=IB_CS}
 C {lab_pin.sym} -100 210 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l14 lab=G_CS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCS
-L=0.25
-W=800
+L=0.22
+W=704
 nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
 each fault that they showed, what was done about it and the test or run that covers it. Rows 1 to 10
 are from the review of the architecture, rows 11 to 13 from a second reading of the plan, and rows 14
-to 22 from the change of bias described in doc/bias.md and its review. Rows 23 onward are cases met
-while the behavioural model was built, kept in the same form.
+to 22 from the change of bias described in doc/bias.md and its review. Rows 23 to 28 are cases met
+while the behavioural model was built, kept in the same form. Rows 29 to 31 are the three findings
+of the review of the drawn core (the section "Review of the drawn core" of the architecture's design
+review, its findings 11 to 13). Rows 32 to 37 are from the review of the proposed change of the CS
+branch for noise, made before the change by a reviewer with no part in it, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +224,70 @@ while the behavioural model was built, kept in the same form.
      - The model's agreement row holds the model to the drawn core. The planted bleeder slip
        (N = 4 sizes in cs_bleed) is caught by it, and LVS catches any such slip as well.
      - fault bleed_ratio_model (spec:model_agree); ``signoff/lna_core.toml`` LVS
+   * - 29
+     - NF is 6.01 dB at ss_hot and 864 MHz (F - 1 = 2.99) against 5.5 dB. The CS branch takes 1.63 of
+       it, M_B and the bleeders 0.70, which the plan had budgeted at 0.22.
+     - high
+     - The per-device budget is a project command (``make noise-budget``, doc/noise.md). M_CS at
+       L = 0.22 um cut the input capacitance and the top-of-band residue: 5.86 dB at ss_hot and
+       5.85 dB at ff_hot. Lower gm on M_B failed mismatch at the hot corners (row 32). The row stays
+       pending with its budget table and the attempts in doc/failures.md.
+     - ``noise`` at every corner and crossing; ``noise_budget`` tables before and after in doc/noise.md
+   * - 30
+     - The input node carries 2.5 pF, so S11 is -9.9 dB at tt and -9.2 dB at ss_cold, and the M_CG
+       share grows 3.4 times from 400 to 864 MHz.
+     - medium
+     - M_CS at L = 0.22 um has 23% less gate area. S11 is -10.03 dB at worst (ss_cold), so the
+       stretch row is met at every corner. The project's -10.5 dB row is not, and is pending. At
+       L = 0.20 um S11 read -10.67 dB, but the balance failed under mismatch at a crossing.
+     - ``sp`` at every corner, rows s11_stretch and s11_margin
+   * - 31
+     - The model's gain rises with level in its one-tone sweep, and the transistor two-tone at
+       ss_cold in the records disagrees by 3.3 dB with another deck.
+     - medium
+     - See the model section of doc/records.md for what was changed and what it showed.
+     - ``make records`` (doc/records.md), tests/test_model.py
+   * - 32
+     - With the branch currents 20% up and M_B and the bleeders at lower gm, mismatch sample 1 (28%
+       more reference current) puts M_B 0.14 V into triode at ss_hot and ff_hot, and the imbalance
+       reads 2.2 dB against 1 dB.
+     - high
+     - The change was dropped. The currents and M_B stay as they were, and M_B keeps its margin.
+     - ``ac`` with 30 samples at every corner (imbalance 0.56 dB at worst)
+   * - 33
+     - The same proposal leaves M_B at 0.025 V and the VCAS_N leg at 0.070 V above saturation at the
+       crossing of slow transistors with low resistors at 1.62 V and 125 C.
+     - high
+     - Dropped with row 32.
+     - ``margins`` in signoff/crossings.toml
+   * - 34
+     - The proposal's NF was read on a 10-point-per-decade grid whose last in-band point is 794 MHz,
+       so its figures were optimistic by up to 0.1 dB.
+     - medium
+     - Every NF figure of the change is from the noise bench, which covers 864 MHz, and then from
+       the extracted core.
+     - ``noise`` at every corner
+   * - 35
+     - The sizing harness of the proposal held other sizes than the proposal (M_CG, bleed resistor),
+       so a rerun read 1.36 dB of imbalance.
+     - medium
+     - The harness is not part of the project. Every figure of the change comes from the signoff
+       benches on the committed netlists.
+     - the signoff run of balun_lna
+   * - 36
+     - Power in the proposal reads 12.56 mW in the tran bench at tt, over the 12.5 mW aim, and the
+       bench's 5 to 7 us window reads the settled power 4.4% low.
+     - low
+     - The change keeps the committed currents. The tran bench now starts its tone at 25.2 us and
+       averages the supply from 23 to 25 us, so power reads the settled 11.24 mW at tt (10.58 mW in
+       the old window) and the transient gain at ss_cold rises from 20.40 to 21.24 dB.
+     - ``tran`` at tt, row power
+   * - 37
+     - The imbalance without mismatch at the ss_hot_lowres crossing rises to 0.34 dB with M_B near
+       triode.
+     - low
+     - Dropped with row 32. The taken change reads its own figures there (signoff/crossings.toml).
+     - ``ac`` in signoff/crossings.toml
 
 Row 13 in detail
 ----------------

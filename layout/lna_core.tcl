@@ -1,9 +1,9 @@
 # DEVICE SIZES
 # Transistors are nfet_01v8_lvt: total W, L, fingers.
 array set mos_size {
-    MCS     {800  0.25 80}
-    MREP    {80   0.25 8}
-    MCG     {130  0.25 8}
+    MCS     {704  0.22 80}
+    MREP    {70.4 0.22 8}
+    MCG     {126  0.25 8}
     MCGR    {20   0.25 2}
     MAMP    {200  0.25 16}
     MAC     {40   0.15 2}
@@ -38,7 +38,7 @@ array set mim_size {
     CCC     {30 30 11}
     CGCG    {30 30 2}
     CIN     {30 30 2}
-    CEQ     {6  6  1}
+    CEQ     {6.8 6.8 1}
 }
 
 # DRAWING HELPERS
@@ -54,19 +54,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Centres are snapped first, so that an odd centre never rounds a via below its minimum size,
+# which the kit's via procedures refuse with only a message.
 proc via1 {x y {w 0.26} {h 0.26}} {
+    set x [grid $x]
+    set y [grid $y]
     box values [grid [expr {$x - $w / 2}]]um [grid [expr {$y - $h / 2}]]um \
         [grid [expr {$x + $w / 2}]]um [grid [expr {$y + $h / 2}]]um
     sky130::via1_draw
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
         [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
     sky130::via2_draw
 }
 
 proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um \
         [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
     sky130::via3_draw

@@ -35,27 +35,30 @@ worst column is the worst of the five locked corners. Rows that are not yet met 
 
 | Row | Limit | Typical, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 21.21 dB | 20.12 dB, ss_cold | 20.68 dB, ss_cold | met |
-| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.55 dB | 20.53 dB, ss_cold | (drawn only) | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.09 dB, ss_cold | not run | met |
-| S11, largest in band | at most -9 dB | -9.92 dB | -9.17 dB, ss_cold | -10.51 dB, ss_cold | met |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.98 dB | 6.01 dB, ss_hot | 5.75 dB, ss_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.57 dB | 0.80 dB, ff_hot | not run | met |
-| Phase error, 30 mismatch samples | at most 5 deg | 3.05 deg | 3.43 deg, ff_hot | not run | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.10 dB | 0.31 dB, ff_cold | 0.40 dB, ff_cold | open |
-| Phase error without mismatch (project row) | at most 3 deg | 2.44 deg | 2.46 deg, ff_hot | 1.68 deg, ss_cold | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 152 | 95, ff_hot | not run | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.742 | 0.742, tt | not run | met |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.964 | 0.963, ss_hot | not run | met |
-| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.163 V | 0.117 V, ss_cold | 0.117 V, ss_cold | met |
-| Supply power, no signal | at most 14 mW | 10.77 mW | (tt only) | not run | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.04 dB | 20.51 dB, ss_cold | not run | met |
-| Start-up settling | at most 20 us | 6.71 us | 8.42 us, ss_cold | not run | met |
-| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.22 dB, ss_cold | (model) | met |
-| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -2.5 dBm | -5.5 dBm, ss_cold | (model) | met |
-| Model gain, least in band (project row) | at least 13 dB | 21.55 dB | 20.63 dB, ss_cold | (model) | met |
-| Model NF, largest in band (project row) | at most 5.5 dB | 4.88 dB | 6.19 dB, ss_hot | (model) | open |
-| Model S11, largest in band (project row) | at most -9 dB | -10.00 dB | -9.12 dB, ss_hot | (model) | met |
+| Differential gain from the pin, least in band | at least 13 dB | 21.12 dB | 19.96 dB, ss_cold | 20.52 dB, ss_cold | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.47 dB | 20.37 dB, ss_cold | (drawn only) | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.16 dB, ss_cold | not run | met |
+| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | met |
+| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | met |
+| S11 with margin (project row) | at most -10.5 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | open |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, ss_hot | 5.65 dB, ff_hot | open |
+| NF with margin (project row) | at most 5.2 dB | 4.86 dB | 5.86 dB, ss_hot | 5.65 dB, ff_hot | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.45 dB | 0.56 dB, ss_cold | not run | met |
+| Phase error, 30 mismatch samples | at most 5 deg | 2.14 deg | 3.45 deg, ff_hot | not run | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.16 dB | 0.28 dB, ss_hot | 0.50 dB, ss_cold | met |
+| Phase error without mismatch (project row) | at most 3 deg | 1.62 deg | 2.02 deg, ff_hot | 2.95 deg, ss_cold | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 153 | 96, ff_hot | not run | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739, tt | not run | met |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960, ss_hot | not run | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.164 V | 0.117 V, ss_cold | 0.118 V, ss_cold | met |
+| Supply power, no signal | at most 14 mW | 10.58 mW | (tt only) | not run | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 21.98 dB | 20.40 dB, ss_cold | not run | met |
+| Start-up settling | at most 20 us | 6.73 us | 8.47 us, ss_cold | not run | met |
+| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.24 dB, ss_cold | (model) | met |
+| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -3.0 dBm | -5.8 dBm, ss_cold | (model) | met |
+| Model gain, least in band (project row) | at least 13 dB | 21.48 dB | 20.50 dB, ss_cold | (model) | met |
+| Model NF, largest in band (project row) | at most 5.5 dB | 4.74 dB | 5.97 dB, ss_hot | (model) | open |
+| Model S11, largest in band (project row) | at most -9 dB | -10.99 dB | -10.04 dB, ss_hot | (model) | met |
 
 The model rows come from the model bench, which builds the Verilog-A model's card at each corner
 from block benches and runs the model through the same fixtures. The agreement row compares the
@@ -67,9 +70,10 @@ for the ac, noise, sp and margins benches at the five corners, on the same netli
 wire loads. The other rows were not run on the schematic for this commit.
 
 lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
-LVS matched, 42,444 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
-ranges (doc/crossings.md). The bias scheme is in `doc/bias.md` and the balance under mismatch in
-`doc/mismatch.md`. `make plots` draws the gain, NF and S11 of the extracted core at the five corners
+LVS matched, 41,981 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
+ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
+`doc/mismatch.md` and the per-device noise budget, before and after the last change of the core,
+in `doc/noise.md`. `make plots` draws the gain, NF and S11 of the extracted core at the five corners
 (`doc/gain_nf_s11.png`) and the balance of the mismatch samples (`doc/balance_hist.png`) from the
 last `signoff run signoff/balun_lna.toml`. A picture of the layout is in `layout/lna_core.png`.
 
@@ -83,6 +87,7 @@ make sensitivity  # mismatch sensitivity table of the balance at tt, one run per
 make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
 make model        # compile model/balun_lna.va with OpenVAF into build/model
 make records      # IIP3 over the band, compression and IIP3 on the model, and a transistor check, into doc/records.md (not in CI)
+make noise-budget CORNER=ss_hot  # per-device noise budget at 400 and 864 MHz on the signoff netlists (not in CI)
 ```
 
 Both targets make the Python environment in build/venv from the pinned packages of

@@ -9,9 +9,14 @@ M_CS ran near 16. This note is the scheme that replaced it.
 ## Principle
 
 Every transconductance that enters the balance comes from a device at the same current density,
-the same L (0.25 um) and the same type (nfet_01v8_lvt) as the reference transistor. The constant-gm
-reference then sets gm = c / R_REF for all of them with the same c, and the gains, which go as
-gm R_L or gm R_AMP, track because R_REF, R_L and R_AMP are all res_high_po.
+the same L (0.25 um) and the same type (nfet_01v8_lvt) as the reference transistor, with one
+exception. The constant-gm reference then sets gm = c / R_REF for all of them with the same c, and
+the gains, which go as gm R_L or gm R_AMP, track because R_REF, R_L and R_AMP are all res_high_po.
+The exception is M_CS with its replica MREP, at L = 0.22 um and the same W/L. The shorter device has
+23% less gate area, which the input node needs for S11 and for the noise cancellation at the top
+of the band (doc/noise.md). Its gm drifts a little against that of M_CG over process and
+temperature, which widens the spread of the imbalance without mismatch (below). At L = 0.20 um the
+drift took the imbalance at the ff_cold_highres crossing to 0.88 dB, so 0.22 um is the compromise.
 
 - The reference pair MN1 and MN2 (K = 4) is lvt at L = 0.25 um, at the M_CS current density
   (6.25 uA/um at tt, I_REF = 12.5 uA).
@@ -33,7 +38,8 @@ too far from the 21 mS that noise cancellation wants (doc/failures.md).
 The boost gain is kept low on purpose. A larger A lowers the M_CG current but delays G_M by the
 amplifier pole, and CEQ on OUT_N must then delay the CS path by the same time, which also lowers
 OUT_N at the top of the band. At A = 1.05 that slope took 0.4 dB of the imbalance budget. At
-A = 0.6 the imbalance is flat across the band and CEQ is 0.07 pF.
+A = 0.6 the imbalance is flat across the band. CEQ is 0.09 pF, more than the 0.07 pF of an M_CS at
+0.25 um, because the shorter M_CS makes the CS path faster.
 
 ## Operating point at tt
 
@@ -42,13 +48,13 @@ tt, 1.8 V, 27 C:
 
 | Quantity | Value |
 |---|---|
-| Supply current | 6.36 mA (11.4 mW in the operating point, 10.77 mW after start-up in the tran bench) |
-| M_CS, split to MB and two bleed units | 3.8 mA |
+| Supply current | 6.24 mA (11.2 mW in the operating point, 10.58 mW after start-up in the tran bench) |
+| M_CS, split to MB and two bleed units | 3.7 mA |
 | M_CG, MA, RLP | 0.67 mA |
 | Boost amplifier | 1.03 mA |
 | Reference, replicas, cascode bias legs | 0.86 mA |
 | RF_IN, D_CG, X | 0.27, 0.53, 0.28 V |
-| OUT_P, OUT_N | 1.50, 1.23 V |
+| OUT_P, OUT_N | 1.50, 1.25 V |
 | VCAS_P, VCAS_N | 1.19, 1.14 V |
 
 ## Headroom at 1.62 V and 125 C
@@ -64,10 +70,12 @@ leg at the crossing of slow transistors with low resistors at 1.62 V and 125 C.
 
 ## Spread over the corners
 
-The terms bench (schematic, short-circuit output currents at 100 MHz) reads G_M 17.9 mS, G_CS
-18.7 mS and G_K 2.5 mS at tt, and G_CS / G_M from 1.00 (ff_cold) to 1.13 (ss_hot) over the five
-corners, against 0.84 to 1.75 with the first bias. The gain on the extracted core stays within 20.1
-to 21.3 dB, and the imbalance without mismatch
-within -0.29 dB (ss_hot) and +0.31 dB (ff_cold) over the five corners. The remaining spread is a
-temperature dependence of gm_CG against gm_CS, because M_CG runs with its source 0.27 V above the
-substrate. Putting M_CG in its own p-well removed gmb but not the spread.
+The terms bench (schematic, short-circuit output currents at 100 MHz, `signoff sim
+signoff/balun_lna.toml terms --schematic` at each corner) reads G_M 17.7 mS, G_CS 18.7 mS and G_K
+2.5 mS at tt, and G_CS / G_M from 1.02 (ff_cold) to 1.13 (ss_hot) over the five corners, against
+0.84 to 1.75 with the first bias. The gain on the extracted core stays within 19.96 to 21.25 dB,
+and the imbalance without mismatch within -0.27 dB (ss_hot) and +0.25 dB (ss_cold, 864 MHz) over
+the five corners (ac bench, signoff run). The remaining spread is a temperature dependence of gm_CG
+against gm_CS, because M_CG runs with its source 0.27 V above the substrate, and the drift of M_CS
+at 0.22 um against the 0.25 um devices. Putting M_CG in its own p-well removed gmb but not the
+spread.

@@ -136,13 +136,83 @@ with M_CG from 100 to 130 um and R_K from 600 to 400 ohm to keep G_M and the RF_
 0.07 pF and the imbalance is now flat across the band. Both balance rows are met under mismatch on
 the extracted core. The lower sink raised NF by about 0.1 dB.
 
-## Noise at the hot corners (open)
+## Noise at the hot corners
 
-NF on the extracted core is 6.01 dB at ss_hot and 5.95 dB at ff_hot at the top of the band. In
-mid-band at ss_hot it is 4.8 dB, of which the channel noise of M_CS alone is 0.88 of F - 1, the
-lvt device at L = 0.25 um showing an excess noise factor near 1.5 at 125 C. At the top of the band the
-cancellation residue of M_CG and the amplifier adds about 0.6. The row stands in signoff/pending
-with four recorded attempts.
+NF on the first drawn core was 6.01 dB at ss_hot and 5.95 dB at ff_hot at the top of the band. The
+per-device budget of that core (`make noise-budget`, doc/noise.md) showed what an earlier note here
+had missed: M_B and the two bleeders carried 0.70 of F at ss_hot, a quarter of F - 1, because the
+source of M_B sees the bleeders' 1/gm and its channel noise reaches OUT_N with a factor near
+(N - 1)/N. M_CS was 0.93 of F, not 0.88 of F - 1. The entries below are the attempts on this, each a
+sizing run on the schematic netlists with the kit's settings and signoff's corner headers (NF on a
+10-point-per-decade grid, shares at 864 MHz), unless the entry says extracted.
+
+- A res_high_po from VDD into X, to carry part of the M_CS current so that M_B and the bleeders run
+  at lower gm. Its conductance took signal from X and the split moved, so the imbalance without
+  mismatch reached 1.35 to 2.0 dB, and the M_B share at ss_hot fell only from 0.49 to 0.45, because
+  the capacitance at X still lets M_B's noise through at 864 MHz. Not taken.
+- M_B and the bleeders at half width on an ideal gate level 0.15 V above VCAS_N. M_B and the
+  bleeders fell by 0.2 at ss_hot, but the M_CG and amplifier residue rose by as much (0.57 to 0.80),
+  because X now has twice the gain, so the Miller part of the M_CS gate grows and the X pole falls.
+  NF was unchanged (5.59 against 5.63 dB).
+- Bleeders at a lower density than M_B, on a gate of their own, to move DC current out of R_LN
+  without moving the signal split. The split then follows the DC level of each device, so the
+  imbalance read -1.7 dB at tt and +0.2 dB at ss_cold. The split holds over the corners only with
+  M_B and the bleeders at one density and one drain voltage.
+- A bleed resistor at 2/3 of R_L, to give the bleeders more drain voltage. DIBL moved 4% more current
+  into the bleeders than into M_B, and the imbalance reached 1.36 dB at ss_hot. R_BLD stays equal to
+  R_L.
+- N = 4 and N = 3.5 at the new currents. The M_CS share fell (0.92 to 0.74 at ss_hot with N = 4),
+  but M_B rose with (N - 1)/N and the larger M_CS gate added input capacitance, so NF moved by less
+  than 0.05 dB at the hot corners for 0.8 to 1.3 mA more.
+- Longer cascodes and bleeders. The kit's lvt model gives a noise factor that rises with L (1.6 at
+  0.25 um, 1.9 at 0.5 um, 2.1 to 2.4 at 1 um, single device at 1.3 mA), so L was not a lever.
+
+- Every balance branch current 20% higher at the same densities, M_CS at L = 0.20 um, and M_B and
+  the bleeders at 0.8 of the width that the current would give. This was drawn and extracted: NF
+  5.38 dB at ss_hot and 5.54 dB at ff_hot. It failed the imbalance row under mismatch at both hot
+  corners (2.2 dB for sample 1, against 1 dB). That sample draws 28% more reference current, and
+  the larger drop in the unchanged loads put M_B and the bleeders 0.14 V into triode, where the
+  split no longer holds. Much of the noise gain had come from running M_B near triode. With M_B and
+  the bleeders at the full width the extracted NF was 5.51 and 5.65 dB and the mismatch sample still
+  failed. Loads 17% shorter as well brought the mismatch row back (0.81 dB on the schematic) but NF
+  to 5.51 and 5.66 dB on the schematic, so the extra 1.2 mA bought almost nothing. Not taken.
+
+- M_CS and MREP at L = 0.20 um (640 and 64 um) at the committed currents, with M_CG at 126 um and
+  CEQ at 0.1 pF to hold the phase of the faster CS path. Extracted NF 5.80 dB at ss_hot and 5.83 dB
+  at ff_hot, S11 -10.67 dB at worst. The gm of M_CS at 0.20 um drifts against that of M_CG at
+  0.25 um with process and temperature, so the imbalance without mismatch spread from -0.18 to
+  +0.49 dB over the corners, and at the ff_cold_highres crossing it read 0.88 dB and 1.29 dB under
+  mismatch (30 samples, outside CI), against the 1 dB row. Not taken.
+- A constant-gm reference four times larger (MN1, MN2 and the PMOS pair four times wider, R_REF a
+  quarter), to cut the 28% reference-current shift of mismatch sample 1 that drives M_B out of
+  saturation at the low-resistor hot crossing. R_REF then had to be either very short (3.2 um at 1 um
+  wide, where its heads weigh) or wide (11.8 um at 2.85 um), and at 2.85 um the supply current at
+  the resistor corners moved 4 to 8% against the loads, which the gain spread would pay for. MN1
+  also had to be split into fingers as wide as those of MN2, or the current fell by a fifth. Tried
+  at the locked corners only and not taken.
+
+What was taken: M_CS and MREP at L = 0.22 um (704 and 70.4 um), M_CG at 126 um and CEQ at
+6.8 x 6.8 um (0.09 pF), at the committed currents. On the extracted core NF is 5.86 dB at ss_hot
+and 5.85 dB at ff_hot, S11 -10.03 dB at worst, the imbalance without mismatch 0.28 dB at worst and
+the mismatch rows 0.56 dB and 3.45 degrees at worst (signoff run of balun_lna). At ss_hot the budget
+at 864 MHz is M_CS 0.92, M_B 0.52, M_CG 0.43, R_LP 0.23, R_LN 0.18, R_K 0.14, bleeders 0.14,
+F - 1 = 2.85 (doc/noise.md). The NF row stays in signoff/pending with that table.
+
+## Power read before the bias settled
+
+The tran bench averaged the supply from 5 to 7 us after a 1 us ramp and started its tone at 7.2 us.
+The M_CS gate, biased through a long resistor behind 20 pF of coupling, was still low then, so power
+read 6% under the settled value (10.58 against 11.24 mW at tt), and the transient gain at ss_cold
+read 20.40 dB against 21.24 dB once settled. Fix: the settling runs to 25 us on the coarse step,
+power is averaged from 23 to 25 us and the tone starts at 25.2 us. The run takes about 2 s longer
+per corner.
+
+## Via dropped by the kit's procedure
+
+After the resize, LVS found the top ends of the three gate resistors open. Their drop centre fell
+half a grid step off, the rounded via2 box came out 0.275 um tall, and sky130::via2_draw refused it
+with a message to stderr only, so the layout script drew the m3 drop without its via. Fix: the via
+procedures of layout/lna_core.tcl snap the centre to the grid before they size the box.
 
 ## Model input admittance from bare leaves
 

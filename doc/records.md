@@ -2,96 +2,127 @@
 
 The Verilog-A model of balun_lna (model/balun_lna.va) is fitted at each corner by the model bench,
 to the extracted lna_core with the bias_gm schematic. We record its linearity here over the band and
-the five corners. Every figure is from the model and is tagged model, except in the transistor check
-at the end, where the figures of the transistors are tagged extracted. The records are kept out of
-CI and are made with `make records` (benches/records.py), which takes the card of each corner from
-`signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out build/records/CORNER`.
-The run that wrote this note took 6.7 min with at most three ngspice runs at a time.
+the five corners, and check it against the transistors at 400 MHz. Figures of the model are tagged
+model, and those of the transistors extracted (extracted lna_core with the bias_gm schematic).
 
-The model is driven as in the two-tone run of the model bench. A 50 ohm source feeds RF_IN through
-a 1 uF DC block, and EN and the trim pins (code 2) are set through pin_drive. The pad and mixer
-fixtures are left out, because their diodes and switches are not in the model and leave a transient
-floor above the IM3 of the lower levels. Levels are available power per tone. Every transient runs
-200 ns, and the tones are read over the last 100 ns. That is one period of the 10 MHz spacing, so
-every tone and IM3 product has a whole number of periods in it.
+The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
+card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
+build/records/CORNER`. The run of `make records` that wrote this note took 35.8 min with at
+most three ngspice runs at a time, on the netlists built from commit 598353e, with uncommitted changes. The
+transistors were run at 400 MHz only, and the model's band records with open outputs only.
 
-## IIP3 over the band
+## Drive
 
-Two tones 10 MHz apart at -35, -30 and -25 dBm each. The intercept is that of the slope-1 and
-slope-3 lines through the lower tone and the lower IM3 product, and it is refused when the fitted
-slopes are more than 0.1 from 1 or 0.3 from 3. The table gives IIP3 in dBm (model) by lower tone.
+A 50 ohm source feeds RF_IN through a 1 uF DC block, and EN and the trim pins (code 2) are set
+through pin_drive, as in the two-tone run of the model bench. Levels are available power per tone.
+Every transient runs 200 ns with a 5 ps step, and the tones are read over the last 100 ns. That is
+one period of the 10 MHz spacing, so every tone and IM3 product has a whole number of periods in it.
+The pad fixture is never placed. The mixer load of the product's benches (mixer_load, one switch on)
+is placed on each output where a table says so.
+
+## Model IIP3 over the band
+
+Two tones 10 MHz apart at -35, -30 and -25 dBm each, open outputs. The intercept is that of the
+slope-1 and slope-3 lines through the lower tone and the lower IM3 product. It is refused when the
+fitted slopes are more than 0.1 from 1 or 0.3 from 3. The table gives IIP3 in dBm (model) by lower
+tone.
 
 | Corner | 50 MHz | 100 MHz | 200 MHz | 400 MHz | 600 MHz | 850 MHz |
 |---|---|---|---|---|---|---|
-| tt | -2.74 | -2.73 | -2.69 | -2.53 | -2.28 | -1.87 |
-| ss_hot | -0.53 | -0.52 | -0.48 | -0.33 | -0.09 | 0.30 |
-| ss_cold | -5.77 | -5.76 | -5.70 | -5.47 | -5.13 | -4.58 |
-| ff_cold | -4.28 | -4.27 | -4.22 | -4.06 | -3.81 | -3.41 |
-| ff_hot | 0.34 | 0.35 | 0.38 | 0.54 | 0.77 | 1.14 |
+| tt | -3.40 | -3.39 | -3.37 | -3.27 | -3.11 | -2.84 |
+| ss_hot | -0.38 | -0.37 | -0.43 | -0.57 | -0.62 | -0.46 |
+| ss_cold | -6.29 | -6.28 | -6.25 | -6.10 | -5.87 | -5.49 |
+| ff_cold | -5.02 | -5.01 | -4.99 | -4.89 | -4.73 | -4.47 |
+| ff_hot | -0.28 | -0.28 | -0.26 | -0.16 | -0.02 | 0.23 |
 
-## Input 1 dB compression at 400 MHz
+## Model IIP3 at 400 and 410 MHz
 
-One tone, swept up from -30 dBm in 1 dB steps. P1dB is interpolated between the steps where the
-gain has fallen 1 dB below its value at -30 dBm. The model has no headroom limit. Its only
-nonlinearity is the low-order polynomial fitted to the transfer curves of the transistors, so P1dB
-here is the compression of that polynomial. A compressive cubic alone gives P1dB = IIP3 - 9.6 dB,
-and the last column is there to compare with it. A cubic of the same sign as the linear term expands
-instead and never compresses, and P1dB then fails. The sweep stops at the first level past 1 dB of
-compression, or at +10 dBm. A compressive cubic alone loses all its gain at its IIP3, so it
-compresses within the sweep whenever its IIP3 is below +10 dBm.
-
-| Corner | P1dB (dBm, model) | Gain change at the last level (model) | IIP3 - P1dB at 400 MHz (dB) |
-|---|---|---|---|
-| tt | failed | failed | failed |
-| ss_hot | failed | failed | failed |
-| ss_cold | failed | +11.68 dB at +10 dBm | failed |
-| ff_cold | failed | +23.74 dB at +10 dBm | failed |
-| ff_hot | failed | failed | failed |
-
-## IIP3 at 400 and 410 MHz
-
-This is the figure of the iip3 row in CI, from the model bench's own two-tone run on the same card.
-The figure that the model bench printed in the same signoff sim is given alongside. The stretch row
-of the specification asks for at least -10 dBm at 400 MHz with 10 MHz spacing.
+This is the figure of the iip3 row in CI, from the model bench's own two-tone run on the same card
+with open outputs. The figure that the model bench printed in the same signoff sim is given
+alongside. The stretch row of the specification asks for at least -10 dBm at 400 MHz with 10 MHz
+spacing.
 
 | Corner | IIP3 (dBm, model) | Slopes | Model bench print (dBm) | Stretch row |
 |---|---|---|---|---|
-| tt | -2.53 | 1.012, 3.125 | -2.53 | met |
-| ss_hot | -0.33 | 1.007, 3.081 | -0.33 | met |
-| ss_cold | -5.47 | 1.025, 3.169 | -5.47 | met |
-| ff_cold | -4.06 | 1.018, 3.168 | -4.06 | met |
-| ff_hot | 0.54 | 1.006, 3.073 | 0.54 | met |
+| tt | -3.27 | 1.015, 3.132 | -3.27 | met |
+| ss_hot | -0.57 | 1.008, 2.897 | -0.57 | met |
+| ss_cold | -6.10 | 1.030, 3.182 | -6.10 | met |
+| ff_cold | -4.89 | 1.023, 3.177 | -4.89 | met |
+| ff_hot | -0.16 | 1.007, 3.077 | -0.16 | met |
 
-## Transistor check
+## Transistor two-tone at 400 and 410 MHz
 
-The two-tone test is repeated on the transistors at tt and ss_cold, and the compression sweep at tt,
-to show how far the polynomial of the model can be trusted. The circuit is the one the model is
-fitted to, the extracted lna_core with the bias_gm schematic, as signoff prepared it for the model
-bench of that corner (cells.spice and header.spice in build/records/CORNER/spec/model/CORNER). It is
-placed in balun_lna and driven as the model is above, with the same options and window. The decks
-are kept in build/records/CORNER/transistors. A transistor run takes close to a minute, so the check
-is kept to the spot frequency.
+The transistors are the circuit that the model is fitted to, as signoff prepared it for the model
+bench of that corner (cells.spice and header.spice in build/records/CORNER/spec/model/CORNER),
+placed in balun_lna and driven as above. The decks are kept in build/records/CORNER/transistors.
+Each corner is run with the mixer loads, which is the product's figure, and with open outputs, which
+is how the model bench runs the model.
 
-Two tones at 400 and 410 MHz, at -35, -30 and -25 dBm each, with the slope limits given above. The
-model column is the figure of the previous table.
+A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again with the step
+halved to 2.5 ps. It is refused when either fitted slope at either step is more than
+0.1 from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
+at the lowest. The change of IIP3 when the step is halved must stay within 0.2 dB.
+The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
+for open outputs).
 
-| Corner | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 (dBm, model) | Model less extracted (dB) |
-|---|---|---|---|---|
-| tt | 2.01 | 1.000, 3.007 | -2.53 | -4.53 |
-| ss_cold | -0.84 | 1.005, 2.728 | -5.47 | -4.64 |
+| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | mixer loads | -40 / -35 / -30 | 1.27 | 1.001, 2.941 | 1.27 | +0.00 | -3.36 | -4.63 |
+| tt | open | -40 / -35 / -30 | 1.72 | 1.001, 2.964 | 1.72 | +0.00 | -3.27 | -4.99 |
+| ss_hot | mixer loads | -45 / -40 / -35 | 2.83 | 1.000, 2.934 | 2.86 | +0.03 | -2.60 | -5.44 |
+| ss_hot | open | failed | failed | failed | failed | failed | -0.57 | failed |
+| ss_cold | mixer loads | -35 / -30 / -25 | -4.37 | 1.024, 3.037 | -4.37 | +0.00 | -7.28 | -2.91 |
+| ss_cold | open | -40 / -35 / -30 | -2.23 | 1.003, 2.944 | -2.22 | +0.00 | -6.10 | -3.87 |
+| ff_cold | mixer loads | -40 / -35 / -30 | -1.08 | 1.003, 2.968 | -1.08 | -0.00 | -4.88 | -3.80 |
+| ff_cold | open | -40 / -35 / -30 | -0.87 | 1.003, 2.970 | -0.87 | +0.00 | -4.89 | -4.02 |
+| ff_hot | mixer loads | failed | failed | failed | failed | failed | -1.18 | failed |
+| ff_hot | open | -50 / -45 / -40 | 1.30 | 1.000, 3.076 | 1.18 | -0.12 | -0.16 | -1.46 |
 
-One tone at 400 MHz at tt, one deck per level, swept up from -30 dBm in 2 dB steps. The sweep stops
-at the first level where the gain has fallen 1 dB below its value at -30 dBm, or at 0 dBm. The model
-columns are those of the 1 dB sweep above.
+## Input 1 dB compression at 400 MHz
 
-| Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) |
-|---|---|---|---|---|---|
-| tt | -11.04 | -1.33 dB at -10 dBm | 13.05 | failed | failed |
+One tone with the mixer loads. The transistors are run one deck per level at -30 dBm and then from
+-20 dBm up in 2 dB steps, and the model at every 1 dB from -30 dBm. The sweep
+stops at the first level where the gain has fallen 1 dB below its value at -30 dBm, or at the last
+level (0 dBm for the transistors, +10 dBm for the model). P1dB is interpolated between the last
+two levels. The IIP3 - P1dB column uses the transistor IIP3 with the mixer loads. A compressive
+cubic alone would give 9.6 dB.
+
+The model compresses through its branch limits. Each branch current stays between zero and the
+current that pulls its output down to the knee of its cascode (V_KNEE_P, V_KNEE_N, fitted from a DC
+sweep of cascode_load), and each polynomial is held at its turning point, where its device has cut
+off.
+
+| Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|
+| tt | -9.84 | -1.61 dB at -8 dBm | +11.11 | -10.15 | -1.06 dB at -10 dBm | -0.31 |
+| ss_hot | -11.71 | -1.67 dB at -10 dBm | +14.54 | -14.61 | -1.25 dB at -14 dBm | -2.90 |
+| ss_cold | -8.73 | -1.29 dB at -8 dBm | +4.36 | -9.05 | -1.03 dB at -9 dBm | -0.32 |
+| ff_cold | -9.39 | -1.47 dB at -8 dBm | +8.31 | -7.40 | -1.18 dB at -7 dBm | +1.99 |
+| ff_hot | -10.99 | -1.27 dB at -10 dBm | failed | -11.92 | -1.54 dB at -11 dBm | -0.93 |
 
 ## Failures
 
-- tt: P1dB sweep at -12 dBm at node rf_in, the gain had changed +1.31 dB at -13 dBm: sweep18: ngspice failed (Timestep too small); see build/records/tt/records/sweep18.log.
-- ss_hot: P1dB sweep at -11 dBm at node rf_in, the gain had changed +0.80 dB at -12 dBm: sweep19: ngspice failed (Timestep too small); see build/records/ss_hot/records/sweep19.log.
-- P1dB, ss_cold: compression: the gain has not fallen 1 dB by 10 dBm (change +11.68 dB, a 1 dB rise at -15.53 dBm).
-- P1dB, ff_cold: compression: the gain has not fallen 1 dB by 10 dBm (change +23.74 dB, a 1 dB rise at -14.85 dBm).
-- ff_hot: P1dB sweep at -10 dBm at node rf_in, the gain had changed +1.02 dB at -11 dBm: sweep20: ngspice failed (Timestep too small); see build/records/ff_hot/records/sweep20.log.
+Refused level sets are listed here as well, with the fit that refused them.
+
+- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.78, not 1 and 3), moved down.
+- tt, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.84, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 1.64, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 2.88, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.55, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.18, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.14, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.25, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.82, not 1 and 3), moved down.
+- IIP3 at 400 MHz, ss_hot, extracted, open outputs: every level set was refused.
+- ss_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.72, not 1 and 3), moved down.
+- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.88, not 1 and 3), moved down.
+- ff_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.87, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.47, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.23, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -50 / -45 / -40 dBm refused (at 2.5 ps, intercept: slopes 1.00 and 2.77, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.13, not 1 and 3), moved down.
+- IIP3 at 400 MHz, ff_hot, extracted, mixer loads: every level set was refused.
+- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.34, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.10, not 1 and 3), moved down.
