@@ -154,8 +154,9 @@ branch for noise, made before the change by a reviewer with no part in it, on th
      - medium
      - The difference at tt is the kit's ngspice settings, which the reviewer's deck did not load
        (ngbehavior=hsa, 6% less lvt current in a single-device check). Power with the final sizes is
-       10.77 mW at tt in the tran bench. The fast corner with low resistors at 1.8 V and 27 C has not
-       been run with the kit's settings.
+       11.23 mW at tt in the tran bench. Fast transistors with low resistors at 1.8 V and 27 C read
+       12.73 mW in the same bench, run once outside CI (``signoff sim`` of a copy of
+       signoff/crossings.toml with that corner and the tran bench).
      - ``tran`` at tt (power row); doc/failures.md
    * - 20
      - The amplifier cascode holds DA at 0.50 V while the replica drain sits at 0.68 V, so M_AMP runs
@@ -245,8 +246,14 @@ branch for noise, made before the change by a reviewer with no part in it, on th
      - The model's gain rises with level in its one-tone sweep, and the transistor two-tone at
        ss_cold in the records disagrees by 3.3 dB with another deck.
      - medium
-     - See the model section of doc/records.md for what was changed and what it showed.
-     - ``make records`` (doc/records.md), tests/test_model.py
+     - Each polynomial of the model stops at its turning point and each branch current is held
+       between cut-off and the cascode knee fitted by the model bench, so the model compresses at
+       every corner. The -0.84 dBm came from open outputs and levels above the 3:1 slope. The
+       records now run the transistors with the mixer loads at every corner, slopes within 0.1 of
+       1 and 3, refused sets moved down and the step halved once. Two cases reach no accepted set
+       and are listed as failed in doc/records.md.
+     - ``make records`` (doc/records.md); tests/test_model.py (gain falls with level, limits at
+       cut-off and knee, turning points, two-tone record handling)
    * - 32
      - With the branch currents 20% up and M_B and the bleeders at lower gm, mismatch sample 1 (28%
        more reference current) puts M_B 0.14 V into triode at ss_hot and ff_hot, and the imbalance

@@ -138,16 +138,20 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def run_card(folder, **params):
-    deck = (CASES / "model_ideal.cir").read_text()
-    line = ".param " + " ".join(f"{name}={value}" for name, value in
-                                ({"gcs": "20m", "scg": "1e-21", "en": "1.8"} | params).items())
-    (folder / "model.cir").write_text(re.sub(r"(?m)^\.param .*$", line, deck))
-    done = subprocess.run(["ngspice", "-b", "model.cir"], cwd=folder, capture_output=True, text=True,
+def run_case(folder, case, defaults, params):
+    """Run a test deck with its .param line replaced, and return the figures it prints."""
+    deck = (CASES / case).read_text()
+    line = ".param " + " ".join(f"{name}={value}" for name, value in (defaults | params).items())
+    (folder / case).write_text(re.sub(r"(?m)^\.param .*$", line, deck))
+    done = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/usr/local/bin:/bin", "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+
+
+def run_card(folder, **params):
+    return run_case(folder, "model_ideal.cir", {"gcs": "20m", "scg": "1e-21", "en": "1.8"}, params)
 
 
 def test_model_gain_follows_its_equations(compiled):
@@ -176,15 +180,7 @@ def test_model_enable_low(compiled):
 # BRANCH LIMITS
 
 def run_clip(folder, **params):
-    deck = (CASES / "model_clip.cir").read_text()
-    line = ".param " + " ".join(f"{name}={value}" for name, value in
-                                ({"g2cg": "0", "g3cs": "0", "amp": "10m"} | params).items())
-    (folder / "clip.cir").write_text(re.sub(r"(?m)^\.param .*$", line, deck))
-    done = subprocess.run(["ngspice", "-b", "clip.cir"], cwd=folder, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/usr/local/bin:/bin", "SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    found = run_case(folder, "model_clip.cir", {"g2cg": "0", "g3cs": "0", "amp": "10m"}, params)
     time, out_p, out_n = spicedata.load(folder / "tone.txt", "time", ["v(out_p)", "v(out_n)"], complex_values=False)
     found["tone"] = model.tone_amplitude(time, out_p - out_n, 10e6, 100e-9)
     return found

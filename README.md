@@ -51,8 +51,8 @@ worst column is the worst of the five locked corners. Rows that are not yet met 
 | abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739, tt | not run | met |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960, ss_hot | not run | met |
 | Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.164 V | 0.117 V, ss_cold | 0.118 V, ss_cold | met |
-| Supply power, no signal | at most 14 mW | 10.58 mW | (tt only) | not run | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 21.98 dB | 20.40 dB, ss_cold | not run | met |
+| Supply power, no signal | at most 14 mW | 11.23 mW | (tt only) | not run | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.09 dB | 21.24 dB, ss_cold | not run | met |
 | Start-up settling | at most 20 us | 6.73 us | 8.47 us, ss_cold | not run | met |
 | Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.24 dB, ss_cold | (model) | met |
 | IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -3.0 dBm | -5.8 dBm, ss_cold | (model) | met |
@@ -86,7 +86,7 @@ make layout       # draw lna_core with layout/lna_core.tcl into build/layout
 make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
 make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
 make model        # compile model/balun_lna.va with OpenVAF into build/model
-make records      # IIP3 over the band, compression and IIP3 on the model, and a transistor check, into doc/records.md (not in CI)
+make records      # model IIP3 over the band and P1dB, transistor IIP3 and P1dB at every corner, into doc/records.md (not in CI)
 make noise-budget CORNER=ss_hot  # per-device noise budget at 400 and 864 MHz on the signoff netlists (not in CI)
 ```
 
@@ -127,9 +127,9 @@ Changed block ports against the plan:
 | cells | xschem leaf cells: bias_gm, cg_boost, cs_bleed, cascode_load, gate_couple |
 | spice | lna_core and balun_lna, with their estimated wire loads in separate files |
 | benches | ngspice decks, the fixtures (pad and ESD, mixer load, pin drivers) and the command benches |
-| balunlna | measurement code: AC gain and balance, mixed-mode S-parameters, NF, flatness, loop gain, transient gain, start-up, model fitting and two-tone intercept |
+| balunlna | measurement code: AC gain and balance, mixed-mode S-parameters, NF and the per-device noise budget, flatness, loop gain, transient gain, start-up, model fitting and two-tone intercept |
 | model | Verilog-A model of balun_lna, compiled by OpenVAF |
 | tests | pytest, with the decks and data the tests keep in tests/cases, and the planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | layout | Magic Tcl script of lna_core, its LVS wrapper and a picture of the layout |
-| doc | datasheet, bias scheme, mismatch, crossings, model records, design review table, design failures, plots |
+| doc | datasheet, bias scheme, noise budget, mismatch, crossings, model records, design review table, design failures, plots |

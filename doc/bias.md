@@ -48,7 +48,7 @@ tt, 1.8 V, 27 C:
 
 | Quantity | Value |
 |---|---|
-| Supply current | 6.24 mA (11.2 mW in the operating point, 10.58 mW after start-up in the tran bench) |
+| Supply current | 6.24 mA (11.2 mW in the operating point and in the tran bench after start-up) |
 | M_CS, split to MB and two bleed units | 3.7 mA |
 | M_CG, MA, RLP | 0.67 mA |
 | Boost amplifier | 1.03 mA |

@@ -10,7 +10,7 @@ static pins decoded by transistors in bias_gm, and there is no clocked logic, so
 no digital flow and no logic fault.
 
 The core (lna_core: cg_boost, cs_bleed and cascode_load) is drawn in Magic, DRC clean and LVS
-matched, 42,444 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
+matched, 41,981 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
 (capacitance only) biased by the bias_gm schematic. Such a figure is tagged "extracted".
 
 ## Ports
@@ -18,8 +18,8 @@ matched, 42,444 um2. bias_gm is not drawn yet, so every figure below simulates t
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | RF_IN | input | DC 0.27 V at tt, 0.20 V at ss_cold to 0.34 V at ss_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
-| OUT_P | output | DC 1.50 V at tt, 1.23 V at ss_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
-| OUT_N | output | DC 1.23 V at tt, 0.87 V at ss_hot | inverting RF output, as OUT_P |
+| OUT_P | output | DC 1.50 V at tt, 1.24 V at ss_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
+| OUT_N | output | DC 1.25 V at tt, 0.88 V at ss_hot | inverting RF output, as OUT_P |
 | EN | input | CMOS, 0 or VDD | enable, active high; low turns every branch off |
 | TRIM0, TRIM1 | input | CMOS, 0 or VDD | static bias trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal |
 | VDD | supply | 1.62 to 1.98 V | |
@@ -34,7 +34,7 @@ matched, 42,444 um2. bias_gm is not drawn yet, so every figure below simulates t
 | Source | 50 ohm, 1 nF off-chip DC block |
 | Load on each output | passive-mixer switch pair behind 2 pF (one switch on), 2 kohm and 50 fF to 0.6 V |
 | Pin | ESD diodes and 0.1 pF of pad metal |
-| Trim code | 2; code 3 raises the gain at 400 MHz by 0.48 dB and code 0 lowers it by 1.09 dB at tt (model bench, extracted) |
+| Trim code | 2; code 3 raises the gain at 400 MHz by 0.49 dB and code 0 lowers it by 1.11 dB at tt (model bench, extracted) |
 
 The five corners of sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors
 high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low).
@@ -49,34 +49,36 @@ from the model bench at that corner.
 
 | Figure | Limit | Typical (tt) | Worst | Tag | Bench, corner of the worst |
 |---|---|---|---|---|---|
-| Differential gain from RF_IN, least in band | at least 13 dB | 21.21 dB | 20.12 dB | extracted | ac, ss_cold |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.09 dB | extracted | flat, ss_cold |
-| S11, largest in band | at most -9 dB | -9.92 dB | -9.17 dB | extracted | sp, ss_cold |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.98 dB | 6.01 dB, not met | extracted | noise, ss_hot |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.58 dB | 0.80 dB | extracted | ac, ff_hot sample 1 |
-| Phase error, 30 mismatch samples | at most 5 deg | 3.05 deg | 3.43 deg | extracted | ac, ff_hot sample 1 |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 152 | 95 | extracted | sp, ff_hot |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.742 | 0.742 | extracted | sp, tt |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.964 | 0.963 | extracted | loop, ss_hot |
-| Supply power, no signal | at most 14 mW | 10.77 mW | (tt only) | extracted | tran, tt |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.04 dB | 20.51 dB | extracted | tran, ss_cold |
-| Start-up settling | at most 20 us | 6.71 us | 8.42 us | extracted | startup, ss_cold |
+| Differential gain from RF_IN, least in band | at least 13 dB | 21.12 dB | 19.96 dB | extracted | ac, ss_cold |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.16 dB | extracted | flat, ss_cold |
+| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB | extracted | sp, ss_cold |
+| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB | extracted | sp, ss_cold |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, not met | extracted | noise, ss_hot |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.45 dB | 0.56 dB | extracted | ac, ss_cold sample 1 |
+| Phase error, 30 mismatch samples | at most 5 deg | 2.14 deg | 3.45 deg | extracted | ac, ff_hot sample 1 |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 153 | 96 | extracted | sp, ff_hot |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739 | extracted | sp, tt |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960 | extracted | loop, ss_hot |
+| Supply power, no signal | at most 14 mW | 11.23 mW | (tt only) | extracted | tran, tt |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.09 dB | 21.24 dB | extracted | tran, ss_cold |
+| Start-up settling | at most 20 us | 6.73 us | 8.47 us | extracted | startup, ss_cold |
 | Supply current with EN low | at most 50 uA | 0.003 uA | 0.20 uA | extracted | startup, ff_hot |
-| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.22 dB | model and extracted | model, ss_cold |
-| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -2.5 dBm | -5.5 dBm | model | model, ss_cold |
-| Model gain, least in band | at least 13 dB | 21.55 dB | 20.63 dB | model | model, ss_cold |
-| Model NF, largest in band | at most 5.5 dB | 4.88 dB | 6.19 dB, not met | model | model, ss_hot |
-| Model S11, largest in band | at most -9 dB | -10.00 dB | -9.12 dB | model | model, ss_hot |
-| Gain of the drawn core alone | at least 13 dB | 21.55 dB | 20.53 dB | extracted | core (signoff/lna_core.toml), ss_cold |
+| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.24 dB | model and extracted | model, ss_cold |
+| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -3.0 dBm | -5.8 dBm | model | model, ss_cold |
+| Model gain, least in band | at least 13 dB | 21.48 dB | 20.50 dB | model | model, ss_cold |
+| Model NF, largest in band | at most 5.5 dB | 4.74 dB | 5.97 dB, not met | model | model, ss_hot |
+| Model S11, largest in band | at most -9 dB | -10.99 dB | -10.04 dB | model | model, ss_hot |
+| Gain of the drawn core alone | at least 13 dB | 21.47 dB | 20.37 dB | extracted | core (signoff/lna_core.toml), ss_cold |
 
-The project's own budgets are met except one. The imbalance without mismatch reads 0.31 dB at
-ff_cold against its 0.3 dB budget (ac bench), the phase error without mismatch 2.46 deg against
-3 deg, and the least saturation margin 0.117 V against 0.1 V (margins bench, ss_cold).
+The project's own budgets without mismatch are met: the imbalance reads 0.28 dB at ss_hot against
+0.3 dB and the phase error 2.02 deg at ff_hot against 3 deg (ac bench), and the least saturation
+margin is 0.117 V at ss_cold against 0.1 V (margins bench). The project's aims with margin are not:
+NF 5.86 dB against 5.2 dB and S11 -10.03 dB against -10.5 dB.
 
-NF is not met at the two hot corners. It is 4.8 dB in mid-band at ss_hot, where the channel noise
-of M_CS alone is 0.88 of F - 1, and rises at the top of the band with the cancellation residue of
-M_CG and the amplifier. The row stands in signoff/pending with four recorded attempts
-(doc/failures.md), and the model's NF row stands with it.
+NF is not met at the two hot corners, 5.86 dB at ss_hot and 5.85 dB at ff_hot at the top of the
+band. At ss_hot and 864 MHz the per-device budget (doc/noise.md) gives M_CS 0.92 of F, M_B 0.52,
+the residue of M_CG 0.43, the loads 0.41 and R_K 0.14, with F - 1 = 2.85. The row stands in
+signoff/pending with the attempts of doc/failures.md, and the model's NF row stands with it.
 
 ## Behavioural model
 
@@ -92,6 +94,9 @@ model/balun_lna.va is one Verilog-A module with the pins of balun_lna, compiled 
 - the CS path as G_CS v + G2_CS v^2 + G3_CS v^3 out of OUT_N behind TAU_CS, with white noise S_CS
   at OUT_N;
 - each load as R and C with its own white noise current;
+- limits that make the model compress as the transistors do: each polynomial stops at its turning
+  point, and each branch current stays between cut-off and the current that pulls its output down
+  to the cascode knee V_KNEE_P or V_KNEE_N;
 - the supply current, EN as a static switch, and TRIM as a relative step of both paths.
 
 The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each corner:
@@ -105,17 +110,21 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
    cascodes (each path divides its current into its cascode), the noise currents from .noise at
    400 MHz, and the second- and third-order coefficients from a DC sweep in which the bias lines of
    the AC-coupled gates move with the input, scaled by the ratio of the RF and DC transconductances.
+   A DC sweep of cascode_load with each branch at its quiescent current gives the knees, where the
+   cascode's source starts to follow its drain.
 3. The card is written, and the model runs the ac, noise and sp benches with the same fixtures,
    and a two-tone test at 400 and 410 MHz at -35, -30 and -25 dBm per tone. IIP3 is the crossing of
    the slope-1 and slope-3 lines, and the bench refuses slopes further than 0.1 and 0.3 from them.
+   A refused fit leaves only iip3 unprinted, so its stretch row reads not measured at that corner
+   while the other model rows keep their figures.
 
 | Corner | Gain at 400 MHz, transistors | Model | Error | NF, transistors | Model NF | S11, transistors | Model S11 | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.14 dB | 22.23 dB | 0.10 dB | 4.98 dB | 4.88 dB | -9.92 dB | -10.00 dB | -2.5 dBm |
-| ss_hot | 22.38 dB | 22.52 dB | 0.14 dB | 6.01 dB | 6.19 dB | -9.19 dB | -9.12 dB | -0.3 dBm |
-| ss_cold | 21.33 dB | 21.55 dB | 0.22 dB | 4.48 dB | 4.32 dB | -9.17 dB | -9.23 dB | -5.5 dBm |
-| ff_cold | 21.89 dB | 21.87 dB | 0.01 dB | 4.07 dB | 3.91 dB | -10.25 dB | -10.40 dB | -4.1 dBm |
-| ff_hot | 21.42 dB | 21.41 dB | 0.01 dB | 5.95 dB | 5.97 dB | -9.71 dB | -9.68 dB | +0.5 dBm |
+| tt | 22.09 dB | 22.20 dB | 0.10 dB | 4.86 dB | 4.74 dB | -10.88 dB | -10.99 dB | -3.0 dBm |
+| ss_hot | 22.30 dB | 22.46 dB | 0.16 dB | 5.86 dB | 5.97 dB | -10.05 dB | -10.04 dB | -0.2 dBm |
+| ss_cold | 21.23 dB | 21.47 dB | 0.24 dB | 4.35 dB | 4.18 dB | -10.03 dB | -10.13 dB | -5.8 dBm |
+| ff_cold | 21.90 dB | 21.87 dB | 0.03 dB | 3.98 dB | 3.81 dB | -11.17 dB | -11.37 dB | -4.6 dBm |
+| ff_hot | 21.39 dB | 21.38 dB | 0.01 dB | 5.85 dB | 5.83 dB | -10.63 dB | -10.64 dB | +0.1 dBm |
 
 The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The
 two-tone test leaves out the pad and mixer fixtures and uses a 1 uF DC block, because their
@@ -124,21 +133,28 @@ transient floor would otherwise sit above the IM3 of the lower levels (doc/failu
 The model's IIP3 comes mostly from its second-order terms. The second-order current of the input,
 flowing into the source, puts the difference and sum frequencies on the pin, and the paths' own
 second-order terms mix them back onto 390 and 420 MHz. `make records` (not part of CI) repeats the
-two-tone test on the transistors, the extracted core with the bias_gm schematic driven as the model
-is, and adds a one-tone compression sweep (doc/records.md).
+two-tone test on the transistors at every corner, the extracted core with the bias_gm schematic
+driven as the model is, with the mixer loads and with open outputs, and adds a one-tone
+compression sweep of both (doc/records.md).
+
+From the `make records` run of doc/records.md (commit 403775b), at 400 and 410 MHz with the mixer
+loads on the outputs, levels moved down onto the 3:1 slope and the step halved once:
 
 | Corner | IIP3, extracted | IIP3, model | P1dB at 400 MHz, extracted | P1dB, model |
 |---|---|---|---|---|
-| tt | +2.0 dBm | -2.5 dBm | -11.0 dBm | failed |
-| ss_cold | -0.8 dBm | -5.5 dBm | not run | failed |
+| tt | +1.7 dBm | -3.1 dBm | -10.0 dBm | -10.3 dBm |
+| ss_hot | +3.0 dBm | -2.4 dBm | -11.8 dBm | -14.7 dBm |
+| ss_cold | -4.0 dBm | -7.1 dBm | -8.9 dBm | -9.1 dBm |
+| ff_cold | -0.5 dBm | -4.6 dBm | -9.7 dBm | -7.7 dBm |
+| ff_hot | no accepted set | -1.0 dBm | -11.1 dBm | -12.1 dBm |
 
-The model reads 4.5 to 4.6 dB low. Its second-order products at the output are 2 to 4 dB above the
-transistors' (at -35 dBm and tt the differential output at 10 MHz reads -58 dBV on the model and
--62.5 dBV on the transistors), and IM3 that comes from them goes as their square. The model is
-therefore pessimistic for IIP3, and we left it so. Its polynomial does not compress, so the model
-gives no P1dB: at ss_cold and ff_cold its gain rises with level, and at the other corners the run
-stops between -12 and -10 dBm with too small a time step at RF_IN. The
-transistors hold their gain to -20 dBm and compress 1 dB at -11.0 dBm at tt.
+The model's IIP3 reads 3.0 to 5.4 dB below the transistors' where they have a figure, so it is
+pessimistic, and we left it so. Its second-order products at the output are stronger than the
+transistors', and IM3 that comes from them goes as their square. At ff_hot with the mixer loads the
+transistors' IM3 partly cancels near the 3:1 slope, and no level set down to -55 dBm per tone met
+the slope limits. The model now compresses at every corner through its branch limits, within 0.3 dB
+of the transistors' P1dB at tt and ss_cold, 1.0 dB early at ff_hot, 2.9 dB early at ss_hot and
+2.0 dB late at ff_cold.
 
 ## Plots
 
@@ -163,15 +179,16 @@ doc/plots.py draws the plots from the same `signoff run` (`make plots`):
 | One bench at one corner | `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --samples 0` |
 | Every bench at tt, as a table | `make run` |
 | Model card and model figures at one corner | `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0`, card in the run folder as balun_lna.card |
-| IIP3 over the band, 1 dB compression, IIP3 at every corner | `make records` (model, not in CI; doc/records.md) |
+| IIP3 over the band, 1 dB compression, IIP3 at every corner | `make records` (model and transistors, not in CI; doc/records.md) |
+| Per-device noise budget at 400 and 864 MHz | `make noise-budget CORNER=CORNER` (not in CI; doc/noise.md) |
 | Mismatch sensitivity per device | `make sensitivity` (doc/mismatch.md) |
 | Plots | `make plots` |
 
 Two circuit faults and one layout fault are planted in CI. A VCAS_P replica resistor drawn short
 (tests/faults/cascode_bias_short.patch) is caught by the saturation row. Bleeders sized for N = 4
 in the cs_bleed schematic (tests/faults/bleed_ratio_model.patch) are caught by the model's agreement
-row. In `signoff sim` runs of the model bench on a patched copy, outside CI, they moved the model's
-gain 0.6 to 0.9 dB from the drawn core's at four corners, and by less than 0.01 dB at ff_hot. A cascode drawn
+row. In the signoff run of this datasheet they move the model's gain 0.54 to 0.92 dB from the
+drawn core's at four corners, and by 0.07 dB at ff_hot. A cascode drawn
 at L = 0.15 um (tests/faults/cascode_length_layout.patch) is caught by LVS.
 
 ## Changes from the published 2.8 V form
@@ -190,9 +207,9 @@ topology and the bleed rule R_BLD = R_L / (N - 1), and sized the rest for a 1.62
 | Loads (R_LP, R_LN here) | 3 kohm | 450 ohm res_high_po, 5.73 x 6.67 um |
 | Bleed ratio N | 5 | 3 |
 | R_BLD | R_L / (N - 1) = 750 ohm | two 450 ohm units, each under its own M_BLD (32/0.25 um), 225 ohm in all |
-| DC current in the loads | 0.9 mA in each | 1.25 mA in R_LN, 0.67 mA in R_LP (1) |
-| M_CS current | not given | 3.76 mA (1) |
-| CG and CS transconductance | 12 mS each | G_M 17.9 mS, G_CS 18.7 mS (2) |
+| DC current in the loads | 0.9 mA in each | 1.22 mA in R_LN, 0.67 mA in R_LP (1) |
+| M_CS current | not given | 3.65 mA (1) |
+| CG and CS transconductance | 12 mS each | G_M 17.7 mS, G_CS 18.7 mS (2) |
 | gm boost of the CG input | CS gain fed back, 1 + gmCS RCS in its Eq. (4) | separate degenerated CS amplifier M_AMP, A = 0.59 (3) |
 
 (1) Margins bench at tt, 1.8 V, 27 C, on the extracted lna_core, read from its deck as described
@@ -200,7 +217,8 @@ below. (2) Terms bench at tt on the schematic, from doc/bias.md. (3) doc/bias.md
 
 The gain now comes from gm rather than from load resistance. Every device whose gm enters the
 balance (M_CS, M_CG, M_AMP and the reference pair) is nfet_01v8_lvt, for its lower flicker noise,
-at L = 0.25 um and one current density, so that their gm track over the corners (doc/bias.md,
+at one current density, so that their gm track over the corners. They are at L = 0.25 um except
+M_CS and its replica, at 0.22 um for less gate capacitance on the input node (doc/bias.md,
 doc/failures.md).
 
 ### Headroom at 1.62 V
@@ -216,29 +234,29 @@ reference.
 
 | Level or current | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| RF_IN | 0.270 V | 0.198 V | 0.344 V | 0.328 V |
-| D_CG | 0.531 V | 0.382 V | 0.619 V | 0.638 V |
-| X | 0.278 V | 0.221 V | 0.322 V | 0.306 V |
-| OUT_P | 1.499 V | 1.399 V | 1.234 V | 1.252 V |
-| OUT_N | 1.235 V | 1.227 V | 0.871 V | 0.914 V |
+| RF_IN | 0.269 V | 0.197 V | 0.342 V | 0.326 V |
+| D_CG | 0.531 V | 0.382 V | 0.619 V | 0.639 V |
+| X | 0.282 V | 0.225 V | 0.325 V | 0.310 V |
+| OUT_P | 1.500 V | 1.400 V | 1.235 V | 1.255 V |
+| OUT_N | 1.252 V | 1.243 V | 0.884 V | 0.927 V |
 | VCAS_P | 1.195 V | 1.109 V | 1.331 V | 1.240 V |
 | VCAS_N | 1.137 V | 1.058 V | 1.251 V | 1.205 V |
-| I_CG in M_CG, MA and R_LP | 0.669 mA | 0.444 mA | 0.717 mA | 0.904 mA |
-| I_L in MB and R_LN | 1.253 mA | 0.788 mA | 1.390 mA | 1.736 mA |
-| I_CS in M_CS | 3.759 mA | 2.365 mA | 4.171 mA | 5.207 mA |
+| I_CG in M_CG, MA and R_LP | 0.665 mA | 0.442 mA | 0.715 mA | 0.897 mA |
+| I_L in MB and R_LN | 1.216 mA | 0.756 mA | 1.366 mA | 1.704 mA |
+| I_CS in M_CS | 3.647 mA | 2.267 mA | 4.097 mA | 5.111 mA |
 
 | Margin above saturation (V_DS - V_DSAT) | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| M_CG | 0.163 V | 0.117 V | 0.138 V | 0.167 V |
-| MA | 0.867 V | 0.951 V | 0.473 V | 0.462 V |
-| M_CS | 0.184 V | 0.157 V | 0.190 V | 0.167 V |
-| MB and each M_BLD | 0.763 V | 0.879 V | 0.264 V | 0.313 V |
+| M_CG | 0.164 V | 0.117 V | 0.139 V | 0.169 V |
+| MA | 0.868 V | 0.951 V | 0.474 V | 0.465 V |
+| M_CS | 0.186 V | 0.161 V | 0.191 V | 0.163 V |
+| MB and each M_BLD | 0.778 V | 0.894 V | 0.276 V | 0.324 V |
 | M_AMP | 0.297 V | 0.207 V | 0.295 V | 0.357 V |
 | MAC | 1.167 V | 1.188 V | 0.864 V | 0.784 V |
 | VCAS_P source leg (bias_gm) | 0.509 V | 0.440 V | 0.169 V | 0.252 V |
 | VCAS_N source leg (bias_gm) | 0.567 V | 0.491 V | 0.250 V | 0.288 V |
 | IB_CG leg, least of the current legs (bias_gm) | 0.747 V | 0.633 V | 0.467 V | 0.518 V |
-| Least, sat_margin_v | 0.163 V | 0.117 V | 0.138 V | 0.167 V |
+| Least, sat_margin_v | 0.164 V | 0.117 V | 0.139 V | 0.163 V |
 
 In the CG stack the limit is at the bottom.
 
@@ -252,24 +270,25 @@ In the CG stack the limit is at the bottom.
 
 The CS stack is the one that fills the supply.
 
-- The VCAS_N replica holds X at 0.22 to 0.32 V, and M_CS keeps at least 0.157 V.
-- The constant-gm currents rise when hot, so I_L goes from 0.79 mA at ss_cold to 1.74 mA at ff_hot.
-  R_LN drops 0.75 V of the 1.62 V at ss_hot, which leaves MB with 0.264 V.
+- The VCAS_N replica holds X at 0.22 to 0.33 V, and M_CS keeps at least 0.161 V.
+- The constant-gm currents rise when hot, so I_L goes from 0.76 mA at ss_cold to 1.70 mA at ff_hot.
+  R_LN drops 0.74 V of the 1.62 V at ss_hot, which leaves MB with 0.276 V.
 - Each M_BLD with its R_BLD unit is a copy of the MB and R_LN branch, so the bleed node sits at the
-  OUT_N level (within 0.1 mV in these runs) and M_BLD has the margin of MB. I_CS / I_L reads 3.00 at
-  each corner, so the bleed costs no headroom.
+  OUT_N level and M_BLD has the margin of MB. I_CS / I_L reads 3.00 at each corner, so the bleed
+  costs no headroom. The split holds only while M_B and the bleeders share density and drain
+  voltage, so R_BLD stays equal to R_L (doc/failures.md).
 
 ### Loads and bleed ratio
 
-- The loads are 450 ohm because R_LN already takes 0.75 V at ss_hot. A 3 kohm load would leave the
+- The loads are 450 ohm because R_LN already takes 0.74 V at ss_hot. A 3 kohm load would leave the
   CS stack no useful current at 1.62 V.
 - N = 3 in place of 5. Because the bleed costs no headroom, N is set by noise and power. With
   N = 4, G_CS sat near 14 mS at tt where cancellation wants about 21 mS, and N = 2 with 300 ohm
   loads gave NF of 5.77 to 5.93 dB at the hot corners (doc/failures.md).
 - The two outputs do not carry the same DC current, unlike the published form. R_LP carries the CG
   current, which is a I_L / (1 + A + gmb/gm) for balance (a is the coupling ratio of C_C), and
-  I_L / I_CG reads 1.78 to 1.94 in the runs above. The loads stay equal, so the AC balance holds,
-  and OUT_P sits 0.17 to 0.36 V above OUT_N.
+  I_L / I_CG reads 1.71 to 1.91 in the runs above. The loads stay equal, so the AC balance holds,
+  and OUT_P sits 0.16 to 0.35 V above OUT_N.
 
 ### Added bias
 
@@ -281,8 +300,8 @@ every gain goes as R_L / R_REF and tracks over the corners.
 - A trim mirror on TRIM[1:0] in binary steps of about 7 %, with code 2 nominal. Its 40/1 um PMOS
   legs feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and VCAS_P (2). The legs are wide
   so that the VCAS_P leg keeps 0.1 V of margin at 125 C.
-- Replicas in the core at the M_CS density. MREP (80/0.25 um, M_CS / 10) is split on both sides of
-  M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and MAMPR
+- Replicas in the core at the M_CS density. MREP (70.4/0.22 um, M_CS / 10) is split on both sides
+  of M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and MAMPR
   (40/0.25 um) sits over RSR.
 - Cascode bias lines. VCAS_P comes from MRCP (5.7/0.15 um, at the MA density) over a 0.35 x 24.3 um
   res_high_po, and VCAS_N from MRCN (2/0.25 um, at the MB density) over a 0.69 x 5 um res_high_po.
@@ -327,7 +346,7 @@ figure that the table does not give.
 | An Inductorless Low Power Wideband Push-Pull Balun LNA with Dual Stage Noise Cancellation and IIP2/IIP3 Linearity Modes for Sub-GHz Wireless Applications (measured) | 65-840 | <-10 | 12.5-15.5 | 3.2-5 | +8.3 | 6.4 | 1.8 |
 | A Linear Wideband CMOS Balun-LNA With Balanced Loads (simulated) | 470-3300 | <-10 | 19.45-22 | 2.57-3.5 | +2.81 | 12.5 | 1.5 |
 | Reference [18] of "A Low-Power Inductor-Less Linear Wideband CMOS Balun-LNA Using Current Reuse And Linearity Techniques" (measured) | 2100-5200 | <-10 | 12.7-15.7 | 1.46-1.96 | - | 16 | 1 |
-| This work (extracted core; IIP3 from the model) | 48-864 | <-9.17 | 20.1-21.3 | 4.1-6.0 | -5.5 to +0.5 | 10.8 | 1.8 (1.62 to 1.98) |
+| This work (extracted core; IIP3 from the model) | 48-864 | <-10.0 | 20.0-21.3 | 4.0-5.9 | -5.8 to +0.1 | 11.2 | 1.8 (1.62 to 1.98) |
 
 Notes on the table:
 

@@ -198,6 +198,11 @@ the mismatch rows 0.56 dB and 3.45 degrees at worst (signoff run of balun_lna). 
 at 864 MHz is M_CS 0.92, M_B 0.52, M_CG 0.43, R_LP 0.23, R_LN 0.18, R_K 0.14, bleeders 0.14,
 F - 1 = 2.85 (doc/noise.md). The NF row stays in signoff/pending with that table.
 
+The extraction adds 0.22 pF of wiring from the M_CS gate to VSS, 0.13 pF at X and 25 fF from X to
+the gate. With those three removed from the extracted netlist by hand (noise bench deck of the
+signoff run, rerun outside signoff), NF reads 5.63 dB at ss_hot and 5.65 dB at ff_hot. A tighter
+drawing of the gate and X routes is worth up to 0.2 dB, but it cannot bring the row to 5.5 dB.
+
 ## Power read before the bias settled
 
 The tran bench averaged the supply from 5 to 7 us after a 1 us ramp and started its tone at 7.2 us.
@@ -213,6 +218,42 @@ After the resize, LVS found the top ends of the three gate resistors open. Their
 half a grid step off, the rounded via2 box came out 0.275 um tall, and sky130::via2_draw refused it
 with a message to stderr only, so the layout script drew the m3 drop without its via. Fix: the via
 procedures of layout/lna_core.tcl snap the centre to the grid before they size the box.
+
+## Model gain that rose with level
+
+The model's one-tone sweep gained 0.8 to 1.3 dB before its run stopped near -11 dBm with too small a
+time step at RF_IN, and 12 to 24 dB by +10 dBm at ss_cold and ff_cold. The input polynomial
+G_M v + G2_IN v^2 turns over near 60 mV at tt, past which the input conductance is negative, and the
+CS cubic has the sign of its linear term with nothing to bound it. Fix: each polynomial stops at its
+turning point, which the model works out from the card, and each branch current is held between
+zero and the current that pulls its output down to the cascode knee. The knees V_KNEE_P and
+V_KNEE_N come from a DC sweep of cascode_load in the model bench at the same corner. The model now
+compresses at every corner (doc/records.md).
+
+## Model knee that broke the operating point
+
+The first knee width was taken from the headroom current (VDD - V_KNEE) / R - I. Source stepping
+drives it negative, the exponential of the smooth limit overflowed and the operating point failed.
+A width of 1/32 of the quiescent current then bent the model's two-tone at ss_hot (IM3 slope 2.65),
+because the -25 dBm peaks drive OUT_N past the knee. Fix: 1/128 of the quiescent current.
+
+## Transistor IIP3 on open outputs
+
+The transistor check in the records read -0.84 dBm at ss_cold with an IM3 slope of 2.73, against
+-4.1 dBm from another deck with the mixer loads. The records drove open outputs, and their levels sat
+above the 3:1 slope. With mixer_load on each output, levels moved down onto the slope and the step
+halved, the two decks agree within about 0.5 dB. Fix: the records run the transistors with the
+mixer loads and with open outputs at every corner, refuse a level set whose slopes are more than 0.1
+from 1 and 3 at either time step, move the set down 5 dB at a time, and repeat the accepted set at
+half the step. Where IM3 partly cancels near the 3:1 slope no set is accepted down to the numerical
+floor at -55 dBm, and the records list the case as failed.
+
+## Fault hidden by a refused two-tone fit
+
+With the bounded model, the planted bleeder fault gave the model a two-tone whose IM3 slope was 3.8,
+so the model bench refused its IIP3 and exited before it printed the agreement figure. The fault
+then could not fail the agreement row. Fix: a refused two-tone fit leaves only iip3 unprinted, and
+the other model figures are still printed, so the fault is caught by the agreement row again.
 
 ## Model input admittance from bare leaves
 

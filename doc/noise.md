@@ -7,7 +7,8 @@ differential output is the noise of M_CS itself, of the devices around node X, o
 the sink R_K at the input.
 
 We split the noise factor F into the share of each device from ngspice's per-device noise list, with
-the fingers of the extracted core summed by their role in the schematic. At tt and 400 MHz the core
+the fingers of the extracted core summed by their role in the schematic. The figures of this section
+are from the design before the change described at the end. At tt and 400 MHz the core
 holds 1.68 of F - 1 = 1.73, the mixer fixtures 0.055 and bias_gm about 0.001.
 
 - M_CS is the largest term everywhere, 0.64 of F at tt and 0.93 at ss_hot. Its noise is the price of

@@ -7,8 +7,8 @@ model, and those of the transistors extracted (extracted lna_core with the bias_
 
 The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
 card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
-build/records/CORNER`. The run of `make records` that wrote this note took 35.8 min with at
-most three ngspice runs at a time, on the netlists built from commit 598353e, with uncommitted changes. The
+build/records/CORNER`. The run of `make records` that wrote this note took 36.6 min with at
+most three ngspice runs at a time, on the netlists built from commit 403775b. The
 transistors were run at 400 MHz only, and the model's band records with open outputs only.
 
 ## Drive
@@ -29,11 +29,11 @@ tone.
 
 | Corner | 50 MHz | 100 MHz | 200 MHz | 400 MHz | 600 MHz | 850 MHz |
 |---|---|---|---|---|---|---|
-| tt | -3.40 | -3.39 | -3.37 | -3.27 | -3.11 | -2.84 |
-| ss_hot | -0.38 | -0.37 | -0.43 | -0.57 | -0.62 | -0.46 |
-| ss_cold | -6.29 | -6.28 | -6.25 | -6.10 | -5.87 | -5.49 |
-| ff_cold | -5.02 | -5.01 | -4.99 | -4.89 | -4.73 | -4.47 |
-| ff_hot | -0.28 | -0.28 | -0.26 | -0.16 | -0.02 | 0.23 |
+| tt | -3.13 | -3.13 | -3.10 | -2.97 | -2.78 | -2.47 |
+| ss_hot | failed | failed | failed | -0.15 | -0.30 | -0.15 |
+| ss_cold | -6.02 | -6.01 | -5.97 | -5.79 | -5.53 | -5.08 |
+| ff_cold | -4.74 | -4.73 | -4.70 | -4.58 | -4.38 | -4.07 |
+| ff_hot | -0.08 | -0.07 | -0.04 | 0.07 | 0.25 | 0.55 |
 
 ## Model IIP3 at 400 and 410 MHz
 
@@ -44,11 +44,11 @@ spacing.
 
 | Corner | IIP3 (dBm, model) | Slopes | Model bench print (dBm) | Stretch row |
 |---|---|---|---|---|
-| tt | -3.27 | 1.015, 3.132 | -3.27 | met |
-| ss_hot | -0.57 | 1.008, 2.897 | -0.57 | met |
-| ss_cold | -6.10 | 1.030, 3.182 | -6.10 | met |
-| ff_cold | -4.89 | 1.023, 3.177 | -4.89 | met |
-| ff_hot | -0.16 | 1.007, 3.077 | -0.16 | met |
+| tt | -2.97 | 1.014, 3.129 | -2.97 | met |
+| ss_hot | -0.15 | 1.007, 2.789 | -0.15 | met |
+| ss_cold | -5.79 | 1.027, 3.176 | -5.79 | met |
+| ff_cold | -4.58 | 1.021, 3.172 | -4.58 | met |
+| ff_hot | 0.07 | 1.007, 3.075 | 0.07 | met |
 
 ## Transistor two-tone at 400 and 410 MHz
 
@@ -67,16 +67,16 @@ for open outputs).
 
 | Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mixer loads | -40 / -35 / -30 | 1.27 | 1.001, 2.941 | 1.27 | +0.00 | -3.36 | -4.63 |
-| tt | open | -40 / -35 / -30 | 1.72 | 1.001, 2.964 | 1.72 | +0.00 | -3.27 | -4.99 |
-| ss_hot | mixer loads | -45 / -40 / -35 | 2.83 | 1.000, 2.934 | 2.86 | +0.03 | -2.60 | -5.44 |
-| ss_hot | open | failed | failed | failed | failed | failed | -0.57 | failed |
-| ss_cold | mixer loads | -35 / -30 / -25 | -4.37 | 1.024, 3.037 | -4.37 | +0.00 | -7.28 | -2.91 |
-| ss_cold | open | -40 / -35 / -30 | -2.23 | 1.003, 2.944 | -2.22 | +0.00 | -6.10 | -3.87 |
-| ff_cold | mixer loads | -40 / -35 / -30 | -1.08 | 1.003, 2.968 | -1.08 | -0.00 | -4.88 | -3.80 |
-| ff_cold | open | -40 / -35 / -30 | -0.87 | 1.003, 2.970 | -0.87 | +0.00 | -4.89 | -4.02 |
-| ff_hot | mixer loads | failed | failed | failed | failed | failed | -1.18 | failed |
-| ff_hot | open | -50 / -45 / -40 | 1.30 | 1.000, 3.076 | 1.18 | -0.12 | -0.16 | -1.46 |
+| tt | mixer loads | -40 / -35 / -30 | 1.68 | 1.001, 2.946 | 1.69 | +0.00 | -3.08 | -4.76 |
+| tt | open | -35 / -30 / -25 | 2.11 | 1.001, 2.923 | 2.11 | -0.00 | -2.97 | -5.09 |
+| ss_hot | mixer loads | -45 / -40 / -35 | 3.04 | 1.000, 2.909 | 3.08 | +0.04 | -2.35 | -5.39 |
+| ss_hot | open | failed | failed | failed | failed | failed | -0.15 | failed |
+| ss_cold | mixer loads | -35 / -30 / -25 | -4.02 | 1.022, 3.032 | -4.02 | +0.00 | -7.06 | -3.04 |
+| ss_cold | open | -40 / -35 / -30 | -1.75 | 1.003, 2.939 | -1.75 | -0.00 | -5.79 | -4.05 |
+| ff_cold | mixer loads | -40 / -35 / -30 | -0.54 | 1.002, 2.959 | -0.54 | +0.00 | -4.57 | -4.03 |
+| ff_cold | open | -40 / -35 / -30 | -0.31 | 1.002, 2.964 | -0.31 | +0.00 | -4.58 | -4.27 |
+| ff_hot | mixer loads | failed | failed | failed | failed | failed | -0.99 | failed |
+| ff_hot | open | -50 / -45 / -40 | 0.72 | 1.000, 3.048 | 0.76 | +0.04 | 0.07 | -0.64 |
 
 ## Input 1 dB compression at 400 MHz
 
@@ -94,35 +94,37 @@ off.
 
 | Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|
-| tt | -9.84 | -1.61 dB at -8 dBm | +11.11 | -10.15 | -1.06 dB at -10 dBm | -0.31 |
-| ss_hot | -11.71 | -1.67 dB at -10 dBm | +14.54 | -14.61 | -1.25 dB at -14 dBm | -2.90 |
-| ss_cold | -8.73 | -1.29 dB at -8 dBm | +4.36 | -9.05 | -1.03 dB at -9 dBm | -0.32 |
-| ff_cold | -9.39 | -1.47 dB at -8 dBm | +8.31 | -7.40 | -1.18 dB at -7 dBm | +1.99 |
-| ff_hot | -10.99 | -1.27 dB at -10 dBm | failed | -11.92 | -1.54 dB at -11 dBm | -0.93 |
+| tt | -10.01 | -1.00 dB at -10 dBm | +11.69 | -10.29 | -1.12 dB at -10 dBm | -0.28 |
+| ss_hot | -11.82 | -1.72 dB at -10 dBm | +14.86 | -14.67 | -1.28 dB at -14 dBm | -2.85 |
+| ss_cold | -8.90 | -1.36 dB at -8 dBm | +4.88 | -9.11 | -1.07 dB at -9 dBm | -0.20 |
+| ff_cold | -9.68 | -1.57 dB at -8 dBm | +9.14 | -7.65 | -1.29 dB at -7 dBm | +2.04 |
+| ff_hot | -11.14 | -1.32 dB at -10 dBm | failed | -12.11 | -1.04 dB at -12 dBm | -0.96 |
 
 ## Failures
 
 Refused level sets are listed here as well, with the fit that refused them.
 
-- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.78, not 1 and 3), moved down.
-- tt, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.84, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 1.64, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 2.88, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.55, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.18, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.14, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.25, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.82, not 1 and 3), moved down.
+- IIP3 at 50 MHz, ss_hot: intercept: slopes 1.01 and 2.52, not 1 and 3.
+- IIP3 at 100 MHz, ss_hot: intercept: slopes 1.01 and 2.44, not 1 and 3.
+- IIP3 at 200 MHz, ss_hot: intercept: slopes 1.01 and 2.54, not 1 and 3.
+- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.81, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 1.52, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 2.85, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.53, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.17, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.18, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.89, not 1 and 3), moved down.
 - IIP3 at 400 MHz, ss_hot, extracted, open outputs: every level set was refused.
-- ss_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.72, not 1 and 3), moved down.
-- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.88, not 1 and 3), moved down.
-- ff_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.87, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.47, not 1 and 3), moved down.
+- ss_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.70, not 1 and 3), moved down.
+- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.85, not 1 and 3), moved down.
+- ff_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.84, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.42, not 1 and 3), moved down.
 - ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.23, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -50 / -45 / -40 dBm refused (at 2.5 ps, intercept: slopes 1.00 and 2.77, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.13, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.16, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.25, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.40, not 1 and 3), moved down.
 - IIP3 at 400 MHz, ff_hot, extracted, mixer loads: every level set was refused.
-- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.34, not 1 and 3), moved down.
-- ff_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
-- ff_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.10, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.32, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.12, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (at 2.5 ps, intercept: slopes 1.00 and 3.10, not 1 and 3), moved down.
