@@ -10,16 +10,16 @@ T {logic only, near minimum} 1300 270 0 0 0.25 0.25 {}
 T {logic only, near minimum} 1300 510 0 0 0.25 0.25 {}
 T {logic only, near minimum} 1300 750 0 0 0.25 0.25 {}
 T {REFERENCE} 1640 -180 0 0 0.5 0.5 {}
-T {L=2 for matching and supply rejection} 1860 30 0 0 0.25 0.25 {}
-T {lvt at L = 0.25, M_CS current density} 1860 270 0 0 0.25 0.25 {}
+T {L = 4, 320 um2: 0.3 mV of sigma} 1860 30 0 0 0.25 0.25 {}
+T {L = 1, 32 um2: 1 mV of sigma against 62 mV on R_REF} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
-T {K = 4: four MN1 fingers} 2420 270 0 0 0.25 0.25 {}
-T {about 5.9 kohm: I_REF 12.5 uA at tt} 2400 510 0 0 0.25 0.25 {}
+T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
+T {four 5.9 kohm units in parallel: I_REF 50 uA at tt} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
 T {long: a few uA into VBN} 2980 270 0 0 0.25 0.25 {}
-T {copy of MP2 charges SU} 2980 510 0 0 0.25 0.25 {}
+T {quarter copy of MP2 charges SU} 2980 510 0 0 0.25 0.25 {}
 T {small, clears SU while EN is low} 2980 750 0 0 0.25 0.25 {}
 T {0.8 pF: injector on for about 0.4 us} 2960 990 0 0 0.25 0.25 {}
 T {POWER-DOWN} 3320 -180 0 0 0.5 0.5 {}
@@ -28,14 +28,14 @@ T {small: VBT to VDD when off} 3540 270 0 0 0.25 0.25 {}
 T {small: VBN to VSS when off} 3540 510 0 0 0.25 0.25 {}
 T {small: VBM to VSS when off} 3540 750 0 0 0.25 0.25 {}
 T {TRIM MIRROR} 3880 -180 0 0 0.5 0.5 {}
-T {equal to MP2: I_REF into the trim mirror} 4100 30 0 0 0.25 0.25 {}
-T {15 units: code 2 is 1:1} 4100 270 0 0 0.25 0.25 {}
-T {one unit, I_REF at code 2; 40 um wide so every output leg keeps 0.1 V at 1.62 V and 125 C} 4100 510 0 0 0.25 0.25 {}
-T {13 units, always on} 4660 30 0 0 0.25 0.25 {}
+T {a quarter of MP2: I_REF / 4 into the trim mirror} 4100 30 0 0 0.25 0.25 {}
+T {15 units: code 2 is 1:4} 4100 270 0 0 0.25 0.25 {}
+T {four units, I_REF at code 2; 40 um wide so every output leg keeps 0.1 V at 1.62 V and 125 C} 4100 510 0 0 0.25 0.25 {}
+T {52 units, always on} 4660 30 0 0 0.25 0.25 {}
 T {matches the trim switches} 4660 270 0 0 0.25 0.25 {}
-T {1 unit: one 6.7% step} 4660 510 0 0 0.25 0.25 {}
+T {4 units: one 6.7% step} 4660 510 0 0 0.25 0.25 {}
 T {TRIM0 switch, negligible drop} 4660 750 0 0 0.25 0.25 {}
-T {2 units: two steps} 4660 990 0 0 0.25 0.25 {}
+T {8 units: two steps} 4660 990 0 0 0.25 0.25 {}
 T {TRIM1 switch, negligible drop} 4660 1230 0 0 0.25 0.25 {}
 T {OUTPUTS AND REPLICAS} 5000 -180 0 0 0.5 0.5 {}
 T {40 units: M_REP at M_CS density} 5220 30 0 0 0.25 0.25 {}
@@ -93,6 +93,15 @@ N 2300 240 2340 240 {lab=VSS}
 N 2280 450 2280 420 {lab=NR}
 N 2280 510 2280 540 {lab=VSS}
 N 2260 480 2220 480 {lab=VSS}
+N 2280 690 2280 660 {lab=NR}
+N 2280 750 2280 780 {lab=VSS}
+N 2260 720 2220 720 {lab=VSS}
+N 2280 930 2280 900 {lab=NR}
+N 2280 990 2280 1020 {lab=VSS}
+N 2260 960 2220 960 {lab=VSS}
+N 2280 1170 2280 1140 {lab=NR}
+N 2280 1230 2280 1260 {lab=VSS}
+N 2260 1200 2220 1200 {lab=VSS}
 N 2860 -30 2860 -60 {lab=VDD}
 N 2860 30 2860 60 {lab=SI}
 N 2820 0 2780 0 {lab=ENB}
@@ -305,8 +314,8 @@ C {lab_pin.sym} 1180 780 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 720 0 0 {name=l15 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 720 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 0 0 0 {name=MP1
-L=2
-W=20
+L=4
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -322,9 +331,9 @@ C {lab_pin.sym} 1740 60 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 240 0 0 {name=MN1
-L=0.25
-W=2
-nf=1
+L=1
+W=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -339,8 +348,8 @@ C {lab_pin.sym} 1740 300 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 240 0 0 {name=l23 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1780 240 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=MP2
-L=2
-W=20
+L=4
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,9 +365,9 @@ C {lab_pin.sym} 2300 60 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2220 0 0 0 {name=l27 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2340 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 240 0 0 {name=MN2
-L=0.25
-W=8
-nf=4
+L=1
+W=128
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,6 +390,33 @@ mult=1}
 C {lab_pin.sym} 2280 420 0 0 {name=l33 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2280 540 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 480 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 720 0 0 {name=RREF2
+W=1
+L=16.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2280 660 0 0 {name=l323 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2280 780 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 720 0 0 {name=l325 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 960 0 0 {name=RREF3
+W=1
+L=16.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2280 900 0 0 {name=l333 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 960 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 1200 0 0 {name=RREF4
+W=1
+L=16.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2280 1140 0 0 {name=l343 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2280 1260 0 0 {name=l344 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1200 0 0 {name=l345 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 0 0 0 {name=MSE
 L=0.15
 W=1
@@ -416,7 +452,7 @@ C {lab_pin.sym} 2860 300 0 0 {name=l41 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2780 240 0 0 {name=l42 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2900 240 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 480 0 0 {name=MSC
-L=2
+L=4
 W=20
 nf=1
 mult=1
@@ -521,7 +557,7 @@ C {lab_pin.sym} 3420 780 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 720 0 0 {name=l68 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3460 720 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3960 0 0 0 {name=MP3
-L=2
+L=4
 W=20
 nf=1
 mult=1
@@ -558,7 +594,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 3960 480 0 0 {name=MPD
 L=1
 W=40
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -575,7 +611,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4520 0 0 0 {name=MLB
 L=4
 W=1
 nf=1
-mult=13
+mult=52
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -590,7 +626,7 @@ C {lab_pin.sym} 4460 0 0 0 {name=l84 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 4580 0 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4520 240 0 0 {name=MSB
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -609,7 +645,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4520 480 0 0 {name=ML0
 L=4
 W=1
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -624,7 +660,7 @@ C {lab_pin.sym} 4460 480 0 0 {name=l92 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 4580 480 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4520 720 0 0 {name=MS0
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -643,7 +679,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4520 960 0 0 {name=ML1
 L=4
 W=1
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -658,7 +694,7 @@ C {lab_pin.sym} 4460 960 0 0 {name=l100 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 4580 960 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4520 1200 0 0 {name=MS1
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
