@@ -104,6 +104,17 @@ noise-budget: $(PYTHON) netlist layout model
 	signoff sim signoff/balun_lna.toml noise_budget --corner $(CORNER) --samples 0 --out build/noise-budget/$(CORNER)
 	@cat build/noise-budget/$(CORNER)/spec/noise_budget/$(CORNER)/noise_budget.md
 
+# WIRED ESTIMATE
+# One bench at one corner on the schematic, then on the schematic with the current extraction's
+# wiring and finger junctions (benches/wired.py): the estimate of a layout that follows the schematic.
+# Not part of CI (make wired BENCH=noise CORNER=ss_hot, CONFIG=signoff/crossings.toml for a crossing).
+BENCH ?= noise
+CONFIG ?= signoff/balun_lna.toml
+
+.PHONY: wired
+wired: $(PYTHON) netlist layout model
+	$(PYTHON) benches/wired.py $(CONFIG) $(BENCH) $(CORNER) build/wired/$(BENCH)_$(CORNER)
+
 # PLOTS
 # Drawn from whatever signoff run of balun_lna is in build/signoff, so run 'make signoff' first.
 plots: $(PYTHON)

@@ -6,10 +6,10 @@ S {}
 E {}
 T {CASCODES AND MATCHED LOADS} -560 -420 0 0 0.5 0.5 {}
 T {wide: low 1/gm at D_CG for the CG path phase} 70 60 0 0 0.25 0.25 {}
-T {450 ohm unit: lower load noise, 0.3 V drop at tt} 90 -140 0 0 0.25 0.25 {}
-T {L=0.25: output resistance near MA at 2.5 times its current} 470 60 0 0 0.25 0.25 {}
-T {450 ohm unit, equal to RLP, 0.57 V drop at tt} 490 -140 0 0 0.25 0.25 {}
-T {0.1 pF: delays OUT_N by the boost amplifier lag, the CG-side wiring and the faster M_CS} 850 -140 0 0 0.25 0.25 {}
+T {7.78 um, 1.27 x RLN: balances the lower G_M and lowers the OUT_P load noise; OUT_P has the headroom} 90 -140 0 0 0.25 0.25 {}
+T {L=0.25, 36 um: X high enough for the M_CS margin at ff_hot} 470 60 0 0 0.25 0.25 {}
+T {6.14 um: the largest drop that keeps MB 0.1 V in saturation at ss_hot_lowres} 490 -140 0 0 0.25 0.25 {}
+T {9 x 9 um, about 0.17 pF: delays OUT_N to the CG path at the band top, with RLP above RLN} 850 -140 0 0 0.25 0.25 {}
 N 20 70 20 40 {lab=OUT_P}
 N -20 100 -60 100 {lab=VCAS_P}
 N 20 130 20 160 {lab=D_CG}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 160 0 0 {name=l11 lab=D_CG}
 C {lab_pin.sym} 60 100 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 20 -100 2 0 {name=RLP
 W=5.73
-L=6.67
+L=7.78
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 -40 0 0 {name=l14 lab=OUT_P}
 C {lab_pin.sym} 80 -100 0 1 {name=l15 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MB
 L=0.25
-W=32
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,13 +79,13 @@ C {lab_pin.sym} 420 160 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 460 100 0 1 {name=l19 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 420 -100 2 0 {name=RLN
 W=5.73
-L=6.67
+L=6.14
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 420 -160 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 420 -40 0 0 {name=l21 lab=OUT_N}
 C {lab_pin.sym} 480 -100 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -160 0 0 {name=l23 lab=OUT_N}
 C {lab_pin.sym} 800 -40 0 0 {name=l24 lab=VSS}

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {CG INPUT WITH GM BOOST} -560 -420 0 0 0.5 0.5 {}
-T {M_CG, M_AMP and their replicas at the M_CS current density and L, so every gm tracks the reference} -560 -50 0 0 0.25 0.25 {}
+T {M_CG and its replica at the reference density and L, so gm_CG tracks the reference; M_AMP and its replica at twice that density} -560 -50 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF, corner 0.8 MHz} -200 10 0 0 0.25 0.25 {}
-T {0.67 mA, G_M = gm (1 + A) + gmb; 126 um balances M_CS at L=0.2} 270 60 0 0 0.25 0.25 {}
-T {400 ohm sink: RF_IN near 0.27 V, G_K 2.5 mS, wide because its match to RKR sets I_CG} 290 260 0 0 0.25 0.25 {}
-T {M_CG / 6.5, sets VG_CG} 670 60 0 0 0.25 0.25 {}
-T {6.5 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
+T {113.6 um, 0.6 mA: G_M below 1/Rs, so the source is loaded less; RLP above RLN restores the balance} 270 60 0 0 0.25 0.25 {}
+T {6.43 um, about 445 ohm sink: RF_IN near 0.27 V at the lower I_CG, less G_K; wide because its match to RKR sets I_CG} 290 260 0 0 0.25 0.25 {}
+T {M_CG / 5.7, sets VG_CG} 670 60 0 0 0.25 0.25 {}
+T {5.7 x R_K: source at the RF_IN level, wide for matching} 690 260 0 0 0.25 0.25 {}
 T {CMF=2: 3.6 pF into the amplifier gate} -200 410 0 0 0.25 0.25 {}
-T {1.25 mA at M_CS density, gm about 18 mS} 270 660 0 0 0.25 0.25 {}
-T {4 units in parallel, 25 ohm: gm RS near 0.5 halves the gain spread} 290 860 0 0 0.25 0.25 {}
+T {100 um at twice the reference density, same current: half the gate capacitance on RF_IN} 270 660 0 0 0.25 0.25 {}
+T {4 units in parallel, 25 ohm: gm RS near 0.35 narrows the gain spread} 290 860 0 0 0.25 0.25 {}
 T {cascode: holds MAMP VDS near its replica, keeps MAMP drain off AMP} 270 460 0 0 0.25 0.25 {}
-T {two 120 ohm units in parallel, 60 ohm: A about 0.6, so the amplifier lag needs little CEQ} 1070 260 0 0 0.25 0.25 {}
-T {MAMP / 5} 1070 660 0 0 0.25 0.25 {}
+T {two 0.94 um units in parallel, about 66 ohm: A held near 0.6 with the smaller MAMP gm} 1070 260 0 0 0.25 0.25 {}
+T {MAMP / 5, at MAMP density} 1070 660 0 0 0.25 0.25 {}
 T {5 x RS} 1070 860 0 0 0.25 0.25 {}
 N -200 80 -240 80 {lab=BOOST}
 N -200 120 -240 120 {lab=IB_CG}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -100 210 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l13 lab=G_CG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCG
 L=0.25
-W=126
+W=113.6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 220 160 0 0 {name=l16 lab=RF_IN}
 C {lab_pin.sym} 260 100 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 220 300 2 0 {name=RK
 W=5.73
-L=5.79
+L=6.43
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,8 +146,8 @@ C {lab_pin.sym} -100 610 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 40 500 0 1 {name=l31 lab=G_AMP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=MAMP
 L=0.25
-W=200
-nf=16
+W=100
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,7 +216,7 @@ C {lab_pin.sym} 220 560 0 0 {name=l50 lab=DA}
 C {lab_pin.sym} 260 500 0 1 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 2 0 {name=RAMP1
 W=5.73
-L=0.85
+L=0.94
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1000 360 0 0 {name=l53 lab=AMP}
 C {lab_pin.sym} 1060 300 0 1 {name=l54 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1160 300 2 0 {name=RAMP2
 W=5.73
-L=0.85
+L=0.94
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -234,8 +234,8 @@ C {lab_pin.sym} 1160 360 0 0 {name=l56 lab=AMP}
 C {lab_pin.sym} 1220 300 0 1 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=MAMPR
 L=0.25
-W=40
-nf=4
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -6,13 +6,13 @@ S {}
 E {}
 T {CS STAGE WITH CURRENT BLEEDING} -560 -420 0 0 0.5 0.5 {}
 T {N = 3: M_CS carries three load currents, two go to the bleed branch} -560 -50 0 0 0.25 0.25 {}
-T {M_CS / 10 at the M_CS L, large because it leads the imbalance sensitivity} -330 60 0 0 0.25 0.25 {}
-T {CMF=11: 20 pF, a near 0.91} -200 10 0 0 0.25 0.25 {}
-T {L=0.2: less gate capacitance per gm, for S11 and the top-of-band noise; lvt keeps flicker low} 270 60 0 0 0.25 0.25 {}
-T {unit of MB} 670 -140 0 0 0.25 0.25 {}
-T {unit of RLN, 450 ohm} 690 -340 0 0 0.25 0.25 {}
-T {unit of MB} 970 -140 0 0 0.25 0.25 {}
-T {unit of RLN, 450 ohm} 990 -340 0 0 0.25 0.25 {}
+T {M_CS / 11.7 at the M_CS L, 47 um: sets M_CS at 1.5 times the reference density} -330 60 0 0 0.25 0.25 {}
+T {CMF=11: 20 pF, a near 0.93} -200 10 0 0 0.25 0.25 {}
+T {550 um at 1.5 times the reference density: 4.4 mA at tt, a quarter less gate and drain capacitance at RF_IN and X} 270 60 0 0 0.25 0.25 {}
+T {unit of MB, 36 um: holds X for the M_CS margin at ff_hot} 670 -140 0 0 0.25 0.25 {}
+T {unit of RLN, 6.14 um} 690 -340 0 0 0.25 0.25 {}
+T {unit of MB, 36 um} 970 -140 0 0 0.25 0.25 {}
+T {unit of RLN, 6.14 um} 990 -340 0 0 0.25 0.25 {}
 N -380 70 -380 40 {lab=IB_CS}
 N -420 100 -460 100 {lab=IB_CS}
 N -380 130 -380 160 {lab=VSS}
@@ -47,7 +47,7 @@ C {iopin.sym} -440 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -440 -170 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=MREP
 L=0.22
-W=70.4
+W=47
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,7 +69,7 @@ C {lab_pin.sym} -100 210 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l14 lab=G_CS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MCS
 L=0.22
-W=704
+W=550
 nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 220 160 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 260 100 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MBLD1
 L=0.25
-W=32
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +103,7 @@ C {lab_pin.sym} 620 -40 0 0 {name=l21 lab=X}
 C {lab_pin.sym} 660 -100 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 620 -300 2 0 {name=RBLD1
 W=5.73
-L=6.67
+L=6.14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 620 -240 0 0 {name=l24 lab=BLD}
 C {lab_pin.sym} 680 -300 0 1 {name=l25 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=MBLD2
 L=0.25
-W=32
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +129,7 @@ C {lab_pin.sym} 920 -40 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 960 -100 0 1 {name=l29 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 920 -300 2 0 {name=RBLD2
 W=5.73
-L=6.67
+L=6.14
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -33,24 +33,33 @@ the bias_gm schematic, which is not drawn yet. The typical column is at tt, 1.8 
 worst column is the worst of the five locked corners. Rows that are not yet met stand in
 `signoff/pending`.
 
+The schematic has moved ahead of the drawn core: the second change of the core (Noise budget, Second
+change: a faster M_CS, a lighter G_M and unequal loads) is on the leaf schematics, and layout/lna_core.tcl
+still draws the sizes before it, so LVS of lna_core is open and the extracted columns are those of the
+drawn core. The "Worst, schematic" column of the gain, S11, NF, balance and saturation rows is the
+changed schematic without core wiring (`signoff sim signoff/balun_lna.toml ac noise sp margins
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --schematic`); it is centred for the drawn
+wiring, so its balance reads off-centre. The estimate of the changed core as drawn is in the noise note:
+NF 5.46 dB at worst (ff_hot), imbalance 0.26 dB, phase error 2.25 degrees, S11 -10.33 dB.
+
 | Row | Limit | Typical, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 21.12 dB | 19.96 dB, ss_cold | 20.52 dB, ss_cold | met |
+| Differential gain from the pin, least in band | at least 13 dB | 21.12 dB | 19.96 dB, ss_cold | 20.31 dB, ss_cold | met |
 | Differential gain of the drawn core (core_gain) | at least 13 dB | 21.47 dB | 20.37 dB, ss_cold | (drawn only) | met |
 | Gain distance from typical | at most 1.5 dB | 0 dB | 1.16 dB, ss_cold | not run | met |
-| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | met |
-| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | met |
-| S11 with margin (project row) | at most -10.5 dB | -10.88 dB | -10.03 dB, ss_cold | -11.54 dB, ss_cold | open |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, ss_hot | 5.65 dB, ff_hot | open |
-| NF with margin (project row) | at most 5.2 dB | 4.86 dB | 5.86 dB, ss_hot | 5.65 dB, ff_hot | open |
+| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | met |
+| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | met |
+| S11 with margin (project row) | at most -10.5 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | open |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, ss_hot | 5.23 dB, ff_hot | open |
+| NF with margin (project row) | at most 5.2 dB | 4.86 dB | 5.86 dB, ss_hot | 5.23 dB, ff_hot | open |
 | Imbalance, 30 mismatch samples | at most 1 dB | 0.45 dB | 0.56 dB, ss_cold | not run | met |
 | Phase error, 30 mismatch samples | at most 5 deg | 2.14 deg | 3.45 deg, ff_hot | not run | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.16 dB | 0.28 dB, ss_hot | 0.50 dB, ss_cold | met |
-| Phase error without mismatch (project row) | at most 3 deg | 1.62 deg | 2.02 deg, ff_hot | 2.95 deg, ss_cold | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.16 dB | 0.28 dB, ss_hot | 0.58 dB, ss_cold | met |
+| Phase error without mismatch (project row) | at most 3 deg | 1.62 deg | 2.02 deg, ff_hot | 4.74 deg, ss_cold | met |
 | Rollet K, 1 MHz to 10 GHz | above 1 | 153 | 96, ff_hot | not run | met |
 | abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739, tt | not run | met |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960, ss_hot | not run | met |
-| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.164 V | 0.117 V, ss_cold | 0.118 V, ss_cold | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.164 V | 0.117 V, ss_cold | 0.121 V, ss_cold | met |
 | Supply power, no signal | at most 14 mW | 11.23 mW | (tt only) | not run | met |
 | Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.09 dB | 21.24 dB, ss_cold | not run | met |
 | Start-up settling | at most 20 us | 6.73 us | 8.47 us, ss_cold | not run | met |

@@ -79,3 +79,30 @@ the five corners (ac bench, signoff run). The remaining spread is a temperature 
 against gm_CS, because M_CG runs with its source 0.27 V above the substrate, and the drift of M_CS
 at 0.22 um against the 0.25 um devices. Putting M_CG in its own p-well removed gmb but not the
 spread.
+
+## Second change of the core: densities and loads
+
+The change described in the noise note (Second change: a faster M_CS, a lighter G_M and unequal
+loads) moves three parts of this scheme; it is on the schematic, and the layout has not followed it
+yet.
+
+- M_CS and MREP run at 1.5 times the reference current density: MREP is 47 um for the same IB_CS
+  current (M_CS / 11.7), and M_CS is 550 um, so it carries 4.41 mA at tt (3.65 mA before) with a
+  quarter less gate and drain capacitance. M_AMP and MAMPR run at twice the reference density (100 and 20 um, the
+  same current), with R_AMP 10 % longer to hold A. M_CG keeps the reference density, so gm_CS now
+  drifts against gm_CG with the inversion level as well as with L; the imbalance without mismatch
+  stays within 0.26 dB over the five locked corners on the estimate of the drawn core, and the
+  resistor crossings move apart (0.44 dB at ff_cold_highres, 0.38 dB at ss_hot_lowres).
+- M_CG is 113.6 um (M_CG / 5.7 for MCGR, RKR unchanged) and R_K is 6.43 um long, so I_CG is 8 %
+  lower at the same RF_IN level and G_M sits further under 1/Rs.
+- The loads are no longer equal units: R_LP is 7.78 um and R_LN and the bleed resistors 6.14 um
+  (1.27 to 1). R_LP balances the lower G_M; R_LN is the longest that keeps M_B 0.1 V in saturation
+  at ss_hot_lowres, where the constant-gm drops are largest. Their ratio is a length ratio of one
+  res_high_po width, so it holds over the resistor corners.
+- M_B and the bleeders are 36 um (one density, one drain voltage), which holds X for the M_CS margin
+  at ff_hot (0.126 V).
+
+The least nominal saturation margin over the five locked corners is 0.121 V (M_CG at ss_cold) on the
+estimate of the drawn core. Under mismatch the present reference is not enough: sample 1 at ss_hot,
+which draws about 28 % more reference current, takes M_B into triode. The change relies on the
+matched reference of the bias work for that.

@@ -309,3 +309,49 @@ tt, and with the DC block open the operating point landed there and the transien
 Bounding the terms with a tanh let the operating point fail to converge at ss_hot with the pad
 diodes on the pin, and distorted the IM3 slope. Fix: the input polynomial acts on the pin voltage
 less its 100 kHz low pass, so it carries no DC and the pin has one operating point.
+
+## Attempts on the band-top noise with the wiring in mind
+
+Runs of the estimate of the drawn core (the schematic with the extraction's wiring and finger
+junctions, described in the noise note under Estimate of the drawn core), NF at ss_hot and ff_hot,
+from the core of commit 35da890 (5.89 and 5.89 dB on the same estimate; 5.91 and 5.90 dB for the
+entries run before the junctions were added, up to the density entries) unless an entry says
+otherwise. None was taken, except as the change in the noise note says.
+
+- Estimate with the extracted capacitors only: the phase error read 1.3 degrees under the
+  extraction, because the drawn fingers put twice the schematic's junction on OUT_P and OUT_N and
+  1.3 times on D_CG. The estimate now adds those junctions.
+- Every balance branch 20 % up at the same densities (M_CG, MA, M_CS, MB and the bleeders 20 %
+  wider, RKR 20 % longer): 5.55 and 5.64 dB, but RF_IN rose 20 % and M_CG fell to 0.077 V of margin
+  at ss_hot, and S11 to -9.79 dB.
+- M_B and the bleeders at 0.7 of their width on the same VCAS_N: X fell 60 mV, NF 6.03 and 6.02 dB,
+  imbalance 0.84 to 0.93 dB. With X held by an ideal 60 mV higher VCAS_N: 5.89 and 5.87 dB.
+- M_B and the bleeders at L = 0.18 or 0.20 um with the same W/L: X fell instead of rising, NF up
+  0.05 dB.
+- CEQ halved or left out, so that the CS path leads: 0.06 and 0.10 dB less NF for 4.8 and 10 degrees
+  of phase error. The lead that the cancellation wants is worth about 0.01 dB per degree.
+- 40 or 80 fF from the M_CS gate to OUT_P, to neutralise its Miller part: 0.08 dB less at 80 fF,
+  with 0.92 dB of imbalance and no better S11.
+- A lead in the boost amplifier (2 to 6 pF across R_S): it moves the phase by up to 3 degrees but
+  not the NF (within 0.01 dB), and costs 0.25 dB of S11, because the lag of G_M takes no part in the
+  cancellation residue and lowers Im(Y_in).
+- M_CS and M_CG both at 1.5 times the reference density: at the same currents the lower G cost as
+  much as the smaller gates gave (5.93 and 5.94 dB); with 12 % more current and R_K shorter,
+  5.68 and 5.79 dB, worse than M_CS alone, and 0.104 V of margin at ss_cold.
+- M_CS at 1.25, 1.67, 1.75 and 2 times the reference density: 1.25 gave 0.09 to 0.18 dB less than 1.5; at
+  1.67 the imbalance spread over the five corners grew to 0.65 dB; at 1.75 and 2 ss_hot_lowres read
+  1.27 and 2.05 dB of imbalance, 4.3 to 6.2 degrees of phase, and M_CS fell under 0.1 V of margin at ff_hot.
+- M_CS at L = 0.20 um and 1.25 or 1.5 times the density, so that the two tracking errors cancel:
+  up to 0.04 dB better than L = 0.22 um, but ff_cold_highres still read 0.54 to 0.92 dB.
+- 15 % more CS current with R_AMP 35 % longer to raise G_M: G_M did not follow and the imbalance
+  read 0.9 dB. With M_CG 15 % wider and R_K shorter instead: 5.70 and 5.77 dB, 0.1 dB less than the
+  denser M_CS for the same power.
+- Both loads 10 % longer: 0.11 to 0.15 dB less NF, mostly because M_B runs at a lower drain voltage,
+  but M_B fell to 0.105 to 0.122 V of margin at ss_hot and 0.05 V at ss_hot_lowres. R_LN is now the longest
+  that holds ss_hot_lowres, and R_LP is set by the balance.
+- A larger boost gain (R_AMP 45 % longer) with M_CG at 0.8 of its width and R_K 25 % longer:
+  5.42 and 5.40 dB, but S11 -9.78 dB and 0.70 dB of imbalance at ss_cold and 864 MHz.
+- C_C of 8 or 9 units: NF 0.01 to 0.03 dB higher, since the smaller coupling ratio costs what the
+  smaller bottom plate gives.
+- M_CS at 0.80 of its width and 1.5 times the density (about a quarter more current than before): 5.43 and 5.46 dB
+  with the centring of the change, at 12.73 mW, the whole of the 1.5 mW that the change may add.
