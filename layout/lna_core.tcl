@@ -1,28 +1,28 @@
 # DEVICE SIZES
 # Transistors are nfet_01v8_lvt: total W, L, fingers.
 array set mos_size {
-    MCS     {704  0.22 80}
-    MREP    {70.4 0.22 8}
-    MCG     {126  0.25 8}
+    MCS     {550  0.22 80}
+    MREP    {47   0.22 8}
+    MCG     {113.6 0.25 8}
     MCGR    {20   0.25 2}
-    MAMP    {200  0.25 16}
+    MAMP    {100  0.25 8}
     MAC     {40   0.15 2}
-    MAMPR   {40   0.25 4}
+    MAMPR   {20   0.25 2}
     MA      {100  0.15 8}
-    MB      {32   0.25 2}
-    MBLD1   {32   0.25 2}
-    MBLD2   {32   0.25 2}
+    MB      {36   0.25 2}
+    MBLD1   {36   0.25 2}
+    MBLD2   {36   0.25 2}
 }
 # Resistors are res_high_po: W, L. The generator draws the body 0.16 um short, so
 # 0.51 is the least L that keeps the body at its 0.35 um minimum.
 array set res_size {
-    RLP     {5.73 6.67}
-    RLN     {5.73 6.67}
-    RBLD1   {5.73 6.67}
-    RBLD2   {5.73 6.67}
-    RAMP1   {5.73 0.85}
-    RAMP2   {5.73 0.85}
-    RK      {5.73 5.79}
+    RLP     {5.73 7.78}
+    RLN     {5.73 6.14}
+    RBLD1   {5.73 6.14}
+    RBLD2   {5.73 6.14}
+    RAMP1   {5.73 0.94}
+    RAMP2   {5.73 0.94}
+    RK      {5.73 6.43}
     RKR     {1.41 10.02}
     RS1     {5.73 0.51}
     RS2     {5.73 0.51}
@@ -38,7 +38,7 @@ array set mim_size {
     CCC     {30 30 11}
     CGCG    {30 30 2}
     CIN     {30 30 2}
-    CEQ     {6.8 6.8 1}
+    CEQ     {9.0 9.0 1}
 }
 
 # DRAWING HELPERS

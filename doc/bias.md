@@ -18,8 +18,10 @@ of the band (doc/noise.md). Its gm drifts a little against that of M_CG over pro
 temperature, which widens the spread of the imbalance without mismatch (below). At L = 0.20 um the
 drift took the imbalance at the ff_cold_highres crossing to 0.88 dB, so 0.22 um is the compromise.
 
-- The reference pair MN1 and MN2 (K = 4) is lvt at L = 0.25 um, at the M_CS current density
-  (6.25 uA/um at tt, I_REF = 12.5 uA).
+- The reference pair MN1 and MN2 (K = 4) is lvt at L = 1 um, 32 and 128 um wide in 2 um fingers,
+  with I_REF = 50 uA at tt over four parallel 5.9 kohm units of R_REF. The long channel is for
+  matching (below). It no longer shares the L of the core devices, which moves the tracking over
+  the corners by a few percent.
 - M_CS, M_CG and M_AMP each have a replica inside the core at the same density, fed by PMOS legs of
   the trim mirror: MREP (M_CS / 10, split on both sides of M_CS), MCGR (M_CG / 6.5, over 6.5 R_K so
   its source sits at the RF_IN level) and MAMPR (M_AMP / 5, over 5 R_S).

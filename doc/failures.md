@@ -355,3 +355,27 @@ otherwise. None was taken, except as the change in the noise note says.
   smaller bottom plate gives.
 - M_CS at 0.80 of its width and 1.5 times the density (about a quarter more current than before): 5.43 and 5.46 dB
   with the centring of the change, at 12.73 mW, the whole of the 1.5 mW that the change may add.
+## Reference sizes that did not hold the tracking
+
+The bias spread under mismatch came from the 0.5 um2 reference transistor MN1. A threshold shift of
+one sigma (7.7 mV) against about 74 mV on R_REF moved every branch current by 10 to 19%. The
+attempts below were sized with the margins bench over 30 samples at the five corners
+(`signoff sim signoff/balun_lna.toml margins --corner C --samples 30`) and the ac bench without
+mismatch, all on the core of commit 35da890.
+
+- MN1 and MN2 at L = 1 um and the same W/L, at the same current. The spread fell to 4.0 to 6.7%, but
+  MN1 still led the per-device table, and PMOS mirror devices in weak inversion (MP1, MP2, MP3 and
+  MPD at L = 1 or 2 um and 20 to 40 um wide) added 0.7 to 1.4% each.
+- MN1 and MN2 at L = 2 um, four times the area again. 3.5 to 5.3%, with the rest from the PMOS legs.
+- The pair at L = 0.25 um with 16 times the current (I_REF 200 uA, 0.7 mW). 3.0 to 5.5%, and the gain
+  at ss_cold fell to 19.32 dB, 1.70 dB below tt, which fails the flatness row.
+- The pair at L = 0.25 um with eight times the current and K = 16 (0.3 mW). 2.3 to 4.0%, but NF at
+  ss_hot rose to 5.99 dB and S11 there to -9.84 dB, because the core current at ss_hot fell 4.5%
+  against tt.
+- The pair at L = 0.5 um with four times the current. 3.2 to 5.3%.
+
+Every change of the pair moved the core currents over the corners by a few percent against tt, also
+at L = 0.25 um, so no size kept the committed tracking. What was taken is the pair at L = 1 um with
+four times the current, the PMOS pair at L = 4 um and the trim mirror output four times larger
+(doc/bias.md). It has the least spread for 0.2 mW, and its tracking costs about 3% of core current
+at ss_hot against tt.
