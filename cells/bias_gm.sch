@@ -14,7 +14,7 @@ T {L = 4, 320 um2: 0.3 mV of sigma} 1860 30 0 0 0.25 0.25 {}
 T {L = 1, 32 um2: 1 mV of sigma against 62 mV on R_REF} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
-T {four 5.9 kohm units in parallel: I_REF 50 uA at tt} 2400 510 0 0 0.25 0.25 {}
+T {four 5.8 kohm units in parallel: I_REF 52 uA at tt, the core currents centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 2220 240 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2340 240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 480 0 0 {name=RREF
 W=1
-L=16.7
+L=16.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 2280 540 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 480 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 720 0 0 {name=RREF2
 W=1
-L=16.7
+L=16.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 2280 780 0 0 {name=l324 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 720 0 0 {name=l325 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 960 0 0 {name=RREF3
 W=1
-L=16.7
+L=16.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 960 0 0 {name=l335 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 1200 0 0 {name=RREF4
 W=1
-L=16.7
+L=16.5
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -9,7 +9,7 @@ T {wide: low 1/gm at D_CG for the CG path phase} 70 60 0 0 0.25 0.25 {}
 T {7.78 um, 1.27 x RLN: balances the lower G_M and lowers the OUT_P load noise; OUT_P has the headroom} 90 -140 0 0 0.25 0.25 {}
 T {L=0.25, 36 um: X high enough for the M_CS margin at ff_hot} 470 60 0 0 0.25 0.25 {}
 T {6.14 um: the largest drop that keeps MB 0.1 V in saturation at ss_hot_lowres} 490 -140 0 0 0.25 0.25 {}
-T {9 x 9 um, about 0.17 pF: delays OUT_N to the CG path at the band top, with RLP above RLN} 850 -140 0 0 0.25 0.25 {}
+T {8.95 x 8.95 um, about 0.17 pF: delays OUT_N to the CG path at the band top, with RLP above RLN} 850 -140 0 0 0.25 0.25 {}
 N 20 70 20 40 {lab=OUT_P}
 N -20 100 -60 100 {lab=VCAS_P}
 N 20 130 20 160 {lab=D_CG}
@@ -86,6 +86,6 @@ mult=1}
 C {lab_pin.sym} 420 -160 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 420 -40 0 0 {name=l21 lab=OUT_N}
 C {lab_pin.sym} 480 -100 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CEQ model=cap_mim_m3_1 W=8.95 L=8.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -160 0 0 {name=l23 lab=OUT_N}
 C {lab_pin.sym} 800 -40 0 0 {name=l24 lab=VSS}

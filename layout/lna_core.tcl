@@ -38,7 +38,7 @@ array set mim_size {
     CCC     {30 30 11}
     CGCG    {30 30 2}
     CIN     {30 30 2}
-    CEQ     {9.0 9.0 1}
+    CEQ     {8.95 8.95 1}
 }
 
 # DRAWING HELPERS
