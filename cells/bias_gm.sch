@@ -14,7 +14,7 @@ T {L = 4, 320 um2: 0.3 mV of sigma} 1860 30 0 0 0.25 0.25 {}
 T {L = 1, 32 um2: 1 mV of sigma against 62 mV on R_REF} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
-T {four 5.8 kohm units in parallel: I_REF 52 uA at tt, the core currents centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
+T {four 5.8 kohm units in parallel: I_REF 44 uA at tt, the core currents centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}

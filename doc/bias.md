@@ -8,22 +8,25 @@ M_CS ran near 16. This note is the scheme that replaced it.
 
 ## Principle
 
-Every transconductance that enters the balance comes from a device at the same current density,
-the same L (0.25 um) and the same type (nfet_01v8_lvt) as the reference transistor, with one
-exception. The constant-gm reference then sets gm = c / R_REF for all of them with the same c, and
-the gains, which go as gm R_L or gm R_AMP, track because R_REF, R_L and R_AMP are all res_high_po.
-The exception is M_CS with its replica MREP, at L = 0.22 um and the same W/L. The shorter device has
-23% less gate area, which the input node needs for S11 and for the noise cancellation at the top
-of the band (doc/noise.md). Its gm drifts a little against that of M_CG over process and
-temperature, which widens the spread of the imbalance without mismatch (below). At L = 0.20 um the
-drift took the imbalance at the ff_cold_highres crossing to 0.88 dB, so 0.22 um is the compromise.
+Every transconductance that enters the balance comes from an nfet_01v8_lvt device whose current is
+a fixed multiple of the reference current, so the constant-gm reference sets each gm as c / R_REF
+with a constant c of its own, and the gains, which go as gm R_L or gm R_AMP, track because R_REF,
+R_L and R_AMP are all res_high_po. The constants stay equal over the corners only where the devices
+share the L and the current density of the reference transistor, and three groups depart from it:
 
-- The reference pair MN1 and MN2 (K = 4) is lvt at L = 1 um, 32 and 128 um wide in 2 um fingers,
-  with I_REF = 50 uA at tt over four parallel 5.9 kohm units of R_REF. The long channel is for
-  matching (below). It no longer shares the L of the core devices, which moves the tracking over
-  the corners by a few percent.
-- M_CS, M_CG and M_AMP each have a replica inside the core at the same density, fed by PMOS legs of
-  the trim mirror: MREP (M_CS / 10, split on both sides of M_CS), MCGR (M_CG / 6.5, over 6.5 R_K so
+- M_CS and its replica MREP run at L = 0.22 um and 1.5 times the density of M_CG, for less
+  capacitance on the input node and at X (doc/noise.md). Their gm drifts against that of M_CG over
+  process and temperature, which widens the spread of the imbalance without mismatch (below). At
+  L = 0.20 um the drift took the imbalance at the ff_cold_highres crossing to 0.88 dB.
+- M_AMP and its replica run at twice the density of M_CG.
+- The reference pair itself is at L = 1 um for matching (below). This moves about 3 % of the core
+  current from ss_hot towards ff_hot against tt, against a pair at the L of the core. The pair
+  is 32 and 128 um wide (K = 4) in 2 um fingers, with I_REF about 44 uA at tt.
+
+The replicas and the boost amplifier:
+
+- M_CS, M_CG and M_AMP each have a replica inside the core at their own density, fed by PMOS legs of
+  the trim mirror: MREP (M_CS / 11.7, split on both sides of M_CS), MCGR (M_CG / 5.7, over 5.7 R_K so
   its source sits at the RF_IN level) and MAMPR (M_AMP / 5, over 5 R_S).
 - The boost amplifier is a resistor-degenerated common source (25 ohm, gm R_S near 0.5) with a
   cascode MAC whose gate is on VCAS_N. The cascode holds the drain of M_AMP near 0.5 V, far closer to
@@ -45,19 +48,19 @@ A = 0.6 the imbalance is flat across the band. CEQ is 0.09 pF, more than the 0.0
 
 ## Operating point at tt
 
-From the ac bench of `signoff run signoff/balun_lna.toml` on the extracted core (bias_gm schematic),
-tt, 1.8 V, 27 C:
+From the ac, tran and margins benches of `signoff run signoff/balun_lna.toml` on the extracted core
+(bias_gm schematic), tt, 1.8 V, 27 C. The M_CS current is the schematic figure of the noise note,
+and the reference current and the output and cascode levels are from the margins deck at tt rerun
+with those nodes printed.
 
 | Quantity | Value |
 |---|---|
-| Supply current | 6.24 mA (11.2 mW in the operating point and in the tran bench after start-up) |
-| M_CS, split to MB and two bleed units | 3.7 mA |
-| M_CG, MA, RLP | 0.67 mA |
-| Boost amplifier | 1.03 mA |
-| Reference, replicas, cascode bias legs | 0.86 mA |
-| RF_IN, D_CG, X | 0.27, 0.53, 0.28 V |
-| OUT_P, OUT_N | 1.50, 1.25 V |
-| VCAS_P, VCAS_N | 1.19, 1.14 V |
+| Supply current | 7.32 mA (13.19 mW in the tran bench after start-up) |
+| M_CS, split to MB and two bleed units | 4.4 mA (schematic, before the reference change) |
+| Reference current (each branch of the reference) | 44 uA |
+| RF_IN, D_CG, X | 0.28, 0.55, 0.28 V |
+| OUT_P, OUT_N | 1.48, 1.17 V |
+| VCAS_P, VCAS_N | 1.21, 1.15 V |
 
 ## Headroom at 1.62 V and 125 C
 
@@ -67,17 +70,19 @@ a 24.3 um res_high_po), about 0.26 V above RF_IN. MA is 100 um wide so that its 
 125 C leaves the VCAS_P source leg at least 0.1 V. The trim mirror legs are 40 um wide at L = 1 um for
 the same reason. The CS side holds X near 0.28 V through the VCAS_N replica at MB density. The
 margins bench holds every core transistor and every bias_gm leg that sources a bias line to 0.1 V
-above saturation. The least is 0.117 V at ss_cold on the locked corners, and 0.103 V at the VCAS_P
-leg at the crossing of slow transistors with low resistors at 1.62 V and 125 C.
+above saturation. The least is 0.124 V at ss_cold on the locked corners, and 0.110 V at the
+crossing of slow transistors with low resistors at 1.62 V and 125 C. Under 30 mismatch samples the
+least is 0.099 V (ss_cold) and 0.057 V at that crossing.
 
 ## Spread over the corners
 
 The terms bench (schematic, short-circuit output currents at 100 MHz, `signoff sim
 signoff/balun_lna.toml terms --schematic` at each corner) reads G_M 17.7 mS, G_CS 18.7 mS and G_K
 2.5 mS at tt, and G_CS / G_M from 1.02 (ff_cold) to 1.13 (ss_hot) over the five corners, against
-0.84 to 1.75 with the first bias. The gain on the extracted core stays within 19.96 to 21.25 dB,
-and the imbalance without mismatch within -0.27 dB (ss_hot) and +0.25 dB (ss_cold, 864 MHz) over
-the five corners (ac bench, signoff run). The remaining spread is a temperature dependence of gm_CG
+0.84 to 1.75 with the first bias. These terms are of the core before its second change and were
+not rerun. On the redrawn core the gain stays within 19.94 to 21.80 dB, and the imbalance without
+mismatch within -0.28 dB (ss_hot) and +0.29 dB (ff_hot, 48 MHz) over the five corners (ac bench,
+signoff run). The remaining spread is a temperature dependence of gm_CG
 against gm_CS, because M_CG runs with its source 0.27 V above the substrate, and the drift of M_CS
 at 0.22 um against the 0.25 um devices. Putting M_CG in its own p-well removed gmb but not the
 spread.
@@ -85,8 +90,7 @@ spread.
 ## Second change of the core: densities and loads
 
 The change described in the noise note (Second change: a faster M_CS, a lighter G_M and unequal
-loads) moves three parts of this scheme; it is on the schematic, and the layout has not followed it
-yet.
+loads) moves three parts of this scheme. The layout follows it.
 
 - M_CS and MREP run at 1.5 times the reference current density: MREP is 47 um for the same IB_CS
   current (M_CS / 11.7), and M_CS is 550 um, so it carries 4.41 mA at tt (3.65 mA before) with a
@@ -104,7 +108,72 @@ yet.
 - M_B and the bleeders are 36 um (one density, one drain voltage), which holds X for the M_CS margin
   at ff_hot (0.126 V).
 
-The least nominal saturation margin over the five locked corners is 0.121 V (M_CG at ss_cold) on the
-estimate of the drawn core. Under mismatch the present reference is not enough: sample 1 at ss_hot,
-which draws about 28 % more reference current, takes M_B into triode. The change relies on the
-matched reference of the bias work for that.
+On the redrawn core with the matched reference below, the least nominal saturation margin over the
+five locked corners is 0.124 V (ss_cold), and 0.099 V in the worst of 30 mismatch samples.
+
+## Matching of the reference
+
+Every branch current is a multiple of the reference current, so a threshold offset between MN1 and
+MN2 moves every drop and overdrive in the core at once. The levels of RF_IN, D_CG and X moved
+together under mismatch (correlation 0.93 to 0.98 at ss_hot), and one sample at ss_hot put a
+bleeder finger 26 mV into triode. MN1 was 2 / 0.25 um, so one sigma of its threshold (7.7 mV)
+stood against about 74 mV on R_REF.
+
+The reference is now sized for its spread:
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| MN1 | 2 / 0.25 um | 32 / 1 um, 16 fingers | 1 mV of sigma, four times the current |
+| MN2 | 8 / 0.25 um, 4 fingers | 128 / 1 um, 64 fingers | K = 4, fingers of MN1's width |
+| R_REF | one 1 x 16.7 um unit | four 1 x 16.5 um units in parallel | the same unit, I_REF 44 uA at tt, 62 mV on R_REF |
+| MP1, MP2 | 20 / 2 um | 80 / 4 um | 0.33 mV of sigma at a higher overdrive |
+| MP3, MSC | 20 / 2 um | 20 / 4 um | a quarter of MP2, so the trim mirror keeps its input of about 11 uA |
+| MLB, ML0, ML1, trim switches | 13, 1 and 2 units | 52, 4 and 8 units, switches 4 um | trim mirror output four times its input |
+| MPD | one 40 / 1 um unit | four units | four times the area at the same density, so the output legs keep their sizes |
+
+The reference and the trim mirror take 0.2 mW more than before. The shorter R_REF units add about
+2.5 % to every branch current (0.19 mW at tt) to win back the NF at ss_hot that the tracking of the
+longer pair had cost (doc/noise.md).
+
+### Spread under mismatch
+
+Margins bench over 30 fixed-seed samples at each corner (`signoff sim signoff/balun_lna.toml margins
+--corner C --samples 30`), on the extracted core of each design with the bias_gm schematic. The
+project rows bias_spread (sigma/mean of the RF_IN level at most 0.05) and saturation_mismatch (at
+least 0.05 V in every sample) hold these in the signoff run.
+
+| Corner | RF_IN over 30 samples, before | sigma / mean, before | least margin, before | RF_IN over 30 samples, now | sigma / mean, now | least margin, now |
+|---|---|---|---|---|---|---|
+| tt | 0.206 to 0.371 V | 14.1 % | 0.127 V | 0.265 to 0.292 V | 2.6 % | 0.144 V |
+| ss_hot | 0.281 to 0.440 V | 10.7 % | -0.026 V | 0.319 to 0.347 V | 2.2 % | 0.112 V |
+| ss_cold | 0.136 to 0.296 V | 18.7 % | 0.082 V | 0.190 to 0.214 V | 3.3 % | 0.099 V |
+| ff_cold | 0.164 to 0.329 V | 16.8 % | 0.134 V | 0.234 to 0.261 V | 2.9 % | 0.157 V |
+| ff_hot | 0.267 to 0.422 V | 11.0 % | 0.025 V | 0.336 to 0.365 V | 2.1 % | 0.111 V |
+
+"Before" is the design of commit 35da890. At the crossings of signoff/crossings.toml the spread is
+2.1 to 3.1 % and the least margin 0.057 V (ss_hot_lowres, sample 30), from a copy of that
+configuration with the two rows added, run outside CI.
+
+### Share of each device
+
+One threshold shift of one sigma per device, the sigma being the kit's mismatch coefficient over
+the square root of the device's area, on the margins deck of the nominal run at ss_cold, where the
+spread is largest. This was a hand run outside CI (ngspice `alter` of each device's delvto before
+the transient). Changes of the RF_IN level:
+
+| Device | Sigma | RF_IN | X |
+|---|---|---|---|
+| MN1 | 0.96 mV | +2.0 % | +1.5 % |
+| MN2 | 0.48 mV | -1.0 % | -0.7 % |
+| MPD | 0.46 mV | -0.9 % | -0.7 % |
+| MP3 | 0.65 mV | +0.7 % | +0.5 % |
+| MP2 | 0.33 mV | -0.7 % | -0.5 % |
+| MNM | 0.43 mV | +0.7 % | +0.5 % |
+| MOCG | 0.29 mV | +0.6 % | 0 |
+| MRCN (VCAS_N replica) | 7.7 mV | 0 | +2.7 % |
+
+Their root sum of squares for RF_IN is 2.8 %, against 3.3 % over the 30 samples, which also hold the
+replicas in the core. With the pair at L = 1 um and the same current as before, MN1 alone moved
+RF_IN by 4.1 % per sigma, and the PMOS devices in weak inversion at L = 2 um by 0.7 to 1.4 % each,
+which set the sizes above. MRCN is the largest term at X. It is a replica of M_B at M_B's L and
+density, so it can only grow with its current, and X has the margin (0.099 V at worst).

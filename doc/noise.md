@@ -464,12 +464,13 @@ formula:
 | MB, MBLD1, MBLD2 | 32 / 0.25 um, 2 fingers | 36 / 0.25 um, 2 fingers | X high enough for the M_CS margin at ff_hot; one density, one drain voltage |
 | RLN, RBLD1, RBLD2 | 5.73 x 6.67 um | 5.73 x 6.14 um | the largest drop that keeps MB in saturation at ss_hot_lowres |
 | RLP | 5.73 x 6.67 um | 5.73 x 7.78 um | balances the lower G_M, less OUT_P load noise |
-| CEQ | 6.8 x 6.8 um | 9.0 x 9.0 um | holds the phase with the longer RLP |
+| CEQ | 6.8 x 6.8 um | 8.95 x 8.95 um | holds the phase with the longer RLP (9.0 um in the estimate below) |
 
 Unchanged: MCGR, RKR, MAC, MA, RS1 to RS4, RSR, the three couplings and their gate resistors, and
-bias_gm. The layout follows these sizes; it was not redrawn here, so the extracted figures of the
-signoff run are still those of the drawn core. RLP and RLN are no longer equal units, which the
-common-centroid group of the loads has to take in.
+bias_gm. layout/lna_core.tcl draws these sizes in the same floorplan, with RLP and RLN as units
+of one width and different lengths in their common-centroid group. The estimate below was made
+before the redraw, on the bias_gm of the committed design. The figures of the redrawn core with the
+matched reference are in the next section.
 
 ### Results
 
@@ -639,3 +640,36 @@ capacitors added by hand on the nets named, noise and sp benches at ss_hot and f
   smaller M_CS array): NF 5.38 and 5.42 dB.
 
 The 5.2 dB aim is not reached: the estimate stays 0.24 to 0.26 dB above it at the hot corners.
+
+## Drawn, with the matched reference
+
+The matched reference of doc/bias.md moves about 3 % of the core current from ss_hot to ff_hot
+against tt, which cost 0.1 dB of NF at ss_hot (5.53 dB on the redrawn core). The four R_REF units
+were shortened from 16.7 to 16.5 um, which raises every branch current by about 2.5 % and takes
+0.19 mW, and CEQ went from 9.0 to 8.95 um to keep the phase at the ss_hot_lowres crossing and the
+imbalance at ss_cold inside the project budgets. Figures from `signoff run
+signoff/balun_lna.toml` on the extracted core with the bias_gm schematic:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---:|---:|---:|---:|---:|
+| NF (dB) | 4.39 | 5.48 | 3.92 | 3.48 | 5.19 |
+| S11 (dB) | -11.90 | -10.21 | -10.61 | -12.60 | -11.78 |
+| gain (dB) | 21.11 | 20.25 | 19.94 | 21.80 | 20.77 |
+| imbalance without mismatch (dB) | 0.19 | 0.28 | 0.29 | 0.11 | 0.30 |
+| phase error without mismatch (deg) | 1.19 | 1.58 | 0.77 | 1.61 | 2.66 |
+| imbalance, worst of 30 samples (dB) | 0.43 | 0.43 | 0.80 | 0.45 | 0.66 |
+| phase error, worst of 30 samples (deg) | 1.63 | 2.16 | 1.33 | 1.99 | 3.31 |
+| saturation margin (V) | 0.166 | 0.140 | 0.124 | 0.178 | 0.134 |
+| saturation margin, least of 30 samples (V) | 0.145 | 0.112 | 0.099 | 0.157 | 0.111 |
+
+NF is met at every corner, by 0.02 dB at ss_hot. Power at tt is 13.19 mW. At ss_hot and 864 MHz
+(`make noise-budget CORNER=ss_hot`) the contributors above 5 % of F - 1 are M_CS 0.79, M_B 0.42,
+M_CG 0.41, R_LP 0.23, R_LN 0.14 and R_K 0.13, F - 1 = 2.53. At ff_hot and 864 MHz they are M_CS
+0.82, M_B 0.36, M_CG 0.28, R_LP 0.24, R_K 0.17 and R_LN 0.15, F - 1 = 2.30.
+
+The imbalance and phase budgets without mismatch are held by less than 0.02 dB and 0.2 degree at
+ff_hot and at the ss_hot_lowres crossing (2.84 degrees, doc/crossings.md). The imbalance without
+mismatch has a slope of 0.15 to 0.4 dB across the band, largest at ss_cold and ff_hot, and its
+cause was not traced in this change. The 5.2 dB aim of the
+project stays open with the two layout measures above as the next step.
+
