@@ -9,6 +9,10 @@ while the behavioural model was built, kept in the same form. Rows 29 to 31 are 
 of the review of the drawn core (the section "Review of the drawn core" of the architecture's design
 review, its findings 11 to 13). Rows 32 to 37 are from the review of the proposed change of the CS
 branch for noise, made before the change by a reviewer with no part in it, on the schematic.
+Rows 38 and 39 are findings 14 and 15 of the review of the resized core. Rows 40 to 46 are from
+the review of the matched reference and the second change of the core, made by a reviewer with no
+part in either, on the redrawn core before its currents and CEQ were centred (R_REF units
+16.7 um, CEQ 9.0 um), with 30 mismatch samples at the locked corners and the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +299,70 @@ branch for noise, made before the change by a reviewer with no part in it, on th
      - low
      - Dropped with row 32. The taken change reads its own figures there (signoff/crossings.toml).
      - ``ac`` in signoff/crossings.toml
+   * - 38
+     - The bias spreads widely under mismatch: sigma/mean of the RF_IN level 10.7 to 18.7 % over 30
+       samples, and sample 1 at ss_hot puts a bleeder finger 26 mV into triode. MN1 was 0.5 um2 against
+       74 mV on R_REF.
+     - high
+     - MN1 and MN2 at L = 1 um with four times the current, the PMOS pair at L = 4 um, the trim mirror
+       output four times larger (doc/bias.md). Spread 2.1 to 3.4 %, least margin 0.099 V over 150
+       samples.
+     - project rows bias_spread and saturation_mismatch (30 samples at every corner), and
+       saturation_mismatch at the crossings
+   * - 39
+     - NF rises 0.7 dB from 400 to 864 MHz at ss_hot, from the M_CG residue, M_B and the boost
+       amplifier at the top of the band.
+     - medium
+     - The capacitance at RF_IN and at X is budgeted part by part (``node_cap``, doc/noise.md), and
+       the second change of the core cuts it: M_CS and M_AMP at higher density, a lower G_M with
+       unequal loads. NF 5.48 dB at ss_hot, 5.19 dB at ff_hot.
+     - ``noise`` at every corner, ``make noise-budget`` at tt, ss_hot and ff_hot
+   * - 40
+     - NF read 5.535 dB at ss_hot on the redrawn core, against 5.44 dB estimated, because the longer
+       reference pair moves about 3 % of the core current away from ss_hot.
+     - high
+     - R_REF units shortened to 16.5 um (2.5 % more current, 0.19 mW). NF 5.48 dB at ss_hot.
+     - row nf at every corner
+   * - 41
+     - Imbalance without mismatch 0.304 dB at ss_hot, and 0.98 dB for sample 1 at ff_cold_highres,
+       where no row checked the mismatch samples.
+     - medium
+     - CEQ 8.95 um centres the budget (0.30 dB at worst). The crossings carry the mismatch rows,
+       0.97 dB at worst.
+     - project row imbalance_nominal; imbalance_mismatch in signoff/crossings.toml
+   * - 42
+     - At ss_hot_lowres under mismatch M_B falls to 0.074 V (sample 30), with four samples under
+       0.1 V, and no mismatch row ran there.
+     - medium
+     - saturation_mismatch (at least 0.05 V) now runs at the crossings. 0.057 V at worst. R_LN was not
+       shortened, because its drop buys the M_B noise.
+     - saturation_mismatch in signoff/crossings.toml
+   * - 43
+     - At ss_cold sample 4 puts M_CG at 0.097 V, through a VCAS_P 40 mV low from the small replica
+       MRCP (0.9 um2).
+     - low
+     - None in this change. The 0.05 V row holds, and MRCP can grow with bias_gm's layout.
+     - project row saturation_mismatch at ss_cold
+   * - 44
+     - The RF_IN spread does not follow the margins that fail. At ss_hot_lowres the drain voltage of
+       M_B spreads 4.3 % and VDD - VCAS_P 6.4 % while RF_IN spreads 2.1 %.
+     - medium
+     - saturation_mismatch is the row that binds the headroom in every sample. bias_spread stays as
+       the measure of the reference.
+     - saturation_mismatch at every corner and crossing
+   * - 45
+     - With unequal loads the balance depends on the resistance of the mixer load. Without the 2 kohm
+       baseband resistor the imbalance reads 0.67 dB at ss_hot and 1.04 dB at ff_cold_highres.
+     - medium
+     - None in this change. The datasheet states the load that the balance assumes.
+     - ``ac`` with the mixer fixture at every corner; the case itself was run outside CI
+   * - 46
+     - Supply current at tt is over the 6.2 mA budget line, and the worst of 30 samples at tt reads
+       13.74 mW.
+     - low
+     - The power budget is restated per change in the datasheet. The row holds at nominal,
+       13.19 mW.
+     - row power at tt
 
 Row 13 in detail
 ----------------

@@ -379,3 +379,24 @@ at L = 0.25 um, so no size kept the committed tracking. What was taken is the pa
 four times the current, the PMOS pair at L = 4 um and the trim mirror output four times larger
 (doc/bias.md). It has the least spread for 0.2 mW, and its tracking costs about 3% of core current
 at ss_hot against tt.
+
+## Centring on the redrawn core
+
+The second change of the core was sized on an estimate with the bias before the matched reference.
+Drawn and extracted with the matched reference, NF read 5.535 dB at ss_hot and the imbalance without
+mismatch 0.304 dB there, because the longer reference pair gives about 3 % less core current at
+ss_hot against tt than the pair at the core's L. These were the steps, each a signoff run of the
+noise and ac benches on the extracted core:
+
+- R_REF units 16.5 um (2.5 % more current): NF 5.49 dB at ss_hot, but the imbalance at ss_cold rose
+  to 0.304 dB at 864 MHz with the higher currents.
+- R_REF units 16.3 um: NF 5.44 dB, imbalance 0.32 dB at ss_cold and 0.34 dB at ff_hot. Not taken.
+- CEQ 8.7 um with 16.5 um units: imbalance 0.20 dB at ss_cold, but the phase error at ff_hot read
+  3.23 degrees against the 3 degree budget.
+- CEQ 8.85 um: every locked corner held, but the phase error at the ss_hot_lowres crossing read
+  3.06 degrees, a crossing row that was met.
+- CEQ 8.95 um (taken): NF 5.48 dB at ss_hot, imbalance 0.30 dB at worst (ff_hot), phase error
+  2.66 degrees at ff_hot and 2.84 degrees at ss_hot_lowres.
+
+Each of these budgets is held by less than 0.02 dB or 0.2 degree, so the balance cannot pay for
+more NF through CEQ or the currents.
