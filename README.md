@@ -33,41 +33,37 @@ the bias_gm schematic, which is not drawn yet. The typical column is at tt, 1.8 
 worst column is the worst of the five locked corners. Rows that are not yet met stand in
 `signoff/pending`.
 
-The schematic has moved ahead of the drawn core: the second change of the core (Noise budget, Second
-change: a faster M_CS, a lighter G_M and unequal loads) is on the leaf schematics, and layout/lna_core.tcl
-still draws the sizes before it, so LVS of lna_core is open and the extracted columns are those of the
-drawn core. The "Worst, schematic" column of the gain, S11, NF, balance and saturation rows is the
-changed schematic without core wiring (`signoff sim signoff/balun_lna.toml ac noise sp margins
---corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --schematic`); it is centred for the drawn
-wiring, so its balance reads off-centre. The estimate of the changed core as drawn is in the noise note:
-NF 5.46 dB at worst (ff_hot), imbalance 0.26 dB, phase error 2.25 degrees, S11 -10.33 dB.
-
 | Row | Limit | Typical, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 21.12 dB | 19.96 dB, ss_cold | 20.31 dB, ss_cold | met |
-| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.47 dB | 20.37 dB, ss_cold | (drawn only) | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.16 dB, ss_cold | not run | met |
-| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | met |
-| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | met |
-| S11 with margin (project row) | at most -10.5 dB | -10.88 dB | -10.03 dB, ss_cold | -11.95 dB, ss_hot | open |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, ss_hot | 5.23 dB, ff_hot | open |
-| NF with margin (project row) | at most 5.2 dB | 4.86 dB | 5.86 dB, ss_hot | 5.23 dB, ff_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.45 dB | 0.56 dB, ss_cold | not run | met |
-| Phase error, 30 mismatch samples | at most 5 deg | 2.14 deg | 3.45 deg, ff_hot | not run | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.16 dB | 0.28 dB, ss_hot | 0.58 dB, ss_cold | met |
-| Phase error without mismatch (project row) | at most 3 deg | 1.62 deg | 2.02 deg, ff_hot | 4.74 deg, ss_cold | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 153 | 96, ff_hot | not run | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739, tt | not run | met |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960, ss_hot | not run | met |
-| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.164 V | 0.117 V, ss_cold | 0.121 V, ss_cold | met |
-| Supply power, no signal | at most 14 mW | 11.23 mW | (tt only) | not run | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.09 dB | 21.24 dB, ss_cold | not run | met |
-| Start-up settling | at most 20 us | 6.73 us | 8.47 us, ss_cold | not run | met |
-| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.24 dB, ss_cold | (model) | met |
-| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -3.0 dBm | -5.8 dBm, ss_cold | (model) | met |
-| Model gain, least in band (project row) | at least 13 dB | 21.48 dB | 20.50 dB, ss_cold | (model) | met |
-| Model NF, largest in band (project row) | at most 5.5 dB | 4.74 dB | 5.97 dB, ss_hot | (model) | open |
-| Model S11, largest in band (project row) | at most -9 dB | -10.99 dB | -10.04 dB, ss_hot | (model) | met |
+| Differential gain from the pin, least in band | at least 13 dB | 21.11 dB | 19.94 dB, ss_cold | 20.55 dB, ss_cold | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.49 dB | 20.39 dB, ss_cold | (drawn only) | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.17 dB, ss_cold | not run | met |
+| S11, largest in band | at most -9 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | met |
+| S11, stretch | at most -10 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | met |
+| S11 with margin (project row) | at most -10.5 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | open |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.39 dB | 5.48 dB, ss_hot | 5.26 dB, ss_hot | met |
+| NF with margin (project row) | at most 5.2 dB | 4.39 dB | 5.48 dB, ss_hot | 5.26 dB, ss_hot | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.43 dB | 0.80 dB, ss_cold | not run | met |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.31 deg, ff_hot | not run | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.19 dB | 0.30 dB, ff_hot | 0.59 dB, ss_cold | met |
+| Phase error without mismatch (project row) | at most 3 deg | 1.19 deg | 2.66 deg, ff_hot | 4.59 deg, ss_cold | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 149 | 91, ff_hot | not run | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740, tt | not run | met |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972, ff_cold | not run | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.166 V | 0.124 V, ss_cold | 0.125 V, ss_cold | met |
+| Saturation margin, 30 mismatch samples (project row) | at least 0.05 V | 0.145 V | 0.099 V, ss_cold | not run | met |
+| Spread of the RF_IN level, sigma/mean of 30 samples (project row) | at most 0.05 | 0.027 | 0.034, ss_cold | not run | met |
+| Supply power, no signal | at most 14 mW | 13.19 mW | (tt only) | not run | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.27 dB | 21.47 dB, ss_cold | not run | met |
+| Start-up settling | at most 20 us | 5.77 us | 7.29 us, ss_cold | not run | met |
+| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.11 dB | 0.27 dB, ss_cold | (model) | met |
+| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -0.4 dBm | -3.8 dBm, ss_cold; no figure at ss_hot | (model) | not measured at ss_hot |
+| Model gain, least in band (project row) | at least 13 dB | 21.51 dB | 20.55 dB, ss_cold | (model) | met |
+| Model NF, largest in band (project row) | at most 5.5 dB | 4.28 dB | 5.61 dB, ss_hot | (model) | open |
+| Model S11, largest in band (project row) | at most -9 dB | -12.05 dB | -10.22 dB, ss_hot | (model) | met |
+
+The stretch IIP3 row gates nothing. At ss_hot the model's two-tone gives IM3 slopes of 0.99 and
+4.24, so the bench refuses the intercept there, and no figure is printed for that corner.
 
 The model rows come from the model bench, which builds the Verilog-A model's card at each corner
 from block benches and runs the model through the same fixtures. The agreement row compares the
@@ -76,10 +72,13 @@ or extracted, with the bench and corner that made it.
 
 The schematic column comes from `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --schematic`
 for the ac, noise, sp and margins benches at the five corners, on the same netlists with estimated
-wire loads. The other rows were not run on the schematic for this commit.
+wire loads, which miss about 0.45 pF of the drawn core's wiring. The design is centred for the
+drawn wiring, so the schematic's balance reads off-centre. The other rows were not run on the
+schematic for this commit.
 
 lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
-LVS matched, 41,981 um2. `signoff/crossings.toml` runs the short benches at three crossings of the
+LVS matched, 41,771 um2. `signoff/bias_gm.toml` holds the locked start-up row of the drawn bias,
+which is met on the schematic and stays open until bias_gm is drawn. `signoff/crossings.toml` runs the short benches at three crossings of the
 ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
 `doc/mismatch.md` and the per-device noise budget, before and after the last change of the core,
 in `doc/noise.md`. `make plots` draws the gain, NF and S11 of the extracted core at the five corners
@@ -97,6 +96,7 @@ make plots        # datasheet plots in doc/ from the signoff run of balun_lna in
 make model        # compile model/balun_lna.va with OpenVAF into build/model
 make records      # model IIP3 over the band and P1dB, transistor IIP3 and P1dB at every corner, into doc/records.md (not in CI)
 make noise-budget CORNER=ss_hot  # per-device noise budget at 400 and 864 MHz on the signoff netlists (not in CI)
+make wired BENCH=noise CORNER=ss_hot  # a bench on the schematic with the drawn core's wiring added, the estimate of a resized core (not in CI)
 ```
 
 Both targets make the Python environment in build/venv from the pinned packages of
