@@ -361,7 +361,7 @@ part in either, on the redrawn core before its currents and CEQ were centred (R_
        13.74 mW.
      - low
      - The power budget is restated per change in the datasheet. The row holds at nominal,
-       13.19 mW.
+       13.19 mW, and with the centred currents the worst sample at tt reads 13.94 mW.
      - row power at tt
 
 Row 13 in detail

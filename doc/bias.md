@@ -59,8 +59,8 @@ with those nodes printed.
 | M_CS, split to MB and two bleed units | 4.4 mA (schematic, before the reference change) |
 | Reference current (each branch of the reference) | 44 uA |
 | RF_IN, D_CG, X | 0.28, 0.55, 0.28 V |
-| OUT_P, OUT_N | 1.48, 1.17 V |
-| VCAS_P, VCAS_N | 1.21, 1.15 V |
+| OUT_P, OUT_N | 1.47, 1.16 V |
+| VCAS_P, VCAS_N | 1.22, 1.15 V |
 
 ## Headroom at 1.62 V and 125 C
 

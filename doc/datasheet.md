@@ -4,22 +4,22 @@ pepbalun-lna is an inductorless single-to-differential balun-LNA for the RF inpu
 and cable digital-TV tuner, 48 to 864 MHz, on SKY130 1.8 V devices. A common-gate input stage
 (M_CG), whose gm is boosted by a local inverting amplifier, sets the 50 ohm match. A common-source
 stage (M_CS) with a bleeding transistor and bleed resistor cancels the noise of M_CG at the
-differential output, and both outputs drive equal cascoded res_high_po loads. A constant-gm
+differential output, and both outputs drive cascoded res_high_po loads of one unit width. A constant-gm
 reference with start-up biases every stage, so every gain goes as R_L / R_REF. EN and TRIM are
 static pins decoded by transistors in bias_gm, and there is no clocked logic, so the IP has no RTL,
 no digital flow and no logic fault.
 
 The core (lna_core: cg_boost, cs_bleed and cascode_load) is drawn in Magic, DRC clean and LVS
-matched, 41,981 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
+matched, 41,771 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
 (capacitance only) biased by the bias_gm schematic. Such a figure is tagged "extracted".
 
 ## Ports
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| RF_IN | input | DC 0.27 V at tt, 0.20 V at ss_cold to 0.34 V at ss_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
-| OUT_P | output | DC 1.50 V at tt, 1.24 V at ss_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
-| OUT_N | output | DC 1.25 V at tt, 0.88 V at ss_hot | inverting RF output, as OUT_P |
+| RF_IN | input | DC 0.28 V at tt, 0.20 V at ss_cold to 0.35 V at ff_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
+| OUT_P | output | DC 1.47 V at tt, 1.21 V at ff_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
+| OUT_N | output | DC 1.16 V at tt, 0.80 V at ff_hot | inverting RF output, as OUT_P |
 | EN | input | CMOS, 0 or VDD | enable, active high; low turns every branch off |
 | TRIM0, TRIM1 | input | CMOS, 0 or VDD | static bias trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal |
 | VDD | supply | 1.62 to 1.98 V | |
@@ -32,7 +32,7 @@ matched, 41,981 um2. bias_gm is not drawn yet, so every figure below simulates t
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | Source | 50 ohm, 1 nF off-chip DC block |
-| Load on each output | passive-mixer switch pair behind 2 pF (one switch on), 2 kohm and 50 fF to 0.6 V |
+| Load on each output | passive-mixer switch pair behind 2 pF (one switch on), 2 kohm and 50 fF to 0.6 V; the balance holds for this load only (below) |
 | Pin | ESD diodes and 0.1 pF of pad metal |
 | Trim code | 2; code 3 raises the gain at 400 MHz by 0.49 dB and code 0 lowers it by 1.11 dB at tt (model bench, extracted) |
 
@@ -49,36 +49,58 @@ from the model bench at that corner.
 
 | Figure | Limit | Typical (tt) | Worst | Tag | Bench, corner of the worst |
 |---|---|---|---|---|---|
-| Differential gain from RF_IN, least in band | at least 13 dB | 21.12 dB | 19.96 dB | extracted | ac, ss_cold |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.16 dB | extracted | flat, ss_cold |
-| S11, largest in band | at most -9 dB | -10.88 dB | -10.03 dB | extracted | sp, ss_cold |
-| S11, stretch | at most -10 dB | -10.88 dB | -10.03 dB | extracted | sp, ss_cold |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.86 dB | 5.86 dB, not met | extracted | noise, ss_hot |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.45 dB | 0.56 dB | extracted | ac, ss_cold sample 1 |
-| Phase error, 30 mismatch samples | at most 5 deg | 2.14 deg | 3.45 deg | extracted | ac, ff_hot sample 1 |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 153 | 96 | extracted | sp, ff_hot |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.739 | 0.739 | extracted | sp, tt |
-| Boost loop, least abs(1 + T) | at least 0.77 | 0.961 | 0.960 | extracted | loop, ss_hot |
-| Supply power, no signal | at most 14 mW | 11.23 mW | (tt only) | extracted | tran, tt |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.09 dB | 21.24 dB | extracted | tran, ss_cold |
-| Start-up settling | at most 20 us | 6.73 us | 8.47 us | extracted | startup, ss_cold |
-| Supply current with EN low | at most 50 uA | 0.003 uA | 0.20 uA | extracted | startup, ff_hot |
-| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.24 dB | model and extracted | model, ss_cold |
-| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -3.0 dBm | -5.8 dBm | model | model, ss_cold |
-| Model gain, least in band | at least 13 dB | 21.48 dB | 20.50 dB | model | model, ss_cold |
-| Model NF, largest in band | at most 5.5 dB | 4.74 dB | 5.97 dB, not met | model | model, ss_hot |
-| Model S11, largest in band | at most -9 dB | -10.99 dB | -10.04 dB | model | model, ss_hot |
-| Gain of the drawn core alone | at least 13 dB | 21.47 dB | 20.37 dB | extracted | core (signoff/lna_core.toml), ss_cold |
+| Differential gain from RF_IN, least in band | at least 13 dB | 21.11 dB | 19.94 dB | extracted | ac, ss_cold |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.17 dB | extracted | flat, ss_cold |
+| S11, largest in band | at most -9 dB | -11.90 dB | -10.21 dB | extracted | sp, ss_hot |
+| S11, stretch | at most -10 dB | -11.90 dB | -10.21 dB | extracted | sp, ss_hot |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.39 dB | 5.48 dB | extracted | noise, ss_hot |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.43 dB | 0.80 dB | extracted | ac, ss_cold sample 1 |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.31 deg | extracted | ac, ff_hot sample 30 |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 149 | 91 | extracted | sp, ff_hot |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740 | extracted | sp, tt |
+| Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972 | extracted | loop, ff_cold |
+| Supply power, no signal | at most 14 mW | 13.19 mW | (tt only) | extracted | tran, tt |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.27 dB | 21.47 dB | extracted | tran, ss_cold |
+| Start-up settling | at most 20 us | 5.77 us | 7.29 us | extracted | startup, ss_cold |
+| Supply current with EN low | at most 50 uA | 0.0002 uA | 0.21 uA | extracted | startup, ff_hot |
+| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.11 dB | 0.27 dB | model and extracted | model, ss_cold |
+| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -0.4 dBm | -3.8 dBm; not measured at ss_hot | model | model, ss_cold |
+| Model gain, least in band | at least 13 dB | 21.51 dB | 20.55 dB | model | model, ss_cold |
+| Model NF, largest in band | at most 5.5 dB | 4.28 dB | 5.61 dB, not met | model | model, ss_hot |
+| Model S11, largest in band | at most -9 dB | -12.05 dB | -10.22 dB | model | model, ss_hot |
+| Gain of the drawn core alone | at least 13 dB | 21.49 dB | 20.39 dB | extracted | core (signoff/lna_core.toml), ss_cold |
 
-The project's own budgets without mismatch are met: the imbalance reads 0.28 dB at ss_hot against
-0.3 dB and the phase error 2.02 deg at ff_hot against 3 deg (ac bench), and the least saturation
-margin is 0.117 V at ss_cold against 0.1 V (margins bench). The project's aims with margin are not:
-NF 5.86 dB against 5.2 dB and S11 -10.03 dB against -10.5 dB.
+The project's own budgets are met: the imbalance without mismatch reads 0.30 dB at ff_hot against
+0.3 dB and the phase error 2.66 deg at ff_hot against 3 deg (ac bench), the least saturation margin
+is 0.124 V at ss_cold against 0.1 V and 0.099 V over 30 mismatch samples against 0.05 V, and the
+spread of the RF_IN level over 30 samples is 3.4 % at ss_cold against 5 % (margins bench). The
+project's aims with margin are not: NF 5.48 dB against 5.2 dB and S11 -10.21 dB against -10.5 dB.
 
-NF is not met at the two hot corners, 5.86 dB at ss_hot and 5.85 dB at ff_hot at the top of the
-band. At ss_hot and 864 MHz the per-device budget (doc/noise.md) gives M_CS 0.92 of F, M_B 0.52,
-the residue of M_CG 0.43, the loads 0.41 and R_K 0.14, with F - 1 = 2.85. The row stands in
-signoff/pending with the attempts of doc/failures.md, and the model's NF row stands with it.
+NF is met at every corner, by 0.02 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
+(doc/noise.md) gives M_CS 0.79 of F, M_B 0.42, the residue of M_CG 0.41, the loads 0.37 and R_K
+0.13, with F - 1 = 2.53. The model reads 0.13 dB more there, so its NF row stands in
+signoff/pending.
+
+The loads are units of one width and different lengths (R_LP 1.27 times R_LN in length, 1.22 in
+resistance with the heads), so the balance holds for the mixer load above only. With the outputs
+unloaded the imbalance reads 0.67 dB at ss_hot and 1.04 dB at the ff_cold_highres crossing, against
+0.30 and 0.50 dB with the mixer load (ac decks with the fixture changed, outside CI). The stretch
+IIP3 row has no figure at ss_hot, where the model's IM3 slope is 4.24 and the bench refuses the fit.
+
+### Supply power
+
+| Part | Power at tt |
+|---|---|
+| Committed design before these changes | 11.23 mW |
+| Second change of the core (M_CS at 1.5 times the reference density, sized on the schematic estimate) | +1.26 mW |
+| Matched reference and trim mirror output (four times its current) | +0.2 mW |
+| Core current that the longer reference pair adds at tt against the pair at the core's L | +0.3 mW |
+| R_REF units shortened for NF at ss_hot | +0.19 mW |
+| Total, tran bench after start-up | 13.19 mW |
+
+The power row is judged at nominal only. The worst of the 30 mismatch samples at tt draws 7.75 mA,
+13.94 mW (supply current of the ac bench in the same signoff run), just inside the 14 mW limit, so
+the power has no room left for mismatch.
 
 ## Behavioural model
 
@@ -120,11 +142,11 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
 
 | Corner | Gain at 400 MHz, transistors | Model | Error | NF, transistors | Model NF | S11, transistors | Model S11 | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.09 dB | 22.20 dB | 0.10 dB | 4.86 dB | 4.74 dB | -10.88 dB | -10.99 dB | -3.0 dBm |
-| ss_hot | 22.30 dB | 22.46 dB | 0.16 dB | 5.86 dB | 5.97 dB | -10.05 dB | -10.04 dB | -0.2 dBm |
-| ss_cold | 21.23 dB | 21.47 dB | 0.24 dB | 4.35 dB | 4.18 dB | -10.03 dB | -10.13 dB | -5.8 dBm |
-| ff_cold | 21.90 dB | 21.87 dB | 0.03 dB | 3.98 dB | 3.81 dB | -11.17 dB | -11.37 dB | -4.6 dBm |
-| ff_hot | 21.39 dB | 21.38 dB | 0.01 dB | 5.85 dB | 5.83 dB | -10.63 dB | -10.64 dB | +0.1 dBm |
+| tt | 22.28 dB | 22.40 dB | 0.11 dB | 4.39 dB | 4.28 dB | -11.90 dB | -12.05 dB | -0.4 dBm |
+| ss_hot | 21.90 dB | 22.07 dB | 0.17 dB | 5.48 dB | 5.61 dB | -10.21 dB | -10.22 dB | refused (slopes 0.99 and 4.24) |
+| ss_cold | 21.47 dB | 21.73 dB | 0.27 dB | 3.92 dB | 3.77 dB | -10.61 dB | -10.78 dB | -3.8 dBm |
+| ff_cold | 22.58 dB | 22.56 dB | 0.02 dB | 3.48 dB | 3.33 dB | -12.60 dB | -12.85 dB | -2.3 dBm |
+| ff_hot | 21.62 dB | 21.58 dB | 0.03 dB | 5.19 dB | 5.27 dB | -11.78 dB | -11.75 dB | +3.6 dBm |
 
 The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The
 two-tone test leaves out the pad and mixer fixtures and uses a 1 uF DC block, because their
@@ -137,7 +159,8 @@ two-tone test on the transistors at every corner, the extracted core with the bi
 driven as the model is, with the mixer loads and with open outputs, and adds a one-tone
 compression sweep of both (doc/records.md).
 
-From the `make records` run of doc/records.md (commit 403775b), at 400 and 410 MHz with the mixer
+The records below were not rerun for the present core and bias. From the `make records` run of
+doc/records.md (commit 403775b, the core before its second change), at 400 and 410 MHz with the mixer
 loads on the outputs, levels moved down onto the 3:1 slope and the step halved once:
 
 | Corner | IIP3, extracted | IIP3, model | P1dB at 400 MHz, extracted | P1dB, model |
@@ -181,14 +204,17 @@ doc/plots.py draws the plots from the same `signoff run` (`make plots`):
 | Model card and model figures at one corner | `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0`, card in the run folder as balun_lna.card |
 | IIP3 over the band, 1 dB compression, IIP3 at every corner | `make records` (model and transistors, not in CI; doc/records.md) |
 | Per-device noise budget at 400 and 864 MHz | `make noise-budget CORNER=CORNER` (not in CI; doc/noise.md) |
+| Capacitance at RF_IN and at X, part by part | `signoff sim signoff/balun_lna.toml node_cap --corner CORNER --samples 0` (not in CI; doc/noise.md) |
+| A bench on a resized schematic with the drawn wiring | `make wired BENCH=BENCH CORNER=CORNER` (not in CI; doc/noise.md) |
+| Start-up row of the bias on its own | `signoff run signoff/bias_gm.toml` |
 | Mismatch sensitivity per device | `make sensitivity` (doc/mismatch.md) |
 | Plots | `make plots` |
 
 Two circuit faults and one layout fault are planted in CI. A VCAS_P replica resistor drawn short
 (tests/faults/cascode_bias_short.patch) is caught by the saturation row. Bleeders sized for N = 4
 in the cs_bleed schematic (tests/faults/bleed_ratio_model.patch) are caught by the model's agreement
-row. In the signoff run of this datasheet they move the model's gain 0.54 to 0.92 dB from the
-drawn core's at four corners, and by 0.07 dB at ff_hot. A cascode drawn
+row. In the signoff run of this datasheet they move the model's gain 0.63 to 0.98 dB from the
+drawn core's at every corner. A cascode drawn
 at L = 0.15 um (tests/faults/cascode_length_layout.patch) is caught by LVS.
 
 ## Changes from the published 2.8 V form
@@ -204,105 +230,109 @@ topology and the bleed rule R_BLD = R_L / (N - 1), and sized the rest for a 1.62
 | Quantity | Published form | This design |
 |---|---|---|
 | Supply | 2.8 V | 1.8 V nominal, 1.62 V minimum |
-| Loads (R_LP, R_LN here) | 3 kohm | 450 ohm res_high_po, 5.73 x 6.67 um |
+| Loads (R_LP, R_LN here) | 3 kohm, equal | res_high_po 5.73 um wide, R_LN 6.14 um and R_LP 7.78 um long (1.22 times R_LN with the heads) |
 | Bleed ratio N | 5 | 3 |
-| R_BLD | R_L / (N - 1) = 750 ohm | two 450 ohm units, each under its own M_BLD (32/0.25 um), 225 ohm in all |
-| DC current in the loads | 0.9 mA in each | 1.22 mA in R_LN, 0.67 mA in R_LP (1) |
-| M_CS current | not given | 3.65 mA (1) |
-| CG and CS transconductance | 12 mS each | G_M 17.7 mS, G_CS 18.7 mS (2) |
+| R_BLD | R_L / (N - 1) = 750 ohm | two R_LN units, each under its own M_BLD (36/0.25 um) |
+| DC current in the loads | 0.9 mA in each | I_CS / 3 in R_LN, less in R_LP (1) |
+| M_CS current | not given | 4.4 mA (1) |
+| CG and CS transconductance | 12 mS each | G_M 17.7 mS, G_CS 18.7 mS before the second change of the core (2) |
 | gm boost of the CG input | CS gain fed back, 1 + gmCS RCS in its Eq. (4) | separate degenerated CS amplifier M_AMP, A = 0.59 (3) |
 
-(1) Margins bench at tt, 1.8 V, 27 C, on the extracted lna_core, read from its deck as described
-below. (2) Terms bench at tt on the schematic, from doc/bias.md. (3) doc/bias.md, at tt.
+(1) Schematic at tt, from the noise note (Second change: a faster M_CS, a lighter G_M and unequal
+loads). The branch currents were not reread on the extracted core for this datasheet. (2) Terms
+bench at tt on the schematic, from doc/bias.md, not rerun. (3) doc/bias.md, at tt.
 
 The gain now comes from gm rather than from load resistance. Every device whose gm enters the
 balance (M_CS, M_CG, M_AMP and the reference pair) is nfet_01v8_lvt, for its lower flicker noise,
-at one current density, so that their gm track over the corners. They are at L = 0.25 um except
-M_CS and its replica, at 0.22 um for less gate capacitance on the input node (doc/bias.md,
-doc/failures.md).
+and takes its current from the constant-gm reference, so that their gm track over the corners.
+M_CG is at L = 0.25 um. M_CS and its replica are at 0.22 um and 1.5 times the density of M_CG, and
+M_AMP at twice that density, for less capacitance on the input node. The reference pair is at
+L = 1 um for matching (doc/bias.md, doc/failures.md).
 
 ### Headroom at 1.62 V
 
 The figures below are from the margins bench of signoff/balun_lna.toml at each corner, run with
 `signoff sim signoff/balun_lna.toml margins --corner CORNER --samples 0`. In these runs lna_core is
 its Magic extraction and bias_gm is the schematic. RF_IN, D_CG, X and the margins are printed by the
-bench. OUT_P, OUT_N, VCAS_P, VCAS_N and the branch currents come from the deck that the bench leaves,
-rerun with those signals printed at the end of the same 8 us transient. The rerun reads the same
+bench. OUT_P, OUT_N, VCAS_P, VCAS_N and the supply current come from the deck that the bench leaves,
+rerun with signoff's ngspice settings and those signals printed at the end of the same 8 us transient. The rerun reads the same
 RF_IN, D_CG and X as the bench. The three 1.62 V corners are ss_cold (-40 C, high
 resistors), ss_hot (125 C, high resistors) and ff_hot (125 C, low resistors), and tt is given for
 reference.
 
-| Level or current | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
+| Level | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| RF_IN | 0.269 V | 0.197 V | 0.342 V | 0.326 V |
-| D_CG | 0.531 V | 0.382 V | 0.619 V | 0.639 V |
-| X | 0.282 V | 0.225 V | 0.325 V | 0.310 V |
-| OUT_P | 1.500 V | 1.400 V | 1.235 V | 1.255 V |
-| OUT_N | 1.252 V | 1.243 V | 0.884 V | 0.927 V |
-| VCAS_P | 1.195 V | 1.109 V | 1.331 V | 1.240 V |
-| VCAS_N | 1.137 V | 1.058 V | 1.251 V | 1.205 V |
-| I_CG in M_CG, MA and R_LP | 0.665 mA | 0.442 mA | 0.715 mA | 0.897 mA |
-| I_L in MB and R_LN | 1.216 mA | 0.756 mA | 1.366 mA | 1.704 mA |
-| I_CS in M_CS | 3.647 mA | 2.267 mA | 4.097 mA | 5.111 mA |
+| RF_IN | 0.278 V | 0.202 V | 0.333 V | 0.350 V |
+| D_CG | 0.552 V | 0.396 V | 0.610 V | 0.681 V |
+| X | 0.279 V | 0.222 V | 0.303 V | 0.309 V |
+| OUT_P | 1.475 V | 1.384 V | 1.231 V | 1.212 V |
+| OUT_N | 1.156 V | 1.179 V | 0.814 V | 0.796 V |
+| VCAS_P | 1.218 V | 1.122 V | 1.314 V | 1.293 V |
+| VCAS_N | 1.153 V | 1.067 V | 1.238 V | 1.243 V |
+| Supply current | 7.32 mA | 4.62 mA | 7.56 mA | 10.34 mA |
+
+The margins below are the least over the fingers of each device, grouped by their nets in the
+extraction.
 
 | Margin above saturation (V_DS - V_DSAT) | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| M_CG | 0.164 V | 0.117 V | 0.139 V | 0.169 V |
-| MA | 0.868 V | 0.951 V | 0.474 V | 0.465 V |
-| M_CS | 0.186 V | 0.161 V | 0.191 V | 0.163 V |
-| MB and each M_BLD | 0.778 V | 0.894 V | 0.276 V | 0.324 V |
-| M_AMP | 0.297 V | 0.207 V | 0.295 V | 0.357 V |
-| MAC | 1.167 V | 1.188 V | 0.864 V | 0.784 V |
-| VCAS_P source leg (bias_gm) | 0.509 V | 0.440 V | 0.169 V | 0.252 V |
-| VCAS_N source leg (bias_gm) | 0.567 V | 0.491 V | 0.250 V | 0.288 V |
-| IB_CG leg, least of the current legs (bias_gm) | 0.747 V | 0.633 V | 0.467 V | 0.518 V |
-| Least, sat_margin_v | 0.164 V | 0.117 V | 0.139 V | 0.163 V |
+| M_CG | 0.173 V | 0.124 V | 0.140 V | 0.183 V |
+| MA | 0.823 V | 0.924 V | 0.483 V | 0.379 V |
+| M_CS | 0.166 V | 0.148 V | 0.148 V | 0.134 V |
+| MB and each M_BLD | 0.675 V | 0.826 V | 0.221 V | 0.175 V |
+| M_AMP | 0.279 V | 0.194 V | 0.253 V | 0.338 V |
+| VCAS_P source leg (bias_gm) | 0.485 V | 0.426 V | 0.188 V | 0.196 V |
+| VCAS_N source leg (bias_gm) | 0.549 V | 0.481 V | 0.264 V | 0.245 V |
+| IB_CG leg (bias_gm) | 0.732 V | 0.624 V | 0.480 V | 0.481 V |
+| Least, sat_margin_v | 0.166 V | 0.124 V | 0.140 V | 0.134 V |
 
 In the CG stack the limit is at the bottom.
 
-- R_K (400 ohm) places RF_IN at 0.20 to 0.34 V, and the VCAS_P replica places D_CG 0.18 to 0.31 V
-  above it. M_CG has the least margin in the design, 0.117 V at ss_cold.
-- Above D_CG there is room. MA keeps at least 0.46 V and R_LP drops at most 0.39 V, because R_LP
-  carries only the CG current.
+- R_K places RF_IN at 0.20 to 0.35 V, and the VCAS_P replica places D_CG 0.19 to 0.33 V above it.
+  M_CG has the least margin at ss_cold, 0.124 V.
+- Above D_CG there is room. MA keeps at least 0.38 V.
 - D_CG is not raised into that room, because VCAS_P sits a V_GS of MA above it, and the PMOS leg
-  that sources VCAS_P is already down to 0.169 V at ss_hot. MA is 100 um wide to keep that V_GS
-  small at 125 C.
+  that sources VCAS_P is down to 0.188 V at ss_hot. MA is 100 um wide to keep that V_GS small at
+  125 C.
 
 The CS stack is the one that fills the supply.
 
-- The VCAS_N replica holds X at 0.22 to 0.33 V, and M_CS keeps at least 0.161 V.
-- The constant-gm currents rise when hot, so I_L goes from 0.76 mA at ss_cold to 1.70 mA at ff_hot.
-  R_LN drops 0.74 V of the 1.62 V at ss_hot, which leaves MB with 0.276 V.
+- The VCAS_N replica holds X at 0.22 to 0.31 V, and M_CS keeps at least 0.134 V.
+- The constant-gm currents rise when hot, and R_LN drops about 0.82 V of the 1.62 V at ff_hot,
+  which leaves MB with 0.175 V. R_LN is the longest unit that keeps MB 0.1 V in saturation at the
+  ss_hot_lowres crossing, because the drain voltage of MB sets its noise (doc/noise.md).
 - Each M_BLD with its R_BLD unit is a copy of the MB and R_LN branch, so the bleed node sits at the
-  OUT_N level and M_BLD has the margin of MB. I_CS / I_L reads 3.00 at each corner, so the bleed
-  costs no headroom. The split holds only while M_B and the bleeders share density and drain
-  voltage, so R_BLD stays equal to R_L (doc/failures.md).
+  OUT_N level and M_BLD has the margin of MB. The split holds only while M_B and the bleeders share
+  density and drain voltage, so R_BLD stays equal to R_LN (doc/failures.md).
 
 ### Loads and bleed ratio
 
-- The loads are 450 ohm because R_LN already takes 0.74 V at ss_hot. A 3 kohm load would leave the
-  CS stack no useful current at 1.62 V.
+- The loads are a few hundred ohm because R_LN already takes about 0.8 V at the hot corners. A
+  3 kohm load would leave the CS stack no useful current at 1.62 V.
 - N = 3 in place of 5. Because the bleed costs no headroom, N is set by noise and power. With
   N = 4, G_CS sat near 14 mS at tt where cancellation wants about 21 mS, and N = 2 with 300 ohm
   loads gave NF of 5.77 to 5.93 dB at the hot corners (doc/failures.md).
 - The two outputs do not carry the same DC current, unlike the published form. R_LP carries the CG
   current, which is a I_L / (1 + A + gmb/gm) for balance (a is the coupling ratio of C_C), and
-  I_L / I_CG reads 1.71 to 1.91 in the runs above. The loads stay equal, so the AC balance holds,
-  and OUT_P sits 0.16 to 0.35 V above OUT_N.
+  G_M sits under 1/Rs, so that the source is loaded less, and R_LP is longer than R_LN so that
+  G_M R_LP equals G_CS R_LN. OUT_P sits 0.21 to 0.42 V above OUT_N. The balance therefore holds for
+  the mixer load of the operating conditions only (Results).
 
 ### Added bias
 
 The published form shows no bias circuit. bias_gm and the replicas in the core were added so that
 every gain goes as R_L / R_REF and tracks over the corners.
 
-- A beta-multiplier constant-gm reference, MN1 (2/0.25 um) and MN2 (8/0.25 um, K = 4) in lvt, with
-  R_REF in res_high_po (1 x 16.7 um) and 20/2 um PMOS mirrors. I_REF is 12.5 uA at tt.
+- A beta-multiplier constant-gm reference, MN1 (32/1 um) and MN2 (128/1 um, K = 4) in lvt, with
+  R_REF as four parallel res_high_po units (1 x 16.5 um) and 80/4 um PMOS mirrors. I_REF is 44 uA
+  at tt, and its spread over 30 mismatch samples is 2.1 to 3.4 % (doc/bias.md).
 - A trim mirror on TRIM[1:0] in binary steps of about 7 %, with code 2 nominal. Its 40/1 um PMOS
-  legs feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and VCAS_P (2). The legs are wide
+  legs, mirrored from four units, feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and
+  VCAS_P (2). The legs are wide
   so that the VCAS_P leg keeps 0.1 V of margin at 125 C.
-- Replicas in the core at the M_CS density. MREP (70.4/0.22 um, M_CS / 10) is split on both sides
-  of M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and MAMPR
-  (40/0.25 um) sits over RSR.
+- Replicas in the core at the density of their devices. MREP (47/0.22 um, M_CS / 11.7) is split on
+  both sides of M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and
+  MAMPR (20/0.25 um) sits over RSR.
 - Cascode bias lines. VCAS_P comes from MRCP (5.7/0.15 um, at the MA density) over a 0.35 x 24.3 um
   res_high_po, and VCAS_N from MRCN (2/0.25 um, at the MB density) over a 0.69 x 5 um res_high_po.
   IB_CG, IB_AMP, VCAS_P and VCAS_N are each decoupled by three 30 x 30 um MIM units.
