@@ -13,32 +13,30 @@ specification's, and the project budgets for balance without mismatch.
 
 ## Results
 
-From `signoff run signoff/crossings.toml`:
+From `signoff run signoff/crossings.toml`, on the extracted core with the bias_gm schematic:
 
 | Row | Limit | tt | ss_hot_lowres | ff_cold_highres | sf_hot |
 |---|---|---|---|---|---|
-| Gain | at least 13 dB | 21.12 | 20.97 | 20.99 | 20.42 |
-| Imbalance without mismatch | at most 0.3 dB | 0.16 | 0.34 | 0.50 | 0.33 |
-| Phase error without mismatch | at most 3 deg | 1.62 | 1.85 | 1.08 | 1.18 |
-| NF | at most 5.5 dB | 4.86 | 5.58 | 4.09 | 6.13 |
-| Saturation margin | at least 0.1 V | 0.164 | 0.103 | 0.180 | 0.148 |
-| Start-up settling | at most 20 us | 6.73 | 4.90 | 9.14 | 7.64 |
+| Gain | at least 13 dB | 21.11 | 20.41 | 21.52 | 20.46 |
+| Imbalance without mismatch | at most 0.3 dB | 0.19 | 0.33 | 0.50 | 0.20 |
+| Phase error without mismatch | at most 3 deg | 1.19 | 2.84 | 0.68 | 0.78 |
+| NF | at most 5.5 dB | 4.39 | 5.13 | 3.55 | 5.52 |
+| Saturation margin | at least 0.1 V | 0.166 | 0.110 | 0.176 | 0.142 |
+| Start-up settling | at most 20 us | 5.77 | 3.92 | 8.06 | 6.59 |
+| Imbalance, worst of 30 mismatch samples | at most 1 dB | | 0.83 | 0.97 | 0.44 |
+| Saturation margin, least of 30 mismatch samples | at least 0.05 V | | 0.057 | 0.155 | 0.119 |
 
-The bias starts and settles at every crossing, every transistor keeps 0.1 V above saturation, and
-the gain holds with 7 dB to spare. The tightest margin is at the VCAS_P source leg in bias_gm with
-slow transistors and low resistors at 125 C, where the constant-gm currents and drops are largest.
-The skewed corner at 125 C has the worst NF, for the same reason as the hot locked corners, and the
-fast, cold corner with high resistors has the largest imbalance, which M_CS at L = 0.22 um raised
-from 0.40 to 0.50 dB. NF and the imbalance without mismatch stand in signoff/pending, NF at two
-crossings and the imbalance at all three.
+The bias starts and settles at every crossing, every transistor keeps 0.1 V above saturation
+without mismatch and 0.05 V in every mismatch sample, and the gain holds with 7 dB to spare. The
+tightest margin is at M_B with slow transistors and low resistors at 125 C, where the constant-gm
+currents and drops are largest and where R_LN was sized (doc/noise.md). The skewed corner at 125 C
+has the worst NF, 0.02 dB over the limit, for the same reason as the hot locked corners, and the
+fast, cold corner with high resistors has the largest imbalance, because the gm of M_CS at
+L = 0.22 um and 1.5 times the reference density drifts against that of M_CG. NF at sf_hot and the
+imbalance without mismatch at two crossings stand in signoff/pending.
 
-The balance under mismatch is not a row of this configuration. It was run once by hand, 30 samples
-of the ac bench at each crossing (a copy of signoff/crossings.toml with the mismatch row of
-balun_lna.toml added, `signoff sim ... ac --samples 30`). The imbalance reads 0.78 dB at worst at
-ff_cold_highres and 0.54 dB at sf_hot, but 1.03 dB at ss_hot_lowres for sample 1, against 1 dB.
-That sample draws about 28% more reference current, and the larger drop in R_LN takes M_B and the
-bleeders out of saturation. The design before M_CS went to 0.22 um read 1.46 dB there for the same
-sample. The case stands in signoff/pending.
-
-The crossing of slow transistors with low resistors was first run by hand on the first bias, where
-the saturation margin was -0.026 V, the gain 13.49 dB and NF 6.56 dB.
+The imbalance and saturation rows under mismatch were added with the matched reference
+(doc/bias.md). Before it, sample 1 at ss_hot_lowres drew about 28 % more reference current, and
+the larger drop in R_LN took M_B and the bleeders out of saturation (1.03 dB of imbalance). With
+the matched reference the same crossing reads 0.83 dB at worst, and ff_cold_highres 0.97 dB, the
+closest of any corner to the limit.

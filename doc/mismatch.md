@@ -34,23 +34,22 @@ for 1.2 mW more, so it was not kept.
 
 ## Thirty samples on the extracted core
 
-From `signoff run signoff/balun_lna.toml` (extracted lna_core, bias_gm schematic):
+From `signoff run signoff/balun_lna.toml` (extracted lna_core, bias_gm schematic), on the core of its
+second change with the matched reference (doc/bias.md, doc/noise.md):
 
 | Corner | Imbalance without mismatch | Imbalance mean, sd, worst | Phase without mismatch | Phase mean, sd, worst |
 |---|---|---|---|---|
-| tt | 0.16 dB | 0.20, 0.11, 0.45 dB | 1.62 deg | 1.64, 0.26, 2.14 deg |
-| ss_hot | 0.28 dB | 0.33, 0.11, 0.56 dB | 1.58 deg | 1.74, 0.48, 3.18 deg |
-| ss_cold | 0.26 dB | 0.28, 0.11, 0.56 dB | 1.30 deg | 1.34, 0.34, 1.91 deg |
-| ff_cold | 0.10 dB | 0.14, 0.09, 0.36 dB | 1.80 deg | 1.79, 0.33, 2.36 deg |
-| ff_hot | 0.26 dB | 0.28, 0.09, 0.52 dB | 2.02 deg | 2.11, 0.43, 3.45 deg |
+| tt | 0.19 dB | 0.22, 0.08, 0.43 dB | 1.19 deg | 1.14, 0.18, 1.63 deg |
+| ss_hot | 0.28 dB | 0.26, 0.07, 0.43 dB | 1.58 deg | 1.52, 0.28, 2.16 deg |
+| ss_cold | 0.29 dB | 0.42, 0.12, 0.80 dB | 0.77 deg | 0.78, 0.17, 1.33 deg |
+| ff_cold | 0.11 dB | 0.20, 0.09, 0.45 dB | 1.61 deg | 1.55, 0.16, 1.99 deg |
+| ff_hot | 0.30 dB | 0.32, 0.10, 0.66 dB | 2.66 deg | 2.62, 0.27, 3.31 deg |
 
-Both locked rows are met at every corner, and so is the project budget of 0.3 dB without
-mismatch. The imbalance without mismatch spreads from -0.27 dB at ss_hot to +0.25 dB at ss_cold,
-where it rises towards 864 MHz because CEQ lowers OUT_N there. The phase error without mismatch stays
-within 2.0 degrees. M_CS and MREP at L = 0.22 um (this core) read 0.56 dB and 3.45 degrees at worst
-over the 150 samples, against 0.80 dB and 3.43 degrees with both at 0.25 um. The sensitivity table
-above is from the design at 0.25 um and was not rerun.
+Both locked rows are met at every corner, and so are the project budgets of 0.3 dB and 3 degrees
+without mismatch, by less than 0.01 dB at ff_hot. The sensitivity table above is from the design at
+0.25 um before the reference and the core changed, and `make sensitivity` was not rerun.
 
-At the crossing of slow transistors with low resistors at 1.62 V and 125 C, sample 1 reads 1.03 dB
-(doc/crossings.md): that sample draws about 28% more reference current, and the drop in R_LN takes
-M_B and the bleeders out of saturation. It is listed in signoff/pending.
+The bias spread no longer drives the balance. Before the matched reference, sample 1 drew about
+28 % more reference current at every corner, and at the ss_hot_lowres crossing it took M_B and the
+bleeders out of saturation (1.03 dB). signoff/crossings.toml now holds the imbalance under mismatch
+at the three crossings, 0.97 dB at worst (ff_cold_highres, doc/crossings.md).
