@@ -518,9 +518,10 @@ Under mismatch (30 samples at ss_hot on the schematic, `signoff sim signoff/balu
 --corner ss_hot --samples 30 --schematic`)
 the 29 samples other than sample 1 read 0.32 to 0.82 dB on a schematic whose nominal imbalance is
 0.38 dB (the same run before the change: 0.16 to 0.66 dB for all 30). Sample 1, which draws about
-28 % more reference current from the present bias_gm, reads 1.86 dB: the lower drain voltage of M_B
-that buys its noise puts it into triode there. With the matched reference of the bias work this sample's shift falls to a
-few percent, and the nominal margins above are what the change relies on.
+28 % more reference current from the bias_gm of that design, reads 1.86 dB: the lower drain voltage
+of M_B that buys its noise puts it into triode there. With the matched reference that sample's shift
+falls to a few percent (doc/bias.md), and on the redrawn core the worst of 150 samples reads 0.80 dB
+(next section).
 
 ### Budgets of the worst corner
 
