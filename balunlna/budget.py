@@ -82,18 +82,23 @@ def instance_path(device):
 
 # NETLISTS
 
-def parse(text):
-    """Subcircuits by name, as (ports, instances), and the top-level instances of a SPICE text.
-
-    An instance is (name, nets, model), all lower case; primitive elements have no model.
-    """
+def logical_lines(text):
+    """Lines of a SPICE text with their + continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def parse(text):
+    """Subcircuits by name, as (ports, instances), and the top-level instances of a SPICE text.
+
+    An instance is (name, nets, model), all lower case; primitive elements have no model.
+    """
+    lines = logical_lines(text)
     subckts, top, current, control = {}, [], None, False
     for line in lines:
         words = line.split()

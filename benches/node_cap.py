@@ -28,6 +28,7 @@ from bench_deck import ROOT, body, corner_header, simulate
 
 sys.path.insert(0, str(ROOT))
 from balunlna import spicedata  # noqa: E402
+from balunlna.budget import logical_lines  # noqa: E402
 
 SPOTS = (400e6, 864e6)
 PARAMETER = re.compile(r"\s\w+\s*=\s*(?:'[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
@@ -42,16 +43,6 @@ NETLIST = {0: ("cgdo", "capbd"), 2: ("cgso", "capbs")}
 
 
 # NETLIST
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def subckts(text):
     """name -> (ports, default parameters, body lines), names lower case."""

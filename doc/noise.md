@@ -385,6 +385,10 @@ than 15 fF in every row.
 | wiring X to the M_CS gate | 25 | 25 | 25 | 25 |
 | total | 730 | 762 | 666 | 696 |
 
+On the redrawn core with the matched reference, `signoff sim signoff/balun_lna.toml node_cap --corner
+tt --samples 0` reads a total of 1858 fF at RF_IN at 864 MHz (1871 fF in the estimate above) and
+643 fF at X.
+
 What the tables show:
 
 - The M_CS gate is the largest part, 1.39 pF at tt as built, and 0.55 pF of it is the gate-drain
