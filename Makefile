@@ -133,7 +133,7 @@ CORE_LEAVES = gate_couple cg_boost cs_bleed cascode_load
 SUBCKT_LINES = -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end[[:space:]]*$$/d'
 
 .PHONY: layout
-layout: build/layout/lna_core.gds build/netlist/lna_core.spice build/layout/bias_gm.spice
+layout: build/layout/lna_core.gds build/netlist/lna_core.spice build/layout/bias_gm.spice build/layout/core_leaves.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	mkdir -p build/layout
@@ -149,6 +149,14 @@ build/netlist/lna_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) layout/lna_
 	@for cell in $(CORE_LEAVES) lna_core; do \
 	  grep -q "^\.subckt $$cell " $@.tmp || { echo "lna_core.spice: no .subckt $$cell"; rm -f $@.tmp; exit 1; }; \
 	done
+	mv $@.tmp $@
+
+# The leaves alone, for the bias_gm bench: spice/lna_core.spice then defines lna_core with its wire
+# loads, because ngspice keeps the first of two definitions of a subcircuit.
+build/layout/core_leaves.spice: $(CORE_LEAVES:%=build/netlist/%.spice)
+	mkdir -p build/layout
+	sed $(SUBCKT_LINES) $^ > $@.tmp
+	@! grep -q "^\.subckt lna_core " $@.tmp || { echo "core_leaves.spice: holds lna_core"; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 build/layout/bias_gm.spice: build/netlist/bias_gm.spice

@@ -28,10 +28,9 @@ from bench_deck import ROOT, body, corner_header, simulate
 
 sys.path.insert(0, str(ROOT))
 from balunlna import spicedata  # noqa: E402
-from balunlna.budget import logical_lines  # noqa: E402
+from balunlna.budget import PARAMETER, logical_lines  # noqa: E402
 
 SPOTS = (400e6, 864e6)
-PARAMETER = re.compile(r"\s\w+\s*=\s*(?:'[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
 CORE = "xlna.x1.xcore"                   # instance path of lna_core in the bench
 BEHIND = {"xcs_g_cs": "C_C", "xcg_g_amp": "C_IN"}   # far plates of the input couplings, flat names
 SENSED = ("rf_in", *BEHIND)
