@@ -154,6 +154,23 @@ least 0.05 V in every sample) hold these in the signoff run.
 2.1 to 3.1 % and the least margin 0.057 V (ss_hot_lowres, sample 30), from a copy of that
 configuration with the two rows added, run outside CI.
 
+The other levels that the margins bench prints spread alike in the same samples of the signoff run
+(`signoff run signoff/balun_lna.toml`, margins bench, 30 samples at each corner, extracted core):
+
+| Corner | D_CG over 30 samples | sigma / mean | X over 30 samples | sigma / mean |
+|---|---|---|---|---|
+| tt | 0.516 to 0.584 V | 2.6 % | 0.263 to 0.294 V | 3.1 % |
+| ss_hot | 0.575 to 0.641 V | 2.2 % | 0.289 to 0.317 V | 2.7 % |
+| ss_cold | 0.362 to 0.424 V | 3.4 % | 0.206 to 0.238 V | 3.8 % |
+| ff_cold | 0.517 to 0.581 V | 2.5 % | 0.248 to 0.281 V | 3.3 % |
+| ff_hot | 0.647 to 0.711 V | 1.9 % | 0.296 to 0.324 V | 2.5 % |
+
+The drops across the loads and the cascode lines spread more than these levels. The review of this
+change read the drain voltage of M_B (OUT_N - X) at 4.3 to 4.4 % and VDD - VCAS_P at 5.5 to 6.4 %
+over 30 samples at ss_hot and ss_hot_lowres, against 2.1 to 2.2 % for RF_IN (margins decks rerun
+with those nodes printed, before the currents were centred). The row that binds the headroom in
+every sample is therefore saturation_mismatch, and bias_spread measures the reference alone.
+
 ### Share of each device
 
 One threshold shift of one sigma per device, the sigma being the kit's mismatch coefficient over
