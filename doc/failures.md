@@ -377,7 +377,9 @@ mismatch, all on the core of commit 35da890.
 Every change of the pair moved the core currents over the corners by a few percent against tt, also
 at L = 0.25 um, so no size kept the committed tracking. What was taken is the pair at L = 1 um with
 four times the current, the PMOS pair at L = 4 um and the trim mirror output four times larger
-(doc/bias.md). It has the least spread for 0.2 mW, and its tracking costs about 3% of core current
+(doc/bias.md). On the core before its second change it moved the imbalance without mismatch at
+ss_hot from 0.28 to 0.32 dB and NF there from 5.86 to 5.98 dB (signoff run of balun_lna), which
+the centring below took back on the new core. It has the least spread for 0.2 mW, and its tracking costs about 3% of core current
 at ss_hot against tt.
 
 ## Centring on the redrawn core
@@ -400,3 +402,12 @@ noise and ac benches on the extracted core:
 
 Each of these budgets is held by less than 0.02 dB or 0.2 degree, so the balance cannot pay for
 more NF through CEQ or the currents.
+
+## Start-up bench of the bias without the core's wire loads
+
+The first signoff/bias_gm.toml included the lna_core netlist that LVS uses, which defines lna_core
+without its estimated wire loads. ngspice keeps the first of two definitions of a subcircuit, so
+the start-up bench of the bias ran that bare core in place of spice/lna_core.spice (7.06 against
+7.05 us at ss_cold). Fix: the configuration includes the core's leaves alone
+(build/layout/core_leaves.spice), and the deck's lna_core with its wire loads is the one simulated.
+
