@@ -151,8 +151,9 @@ least 0.05 V in every sample) hold these in the signoff run.
 | ff_hot | 0.267 to 0.422 V | 11.0 % | 0.025 V | 0.336 to 0.365 V | 2.1 % | 0.111 V |
 
 "Before" is the design of commit 35da890. At the crossings of signoff/crossings.toml the spread is
-2.1 to 3.1 % and the least margin 0.057 V (ss_hot_lowres, sample 30), from a copy of that
-configuration with the two rows added, run outside CI.
+2.1 to 3.1 % (a copy of that configuration with the bias_spread row added, run outside CI), and
+the least margin is 0.057 V (ss_hot_lowres, sample 30, saturation_mismatch row of `signoff run
+signoff/crossings.toml`).
 
 The other levels that the margins bench prints spread alike in the same samples of the signoff run
 (`signoff run signoff/balun_lna.toml`, margins bench, 30 samples at each corner, extracted core):
@@ -174,8 +175,8 @@ every sample is therefore saturation_mismatch, and bias_spread measures the refe
 ### Share of each device
 
 One threshold shift of one sigma per device, the sigma being the kit's mismatch coefficient over
-the square root of the device's area, on the margins deck of the nominal run at ss_cold, where the
-spread is largest. This was a hand run outside CI (ngspice `alter` of each device's delvto before
+the square root of the device's area, on the margins deck of the nominal run at ss_cold (extracted
+core, bias_gm schematic), where the spread is largest. This was a hand run outside CI (ngspice `alter` of each device's delvto before
 the transient). Changes of the RF_IN level:
 
 | Device | Sigma | RF_IN | X |
@@ -190,7 +191,7 @@ the transient). Changes of the RF_IN level:
 | MRCN (VCAS_N replica) | 7.7 mV | 0 | +2.7 % |
 
 Their root sum of squares for RF_IN is 2.8 %, against 3.3 % over the 30 samples, which also hold the
-replicas in the core. With the pair at L = 1 um and the same current as before, MN1 alone moved
-RF_IN by 4.1 % per sigma, and the PMOS devices in weak inversion at L = 2 um by 0.7 to 1.4 % each,
+replicas in the core. In the same hand run on a reference with the pair at L = 1 um and the current as before, MN1 alone
+moved RF_IN by 4.1 % per sigma, and the PMOS devices in weak inversion at L = 2 um by 0.7 to 1.4 % each,
 which set the sizes above. MRCN is the largest term at X. It is a replica of M_B at M_B's L and
 density, so it can only grow with its current, and X has the margin (0.099 V at worst).

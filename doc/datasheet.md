@@ -98,7 +98,10 @@ IIP3 row has no figure at ss_hot, where the model's IM3 slope is 4.24 and the be
 | R_REF units shortened for NF at ss_hot | +0.19 mW |
 | Total, tran bench after start-up | 13.19 mW |
 
-The power row is judged at nominal only. The worst of the 30 mismatch samples at tt draws 7.75 mA,
+The total and the first row are the tran bench of the signoff runs of this commit and of the design
+before. The core change is the tran bench on its schematic estimate at tt (doc/noise.md), the
+reference is its added branch currents at 1.8 V, the R_REF step is the supply current of the ac
+bench before and after it, and the tracking row is what remains. The power row is judged at nominal only. The worst of the 30 mismatch samples at tt draws 7.75 mA,
 13.94 mW (supply current of the ac bench in the same signoff run), just inside the 14 mW limit, so
 the power has no room left for mismatch.
 
