@@ -191,7 +191,8 @@ the transient). Changes of the RF_IN level:
 | MRCN (VCAS_N replica) | 7.7 mV | 0 | +2.7 % |
 
 Their root sum of squares for RF_IN is 2.8 %, against 3.3 % over the 30 samples, which also hold the
-replicas in the core. In the same hand run on a reference with the pair at L = 1 um and the current as before, MN1 alone
-moved RF_IN by 4.1 % per sigma, and the PMOS devices in weak inversion at L = 2 um by 0.7 to 1.4 % each,
-which set the sizes above. MRCN is the largest term at X. It is a replica of M_B at M_B's L and
-density, so it can only grow with its current, and X has the margin (0.099 V at worst).
+replicas in the core. In the same hand run on a reference with the pair at L = 1 um and the current
+as before, MN1 alone moved RF_IN by 4.1 % per sigma, and the PMOS devices in weak inversion at
+L = 2 um by 0.7 to 1.4 % each, which set the sizes above. MRCN is the largest term at X. It is a
+replica of M_B at M_B's L and density, so it can only grow with its current, and X has the margin
+(0.099 V at worst).
