@@ -14,7 +14,7 @@ T {L = 4, 320 um2: 0.3 mV of sigma} 1860 30 0 0 0.25 0.25 {}
 T {L = 1, 32 um2: 1 mV of sigma against 62 mV on R_REF} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
-T {four 5.8 kohm units in parallel: I_REF 44 uA at tt, the core currents centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
+T {four 5.73 x 5.05 units in series, the width and orientation of the loads: 1.44 kohm, I_REF 44 uA at tt} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
@@ -91,15 +91,15 @@ N 2300 270 2300 300 {lab=NR}
 N 2260 240 2220 240 {lab=VBN}
 N 2300 240 2340 240 {lab=VSS}
 N 2280 450 2280 420 {lab=NR}
-N 2280 510 2280 540 {lab=VSS}
+N 2280 510 2280 540 {lab=NR1}
 N 2260 480 2220 480 {lab=VSS}
-N 2280 690 2280 660 {lab=NR}
-N 2280 750 2280 780 {lab=VSS}
+N 2280 690 2280 660 {lab=NR1}
+N 2280 750 2280 780 {lab=NR2}
 N 2260 720 2220 720 {lab=VSS}
-N 2280 930 2280 900 {lab=NR}
-N 2280 990 2280 1020 {lab=VSS}
+N 2280 930 2280 900 {lab=NR2}
+N 2280 990 2280 1020 {lab=NR3}
 N 2260 960 2220 960 {lab=VSS}
-N 2280 1170 2280 1140 {lab=NR}
+N 2280 1170 2280 1140 {lab=NR3}
 N 2280 1230 2280 1260 {lab=VSS}
 N 2260 1200 2220 1200 {lab=VSS}
 N 2860 -30 2860 -60 {lab=VDD}
@@ -382,39 +382,39 @@ C {lab_pin.sym} 2300 300 0 0 {name=l30 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2220 240 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2340 240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 480 0 0 {name=RREF
-W=1
-L=16.5
+W=5.73
+L=5.05
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2280 420 0 0 {name=l33 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 2280 540 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 540 0 0 {name=l34 sig_type=std_logic lab=NR1}
 C {lab_pin.sym} 2220 480 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 720 0 0 {name=RREF2
-W=1
-L=16.5
+W=5.73
+L=5.05
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2280 660 0 0 {name=l323 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 2280 780 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 660 0 0 {name=l323 sig_type=std_logic lab=NR1}
+C {lab_pin.sym} 2280 780 0 0 {name=l324 sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 2220 720 0 0 {name=l325 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 960 0 0 {name=RREF3
-W=1
-L=16.5
+W=5.73
+L=5.05
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2280 900 0 0 {name=l333 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 900 0 0 {name=l333 sig_type=std_logic lab=NR2}
+C {lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=NR3}
 C {lab_pin.sym} 2220 960 0 0 {name=l335 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 1200 0 0 {name=RREF4
-W=1
-L=16.5
+W=5.73
+L=5.05
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2280 1140 0 0 {name=l343 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2280 1140 0 0 {name=l343 sig_type=std_logic lab=NR3}
 C {lab_pin.sym} 2280 1260 0 0 {name=l344 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1200 0 0 {name=l345 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 0 0 0 {name=MSE
