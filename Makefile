@@ -133,16 +133,27 @@ CORE_LEAVES = gate_couple cg_boost cs_bleed cascode_load
 SUBCKT_LINES = -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end[[:space:]]*$$/d'
 
 .PHONY: layout
-layout: build/layout/lna_core.gds build/netlist/lna_core.spice build/layout/bias_gm.spice build/layout/core_leaves.spice
+layout: build/layout/lna_core.gds build/layout/bias_gm.gds build/netlist/lna_core.spice build/layout/bias_gm.spice \
+  build/layout/core_leaves.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
+	rm -f build/layout/*.mag $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
 	  < /dev/null > lna_core.log 2>&1
 	@grep -q "^Total DRC errors found: 0$$" build/layout/lna_core.log || \
 	  { tail -20 build/layout/lna_core.log; echo "layout: lna_core not drawn clean"; exit 1; }
 	test -s $@
+
+build/layout/bias_gm.gds: layout/bias_gm.tcl
+	mkdir -p build/layout/bias_gm
+	rm -f build/layout/bias_gm/*.mag $@
+	cd build/layout/bias_gm && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/bias_gm.tcl \
+	  < /dev/null > ../bias_gm.log 2>&1
+	@grep -q "^Total DRC errors found: 0$$" build/layout/bias_gm.log || \
+	  { tail -20 build/layout/bias_gm.log; echo "layout: bias_gm not drawn clean"; exit 1; }
+	@grep "^bias_gm:" build/layout/bias_gm.log
+	mv build/layout/bias_gm/bias_gm.gds $@
 
 build/netlist/lna_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) layout/lna_core_top.spice
 	sed $(SUBCKT_LINES) $^ > $@.tmp
@@ -165,4 +176,7 @@ build/layout/bias_gm.spice: build/netlist/bias_gm.spice
 	@grep -q "^\.subckt bias_gm " $@ || { echo "bias_gm.spice: no .subckt bias_gm"; rm -f $@; exit 1; }
 
 layout/lna_core.png: build/layout/lna_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+layout/bias_gm.png: build/layout/bias_gm.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
