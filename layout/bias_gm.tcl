@@ -68,7 +68,8 @@ array set mos_nets {
     MRCP    {VCAS_P VCAS_P SCP}
     MRCN    {VCAS_N VCAS_N SCN}
 }
-# Resistors are res_high_po: W, L.
+# Resistors are res_high_po: W, L. RRCP is drawn as two series halves, which LVS merges, so that
+# it stands no taller than the mirror row beside it.
 array set res_size {
     RREF    {5.73 5.05}
     RREF2   {5.73 5.05}
@@ -76,7 +77,8 @@ array set res_size {
     RREF4   {5.73 5.05}
     RDUML   {5.73 5.05}
     RDUMR   {5.73 5.05}
-    RRCP    {0.35 24.3}
+    RRCP1   {0.35 12.15}
+    RRCP2   {0.35 12.15}
     RRCN    {0.69 5.0}
 }
 # MIMs are cap_mim_m3_1: unit W, L, units.
@@ -207,6 +209,14 @@ proc drop {net chan x y {xlo {}} {xhi {}}} {
         }
     }
     error "no room for a drop of $net near x = $x"
+}
+
+# first free drop anywhere between xlo and xhi
+proc drop_any {net chan y xlo xhi} {
+    for {set x $xlo} {$x <= $xhi} {set x [expr {$x + 3.0}]} {
+        if {![catch {drop $net $chan $x $y $x [expr {min($x + 3.0, $xhi)}]} xd]} {return $xd}
+    }
+    error "no room for a drop of $net between x = $xlo and $xhi"
 }
 
 # TRANSISTORS
@@ -368,6 +378,17 @@ proc rail {yrail x2 trunk} {
     lappend rails [list $yrail $trunk]
 }
 
+# NMOS rings in a PMOS row: their own strip, dropped to a VSS bus
+proc ring_tie {first last chan} {
+    global geo
+    set yrail [dict get $geo($first) rail]
+    set x1 [dict get $geo($first) x1]
+    set x2 [dict get $geo($last) x2]
+    rect m1 $x1 [expr {$yrail - 0.115}] $x2 [expr {$yrail + 0.115}]
+    set xd [drop_any VSS $chan $yrail [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]]
+    via1 $xd $yrail 0.26 0.26
+}
+
 # MIM columns of unit capacitors, bottom up from base
 set columns {}
 proc mim_columns {name rows x base chan_gate chan_plate} {
@@ -488,10 +509,11 @@ foreach name $logic {
 }
 set y $top
 
-channel C_p {VSS}
+channel C_p {VBM LB L0 L1 VSS}
 
 # trim mirror: five rows of 17, point symmetric about the centre unit (an MNM), with
-# three pairs of filler dummies at row ends
+# three pairs of filler dummies at row ends; rows 1 and 2 meet in one channel, and the
+# others each use the channel on their far side, so that the rows stand symmetric
 set body [interleave {MLB 26 MNM 7 ML1 4 ML0 2} 39]
 set half {}
 for {set i 0} {$i < 42} {incr i} {
@@ -519,10 +541,10 @@ for {set r 0} {$r < 5} {incr r} {
     }
     lappend trim_rows [list $base $x $names]
     set y $top
-    if {$r < 4} {
-        channel C_t$r {VBM LB L0 L1 VSS}
-    } else {
-        channel C_t$r {VBM LB L0 L1 ENP TRIM0 TRIM1 VBT VSS SU}
+    switch $r {
+        0 - 3 {set y [expr {$y + 0.5}]}
+        1 - 2 {channel C_t$r {VBM LB L0 L1 VSS}}
+        4 {channel C_t4 {VBM LB L0 L1 ENP TRIM0 TRIM1 VBT VSS SU}}
     }
 }
 
@@ -540,7 +562,7 @@ foreach r {0 1 2 3} {
     lassign [unit_row $units $unit_size(MIRR) $x0 $base $unit_gap] x top
     set names $unit_row_names
     set extra {}
-    if {$r == 3} {set extra {MDCG MDAMP MDCP MDCN MRCP RRCP MRCN RRCN}}
+    if {$r == 3} {set extra {MDCG MDAMP MDCP MDCN MRCP RRCP1 RRCP2 MRCN RRCN}}
     set x [expr {$x + 0.5}]
     foreach name $extra {
         if {[string match R* $name]} {
@@ -611,21 +633,16 @@ foreach name $pair_names {
     mos_connect $name [regsub {_[0-9]+$} $name {}] C_r2
 }
 foreach name $logic {mos_connect $name $name C_r2}
+ring_tie MI1N MDN2 C_r2
 rail $row_p $row_p_right $trunk_vdd
 
-# trim mirror: sources down, gates and drains up
-set below C_p
-foreach row $trim_rows chan {C_t0 C_t1 C_t2 C_t3 C_t4} {
+# trim mirror
+foreach row $trim_rows chan {C_p C_t1 C_t1 C_t2 C_t4} {
     lassign $row base right names
     foreach name $names {
         if {[string match DUM* $name]} {mos_dummy $name; continue}
-        lassign $mos_nets([regsub {_[0-9]+$} $name {}]) drain gate source
-        mos_wire $name
-        mos_drop $name G $gate $chan
-        mos_drop $name D $drain $chan
-        mos_drop $name S $source $below
+        mos_connect $name [regsub {_[0-9]+$} $name {}] $chan
     }
-    set below $chan
     rail $base $right $trunk_vss
 }
 foreach name {MSB MS0 MS1} {mos_connect $name $name C_t4}
@@ -643,14 +660,17 @@ foreach row $mirror_rows chan {C_o1 C_o1 C_o3 C_o3} {
         if {[string match R* $name]} continue
         mos_connect $name $name C_o3
     }
+    if {$extra ne ""} {ring_tie [lindex $extra 0] [lindex $extra end] C_o3}
 }
 
-# replica resistors: the far end drops beside the body
-foreach {name near} {RRCP SCP RRCN SCN} {
-    res_wire $name 0.1 1.2
-    res_drop $name B $near C_o3
-    drop VSS C_o3 [expr {[dict get $geo($name) x2] + 0.9}] [dict get $geo($name) T]
+# replica resistors: top ends drop beside the body, the halves of RRCP are joined at the bottom
+foreach name {RRCP1 RRCP2 RRCN} {res_wire $name 0.1 1.2}
+set yk [dict get $geo(RRCP1) B]
+rect m2 [dict get $geo(RRCP1) x2] [expr {$yk - 0.7}] [dict get $geo(RRCP2) x1] [expr {$yk + 0.7}]
+foreach {name net} {RRCP1 SCP RRCP2 VSS RRCN VSS} {
+    drop $net C_o3 [expr {[dict get $geo($name) x2] + 0.9}] [dict get $geo($name) T]
 }
+res_drop RRCN B SCN C_o3
 
 # MIM columns
 # Bottom plates (m3) are bridged and dropped to VSS. Top plates (m4) are bridged at the
@@ -668,12 +688,13 @@ foreach column $columns {
         rect m4 [expr {$xc - 1.0}] [expr {$ay2 - 1.0}] [expr {$xc + 1.0}] [expr {$cy1 + 1.0}]
     }
     set xg [expr {$bx1 + 2.0}]
-    rect m3 [expr {$xg - 0.5}] [expr {$by1 - 1.0}] [expr {$xg + 4.0}] [expr {$by1 + 0.5}]
-    drop VSS $chan_gate $xg [expr {$by1 - 0.7}] $xg [expr {$xg + 3.5}]
+    set xm [expr {$xc - 3.0}]
+    rect m3 [expr {$xg - 0.5}] [expr {$by1 - 1.0}] [expr {$xm - 0.5}] [expr {$by1 + 0.5}]
+    drop_any VSS $chan_gate [expr {$by1 - 0.7}] $xg [expr {$xm - 1.0}]
     rect m4 [expr {$xc - 1.0}] [expr {$by1 - 3.0}] [expr {$xc + 1.0}] [expr {$by1 + 1.0}]
     via3 $xc [expr {$by1 - 2.6}]
-    rect m3 [expr {$xc - 3.0}] [expr {$by1 - 2.76}] [expr {$xc + 3.0}] [expr {$by1 - 2.44}]
-    drop $plate $chan_plate $xc [expr {$by1 - 2.6}] [expr {$xc - 2.8}] [expr {$xc + 2.8}]
+    rect m3 $xm [expr {$by1 - 2.76}] [expr {$bx2 - 2.0}] [expr {$by1 - 2.44}]
+    drop_any $plate $chan_plate [expr {$by1 - 2.6}] [expr {$xm + 0.2}] [expr {$bx2 - 2.2}]
 }
 
 # TRUNKS
