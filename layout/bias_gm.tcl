@@ -426,7 +426,7 @@ proc interleave {counts length} {
     return $order
 }
 
-# A row of units with a dummy at each end; returns the row's top.
+# A row of units with a dummy at each end; returns the next free x and the row's top.
 proc unit_row {units size x ybase gap} {
     global geo unit_row_names
     set top $ybase
@@ -464,14 +464,13 @@ set y 0
 channel C0b {VSS NR}
 
 # reference pair: two rows of MN1 (A) and MN2 (B) units, symmetric about the centre;
-# R_REF in a row of its own loads' units beside them
+# R_REF beside them in units of the core's loads
 set half {MN2 MN2 MN1 MN2 MN2}
 set ref_units [concat $half [lreverse $half]]
 set ref_a [expr {$y + 1.0}]
 lassign [unit_row $ref_units $unit_size(REF) $x0 $ref_a $unit_gap] x top
 set ref_a_units $unit_row_names
 set x [expr {$x + 1.0}]
-set rref_x $x
 foreach name {RDUML RREF RREF2 RREF3 RREF4 RDUMR} {
     lassign [res $name $x $ref_a] x1 y1 x2 y2
     set x [expr {$x2 + 1.0}]
@@ -496,9 +495,8 @@ set row_p [expr {$y + 1.0}]
 lassign [unit_row $pair_units $unit_size(PAIR) $x0 $row_p $unit_gap] x top
 set pair_names $unit_row_names
 
-
-# enable logic and switches beside it: PMOS on the row's rail, then NMOS, whose rings
-# tie to the substrate
+# enable logic and switches beside it: PMOS on the row's rail, then NMOS on a VSS strip
+# of their own
 set x [expr {$x + 1.7}]
 set logic {MI1P MI2P MSE MSI MUP1 MUP2 MI1N MI2N MSR MDN1 MDN2}
 foreach name $logic {
@@ -674,7 +672,8 @@ res_drop RRCN B SCN C_o3
 
 # MIM columns
 # Bottom plates (m3) are bridged and dropped to VSS. Top plates (m4) are bridged at the
-# centre and leave below the column, 2.6 um clear of the MIM (capm.11).
+# centre and leave below the column, 2.6 um clear of the MIM (capm.11). Both reach their
+# drops along m3 strips under the column, so that a drop can move clear of the rows' own.
 foreach column $columns {
     lassign $column name boxes chan_gate chan_plate
     set plate [dict get {CCG IB_CG CAMP IB_AMP CCP VCAS_P CCN VCAS_N CSU SU} $name]
