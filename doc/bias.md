@@ -206,10 +206,11 @@ the left margin. The VDD and VSS trunks run up the left edge, where the signal p
 the ends of their buses and VDD and VSS are labelled on the trunks.
 
 Every matched device is drawn as equal units, each a kit device with its own guard ring, with
-dummies at the row ends. Each PMOS row has one n-well drawn over it, so that its units stand at the
-0.8 um that the implants need rather than the 1.8 um between separate wells. The NMOS devices at the
-ends of PMOS rows have their rings on a strip of their own, dropped to VSS. RRCP is drawn as two
-series halves of 12.15 um, which LVS merges, so that it is no taller than the mirror row beside it.
+dummies at the row ends. Each row of PMOS units has one n-well drawn over it, so that the units
+stand at the 0.8 um that the implants need rather than the 1.8 um between separate wells. The NMOS
+devices at the ends of PMOS rows have their rings on a strip of their own, dropped to VSS. RRCP is
+drawn as two series halves of 12.15 um, which LVS merges, so that it is no taller than the mirror
+row beside it.
 
 The floorplan, from the bottom:
 
@@ -227,18 +228,19 @@ The matched groups:
 |---|---|---|
 | MN1, MN2 | nfet_01v8_lvt 8 / 1 um in four 2 um fingers | two rows of B B A B B B B A B B (A is MN1) between dummies, 4 and 16 units |
 | MP1, MP2, MP3, MSC | pfet_01v8 20 / 4 um | one row of dummy, MP3, A B B A A B B A, MSC, dummy (A is MP1) |
-| MPD and its legs | pfet_01v8 40 / 1 um in two 20 um fingers | four rows of 21 between dummies, point symmetric about the array's centre, MPD in column 6 of rows 9 and 11 and column 16 of rows 10 and 12 |
+| MPD and its legs | pfet_01v8 40 / 1 um in two 20 um fingers | four rows of 21 between dummies, point symmetric about the array's centre, MPD in column 6 of rows 9 and 11 and column 16 of rows 10 and 12, counted without the dummies |
 | MNM, MLB, ML0, ML1 | nfet_01v8 1 / 4 um | five rows of 17 between dummies, point symmetric about the centre unit (an MNM), three pairs of filler dummies at row ends |
 | R_REF | res_high_po 5.73 x 5.05 um, the loads' width and orientation | one row of RREF to RREF4 between two dummies, ends joined in turn on m2 |
 
 The channels inside each array hold equal sets of buses, so the rows stand symmetric as well, and
-every device of a group has its centroid at the group's centre. From the script's placement, these
-centres are (49.70, 14.81) um for the reference pair, (59.08, 175.69) um for MPD and all five legs,
-and (66.28, 84.69) um for the trim mirror. MP1 and MP2 share (44.48, 50.34) um.
+every device of a group has its centroid at the group's centre. A copy of the script that printed
+each device's mean unit position (run by hand, not part of the build) gave (49.70, 14.81) um for MN1
+and MN2, (59.08, 175.69) um for MPD and all five legs, and (66.28, 84.69) um for the four trim
+devices. MP1 and MP2 share (44.48, 50.34) um.
 
-The cell is 148.22 x 338.91 um (50,233 um2, against 41,771 um2 for lna_core), from (-5.00, 0.75) to
-(143.22, 339.66) um about its origin. The centre of the R_REF row is at (116.78, 9.67) um, which is
-121.78 um from the left edge with the ports.
+The cell is 148.22 x 338.91 um (50,233 um2, against 41,771 um2 for lna_core), and its box runs from
+(-5.00, 0.75) to (143.22, 339.66) um in its own coordinates. The centre of the R_REF row is at
+(116.78, 9.67) um, 117.18 um from the origin and 121.78 um from the left edge with the ports.
 
 `make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` passes the
 kit's DRC deck and Magic's full rules, matches 47 devices and 10 ports in LVS, extracts 5,363 fF of
