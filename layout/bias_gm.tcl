@@ -456,7 +456,7 @@ set unit_index 0
 set trunk_vdd -4.2
 set trunk_vss -3.0
 set link_slots {}
-for {set k 0} {$k < 11} {incr k} {lappend link_slots [expr {-2.0 + 0.8 * $k}]}
+for {set k 0} {$k < 8} {incr k} {lappend link_slots [expr {-2.0 + 0.8 * $k}]}
 set x0 [expr {[lindex $link_slots end] + 1.5}]
 set unit_gap 0.8
 set y 0
