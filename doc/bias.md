@@ -234,19 +234,19 @@ The matched groups:
 
 The channels inside each array hold equal sets of buses, so the rows stand symmetric as well, and
 every device of a group has its centroid at the group's centre. A copy of the script that printed
-each device's mean unit position (run by hand, not part of the build) gave (49.70, 14.81) um for MN1
-and MN2, (59.08, 175.69) um for MPD and all five legs, and (66.28, 84.69) um for the four trim
-devices. MP1 and MP2 share (44.48, 50.34) um.
+each device's mean unit position (run by hand, not part of the build) gave (47.30, 14.81) um for MN1
+and MN2, (56.68, 175.69) um for MPD and all five legs, and (63.88, 84.69) um for the four trim
+devices. MP1 and MP2 share (42.08, 50.34) um.
 
-The cell is 148.22 x 338.91 um (50,233 um2, against 41,771 um2 for lna_core), and its box runs from
-(-5.00, 0.75) to (143.22, 339.66) um in its own coordinates. The centre of the R_REF row is at
-(116.78, 9.67) um, 117.18 um from the origin and 121.78 um from the left edge with the ports.
+The cell is 145.82 x 338.91 um (49,420 um2, against 41,771 um2 for lna_core), and its box runs from
+(-5.00, 0.75) to (140.82, 339.66) um in its own coordinates. The centre of the R_REF row is at
+(114.38, 9.67) um, 114.79 um from the origin and 119.38 um from the left edge with the ports.
 
 `make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` passes the
-kit's DRC deck and Magic's full rules, matches 47 devices and 10 ports in LVS, extracts 5,363 fF of
+kit's DRC deck and Magic's full rules, matches 47 devices and 10 ports in LVS, extracts 5,352 fF of
 wiring, and catches the planted fault tests/faults/mirror_leg_layout.patch in LVS. Its start-up row
 on the extracted bias, with the core's leaves and wire loads, reads:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Start-up (us, at most 20) | 5.60 | 6.45 | 7.06 | 4.66 | 3.87 |
+| Start-up (us, at most 20) | 5.60 | 6.44 | 7.06 | 4.66 | 3.87 |
