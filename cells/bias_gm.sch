@@ -14,7 +14,7 @@ T {L = 4, 320 um2: 0.3 mV of sigma} 1860 30 0 0 0.25 0.25 {}
 T {L = 1, 32 um2: 1 mV of sigma against 62 mV on R_REF} 1860 270 0 0 0.25 0.25 {}
 T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
-T {four 5.73 x 5.05 units in series, the width and orientation of the loads: 1.44 kohm, I_REF 44 uA at tt} 2400 510 0 0 0.25 0.25 {}
+T {four 5.73 x 4.93 units in series, the width and orientation of the loads: I_REF 45 uA at tt, the current centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
 T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
@@ -50,7 +50,7 @@ T {small: line to VSS when off} 6340 510 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6320 750 0 0 0.25 0.25 {}
 T {2 units: 25 uA} 6900 30 0 0 0.25 0.25 {}
 T {M_A / 17.5 at M_A current density} 6900 270 0 0 0.25 0.25 {}
-T {D_CG 0.27 V above RF_IN} 6880 510 0 0 0.25 0.25 {}
+T {eight 1.41 um segments: within 0.6 % of R_REF over the corners, where 0.35 um strayed 3 %} 6880 510 0 0 0.25 0.25 {}
 T {small: line to VSS when off} 6900 750 0 0 0.25 0.25 {}
 T {5.5 pF line decoupling} 6880 990 0 0 0.25 0.25 {}
 T {8 units: 100 uA} 7460 30 0 0 0.25 0.25 {}
@@ -210,7 +210,7 @@ N 6780 270 6780 300 {lab=SCP}
 N 6740 240 6700 240 {lab=VCAS_P}
 N 6780 240 6820 240 {lab=VSS}
 N 6760 450 6760 420 {lab=SCP}
-N 6760 510 6760 540 {lab=VSS}
+N 6760 510 6760 540 {lab=SCP1}
 N 6740 480 6700 480 {lab=VSS}
 N 6780 690 6780 660 {lab=VCAS_P}
 N 6780 750 6780 780 {lab=VSS}
@@ -235,6 +235,27 @@ N 7300 720 7260 720 {lab=ENB}
 N 7340 720 7380 720 {lab=VSS}
 N 7320 930 7320 900 {lab=VCAS_N}
 N 7320 990 7320 1020 {lab=VSS}
+N 9000 450 9000 420 {lab=SCP1}
+N 9000 510 9000 540 {lab=SCP2}
+N 8980 480 8940 480 {lab=VSS}
+N 9160 450 9160 420 {lab=SCP2}
+N 9160 510 9160 540 {lab=SCP3}
+N 9140 480 9100 480 {lab=VSS}
+N 9320 450 9320 420 {lab=SCP3}
+N 9320 510 9320 540 {lab=SCP4}
+N 9300 480 9260 480 {lab=VSS}
+N 9480 450 9480 420 {lab=SCP4}
+N 9480 510 9480 540 {lab=SCP5}
+N 9460 480 9420 480 {lab=VSS}
+N 9640 450 9640 420 {lab=SCP5}
+N 9640 510 9640 540 {lab=SCP6}
+N 9620 480 9580 480 {lab=VSS}
+N 9800 450 9800 420 {lab=SCP6}
+N 9800 510 9800 540 {lab=SCP7}
+N 9780 480 9740 480 {lab=VSS}
+N 9960 450 9960 420 {lab=SCP7}
+N 9960 510 9960 540 {lab=VSS}
+N 9940 480 9900 480 {lab=VSS}
 C {ipin.sym} 200 0 0 0 {name=p1 lab=EN}
 C {ipin.sym} 200 40 0 0 {name=p2 lab=TRIM0}
 C {ipin.sym} 200 80 0 0 {name=p3 lab=TRIM1}
@@ -316,7 +337,7 @@ C {lab_pin.sym} 1220 720 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 0 0 0 {name=MP1
 L=4
 W=80
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -350,7 +371,7 @@ C {lab_pin.sym} 1780 240 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=MP2
 L=4
 W=80
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,7 +404,7 @@ C {lab_pin.sym} 2220 240 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2340 240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 480 0 0 {name=RREF
 W=5.73
-L=5.05
+L=4.93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -392,7 +413,7 @@ C {lab_pin.sym} 2280 540 0 0 {name=l34 sig_type=std_logic lab=NR1}
 C {lab_pin.sym} 2220 480 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 720 0 0 {name=RREF2
 W=5.73
-L=5.05
+L=4.93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -401,7 +422,7 @@ C {lab_pin.sym} 2280 780 0 0 {name=l324 sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 2220 720 0 0 {name=l325 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 960 0 0 {name=RREF3
 W=5.73
-L=5.05
+L=4.93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -410,7 +431,7 @@ C {lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=NR3}
 C {lab_pin.sym} 2220 960 0 0 {name=l335 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2280 1200 0 0 {name=RREF4
 W=5.73
-L=5.05
+L=4.93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -593,7 +614,7 @@ C {lab_pin.sym} 4020 240 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3960 480 0 0 {name=MPD
 L=1
 W=40
-nf=1
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -712,7 +733,7 @@ C {lab_pin.sym} 4580 1200 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 5080 0 0 0 {name=MOCS
 L=1
 W=40
-nf=1
+nf=2
 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -729,7 +750,7 @@ C {lab_pin.sym} 5140 0 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5640 0 0 0 {name=MOCG
 L=1
 W=40
-nf=1
+nf=2
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -769,7 +790,7 @@ C {lab_pin.sym} 5640 1020 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 0 0 0 {name=MOAMP
 L=1
 W=40
-nf=1
+nf=2
 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -808,7 +829,7 @@ C {lab_pin.sym} 6200 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6760 0 0 0 {name=MOCP
 L=1
 W=40
-nf=1
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -840,13 +861,13 @@ C {lab_pin.sym} 6780 300 0 0 {name=l146 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 6700 240 0 0 {name=l147 sig_type=std_logic lab=VCAS_P}
 C {lab_pin.sym} 6820 240 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 6760 480 0 0 {name=RRCP
-W=0.35
-L=24.3
+W=1.41
+L=11.89
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 6760 420 0 0 {name=l149 sig_type=std_logic lab=SCP}
-C {lab_pin.sym} 6760 540 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6760 540 0 0 {name=l150 sig_type=std_logic lab=SCP1}
 C {lab_pin.sym} 6700 480 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 6760 720 0 0 {name=MDCP
 L=0.15
@@ -871,7 +892,7 @@ C {lab_pin.sym} 6760 1020 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 7320 0 0 0 {name=MOCN
 L=1
 W=40
-nf=1
+nf=2
 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -931,3 +952,66 @@ C {lab_pin.sym} 7380 720 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7320 960 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 7320 900 0 0 {name=l173 sig_type=std_logic lab=VCAS_N}
 C {lab_pin.sym} 7320 1020 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9000 480 0 0 {name=RRCP2
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9000 420 0 0 {name=lrc2t sig_type=std_logic lab=SCP1}
+C {lab_pin.sym} 9000 540 0 0 {name=lrc2b sig_type=std_logic lab=SCP2}
+C {lab_pin.sym} 8940 480 0 0 {name=lrc2s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9160 480 0 0 {name=RRCP3
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9160 420 0 0 {name=lrc3t sig_type=std_logic lab=SCP2}
+C {lab_pin.sym} 9160 540 0 0 {name=lrc3b sig_type=std_logic lab=SCP3}
+C {lab_pin.sym} 9100 480 0 0 {name=lrc3s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9320 480 0 0 {name=RRCP4
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9320 420 0 0 {name=lrc4t sig_type=std_logic lab=SCP3}
+C {lab_pin.sym} 9320 540 0 0 {name=lrc4b sig_type=std_logic lab=SCP4}
+C {lab_pin.sym} 9260 480 0 0 {name=lrc4s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9480 480 0 0 {name=RRCP5
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9480 420 0 0 {name=lrc5t sig_type=std_logic lab=SCP4}
+C {lab_pin.sym} 9480 540 0 0 {name=lrc5b sig_type=std_logic lab=SCP5}
+C {lab_pin.sym} 9420 480 0 0 {name=lrc5s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9640 480 0 0 {name=RRCP6
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9640 420 0 0 {name=lrc6t sig_type=std_logic lab=SCP5}
+C {lab_pin.sym} 9640 540 0 0 {name=lrc6b sig_type=std_logic lab=SCP6}
+C {lab_pin.sym} 9580 480 0 0 {name=lrc6s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9800 480 0 0 {name=RRCP7
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9800 420 0 0 {name=lrc7t sig_type=std_logic lab=SCP6}
+C {lab_pin.sym} 9800 540 0 0 {name=lrc7b sig_type=std_logic lab=SCP7}
+C {lab_pin.sym} 9740 480 0 0 {name=lrc7s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 9960 480 0 0 {name=RRCP8
+W=1.41
+L=11.89
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 9960 420 0 0 {name=lrc8t sig_type=std_logic lab=SCP7}
+C {lab_pin.sym} 9960 540 0 0 {name=lrc8b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 9900 480 0 0 {name=lrc8s sig_type=std_logic lab=VSS}

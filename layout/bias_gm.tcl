@@ -68,19 +68,18 @@ array set mos_nets {
     MRCP    {VCAS_P VCAS_P SCP}
     MRCN    {VCAS_N VCAS_N SCN}
 }
-# Resistors are res_high_po: W, L. RRCP is drawn as two series halves, which LVS merges, so that
-# it stands no taller than the mirror row beside it.
+# Resistors are res_high_po: W, L.
 array set res_size {
-    RREF    {5.73 5.05}
-    RREF2   {5.73 5.05}
-    RREF3   {5.73 5.05}
-    RREF4   {5.73 5.05}
-    RDUML   {5.73 5.05}
-    RDUMR   {5.73 5.05}
-    RRCP1   {0.35 12.15}
-    RRCP2   {0.35 12.15}
+    RREF    {5.73 4.93}
+    RREF2   {5.73 4.93}
+    RREF3   {5.73 4.93}
+    RREF4   {5.73 4.93}
+    RDUML   {5.73 4.93}
+    RDUMR   {5.73 4.93}
     RRCN    {0.69 5.0}
 }
+set rrcp {RRCP RRCP2 RRCP3 RRCP4 RRCP5 RRCP6 RRCP7 RRCP8}
+foreach name $rrcp {set res_size($name) {1.41 11.89}}
 # MIMs are cap_mim_m3_1: unit W, L, units.
 array set mim_size {
     CCG     {30 30 3}
@@ -560,12 +559,21 @@ foreach r {0 1 2 3} {
     lassign [unit_row $units $unit_size(MIRR) $x0 $base $unit_gap] x top
     set names $unit_row_names
     set extra {}
-    if {$r == 3} {set extra {MDCG MDAMP MDCP MDCN MRCP RRCP1 RRCP2 MRCN RRCN}}
+    if {$r == 3} {set extra [concat {MDCG MDAMP MDCP MDCN MRCP} [lrange $rrcp 0 3] {MRCN RRCN}]}
     set x [expr {$x + 0.5}]
     foreach name $extra {
         if {[string match R* $name]} {
             lassign [res $name $x $base] x1 y1 x2 y2
             set x [expr {$x2 + 3.0}]
+            if {$name eq "RRCP4"} {
+                # the second half of the chain folds back above the first
+                set upper [expr {$y2 + 1.5}]
+                foreach below {RRCP4 RRCP3 RRCP2 RRCP} above [lrange $rrcp 4 end] {
+                    lassign [res $above [dict get $geo($below) x1] $upper] ux1 uy1 ux2 uy2
+                    lappend extra $above
+                }
+                set top [expr {max($top, $uy2)}]
+            }
         } else {
             lassign [mos $name $mos_size($name) $x $base] x1 y1 x2 y2
             set x [expr {$x2 + 1.6}]
@@ -661,12 +669,22 @@ foreach row $mirror_rows chan {C_o1 C_o1 C_o3 C_o3} {
     if {$extra ne ""} {ring_tie [lindex $extra 0] [lindex $extra end] C_o3}
 }
 
-# replica resistors: top ends drop beside the body, the halves of RRCP are joined at the bottom
-foreach name {RRCP1 RRCP2 RRCN} {res_wire $name 0.1 1.2}
-set yk [dict get $geo(RRCP1) B]
-rect m2 [dict get $geo(RRCP1) x2] [expr {$yk - 0.7}] [dict get $geo(RRCP2) x1] [expr {$yk + 0.7}]
-foreach {name net} {RRCP1 SCP RRCP2 VSS RRCN VSS} {
-    drop $net C_o3 [expr {[dict get $geo($name) x2] + 0.9}] [dict get $geo($name) T]
+# replica resistors: top ends drop beside the body, the RRCP segments are joined in turn
+foreach name [concat $rrcp RRCN] {res_wire $name 0.1 1.2}
+foreach first [lrange $rrcp 0 end-1] second [lrange $rrcp 1 end] end {B T B {} T B T} {
+    if {$first eq "RRCP4"} {
+        set xc [dict get $geo($first) cx]
+        rect m2 [expr {$xc - 0.7}] [expr {[dict get $geo($first) T] - 0.7}] [expr {$xc + 0.7}] \
+            [expr {[dict get $geo($second) B] + 0.7}]
+        continue
+    }
+    set yk [dict get $geo($first) $end]
+    set xa [expr {min([dict get $geo($first) x2], [dict get $geo($second) x2])}]
+    set xb [expr {max([dict get $geo($first) x1], [dict get $geo($second) x1])}]
+    rect m2 $xa [expr {$yk - 0.7}] $xb [expr {$yk + 0.7}]
+}
+foreach {name end net chan} {RRCP T SCP C_o3 RRCP8 B VSS C_o4 RRCN T VSS C_o3} {
+    drop $net $chan [expr {[dict get $geo($name) x2] + 0.9}] [dict get $geo($name) $end]
 }
 res_drop RRCN B SCN C_o3
 
