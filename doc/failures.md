@@ -411,3 +411,57 @@ the start-up bench of the bias ran that bare core in place of spice/lna_core.spi
 7.05 us at ss_cold). Fix: the configuration includes the core's leaves alone
 (build/layout/core_leaves.spice), and the deck's lna_core with its wire loads is the one simulated.
 
+
+## R_REF in the loads' units
+
+R_REF had been four parallel 1 x 16.5 um units, a width that the kit's generator does not draw.
+Redrawn as four series units of 5.73 x 5.05 um, the width and orientation of the loads, it tracks a
+load unit within 0.15 % over the five corners, where the 1 um units strayed from -1.1 % (ss_cold)
+to +1.2 % (ff_hot) against tt (ngspice on the resistors alone at each corner, run by hand). That
+stray had held the current at ff_hot about 1.5 % lower, and the nominal balance had been centred on
+it. With the tracking units and the bias schematic, the imbalance without mismatch read 0.34 dB at
+ff_hot (ac bench, extracted core), over its 0.3 dB budget.
+
+With the drawn bias the core currents fell a further 1.5 %, and the first signoff of the drawn
+bias read NF 5.55 dB at ss_hot and the imbalance 0.38 dB at ff_hot and 0.32 dB at ss_cold (noise
+and ac benches, extracted core and bias). Two causes:
+
+- The schematic had MP2 as one 80 um finger and MP3 as one 20 um finger, which the kit's models bin
+  apart, so its 1:4 was not exact. The drawn units are all 20 um fingers. The schematic now gives
+  every PMOS its drawn fingers.
+- RRCP was drawn as two 0.35 um halves, which adds a pair of heads (3.8 %) and raised VCAS_P and
+  D_CG by 14 mV.
+
+Fix: RRCP is eight 1.41 x 11.89 um segments, which stay within 0.6 % of R_REF over the corners
+where the 0.35 um resistor strayed 3.2 % each way between ss_hot and ff_hot. That cut the spread of
+the balance between those corners by 0.07 dB. R_REF units went to 4.93 um for 2.4 % more current,
+which brings NF at ss_hot back to 5.46 dB, and the length of the RRCP segments sets the balance
+centre (doc/bias.md). These were estimated by ngspice runs of the ac and noise decks of the signoff
+run with the extracted bias netlist edited, and confirmed by `signoff sim` on the redrawn bias.
+
+Dropped on the way, all as estimates on the schematic of the core (outside CI):
+
+- CG replica resistor RKR at 5.73 um width: 0.05 dB less spread of the balance, but a taller row
+  of the core, and alone not enough.
+- M_CS and MREP 10 % wider at the same current: 0.05 dB less spread, but the balance moved 0.2 dB
+  and the phase error at ff_hot rose 0.4 degree.
+- RRCN 10 % longer for NF: NF 0.08 dB lower at ss_hot, but the phase error at ff_hot rose
+  0.3 degree, within 0.1 degree of its budget.
+
+## RRCP chain shorted at its fold
+
+The first drawing of the eight RRCP segments joined the upper row in the same top and bottom
+pattern as the lower one. At the fold the fifth segment's bottom then met both the fourth segment's
+top and the sixth segment's bottom, and LVS found 5 resistors against 3 with three ends on one net.
+Fix: after the fold the joins alternate from the top.
+
+## Drawing bias_gm
+
+- W = 1 um read as an integer in the script, so half of it was 0 and the gate track fell onto the
+  diffusion centre (m1 spacing errors). The widths are taken as reals.
+- The drain track of the 1 um devices sat 0.095 um from the gate track (1,107 m2 spacing errors).
+  The gate track is 0.05 um higher and the source and drain tracks moved in.
+- Units abutted at 0.17 um with touching rings: Magic refuses taps that abut between subcells (888
+  errors). The units stand 0.8 um apart under one n-well per PMOS row.
+- Replica legs and line switches on the MIM channel, to save buses in the mirror channels, left no
+  room for the MIM columns' VSS drops. Reverted.
