@@ -25,6 +25,19 @@ def taylor_coefficients(v, i, order=5):
     return float(coefficients[1]), float(coefficients[2]), float(coefficients[3])
 
 
+def surface_coefficients(u, w, i, order=5):
+    """Coefficients c[j, k] of u^j w^k in a least-squares polynomial i(u, w) about u = w = 0, up to total order order."""
+    u, w, i = (np.asarray(vector, float) for vector in (u, w, i))
+    terms = [(j, k) for j in range(order + 1) for k in range(order + 1 - j)]
+    if not u.shape == w.shape == i.shape or u.size < 4 * len(terms):
+        raise DataError("transfer surface: too few points or unequal vectors")
+    if not (np.ptp(u) > 0 and np.ptp(w) > 0) or not np.all(np.isfinite(i)):
+        raise DataError("transfer surface: no sweep in one direction or non-finite current")
+    basis = np.stack([u ** j * w ** k for j, k in terms], axis=1)
+    coefficients = np.linalg.lstsq(basis, i, rcond=None)[0]
+    return {term: float(value) for term, value in zip(terms, coefficients)}
+
+
 # OUTPUT KNEE
 
 def knee_voltage(out, inner, slope=0.5):

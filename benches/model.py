@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from bench_deck import ROOT, body, corner_header, netlist, simulate
 
 sys.path.insert(0, str(ROOT))
@@ -15,9 +17,13 @@ CARD = "lna_card"
 SPOT = 400e6          # agreement and noise frequency
 TOP = 864e6           # path lags are fitted here
 SWEEP_V = 0.02        # transfer curve, either side of the operating point
+SWING_V = 0.1         # output swing of the transfer surface, either side
+SWING_TERMS = {(0, 2): "GW2", (0, 3): "GW3", (1, 1): "GUW", (2, 1): "GUUW", (1, 2): "GUWW"}
 TONES = (400e6, 410e6)
 TONE_DBM = (-35.0, -30.0, -25.0)
 WINDOW = 100e-9      # one period of the tone spacing
+TONE_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+FINE_OPTIONS = "reltol=1e-7 vntol=1e-10 abstol=1e-16"  # transistor two-tone at low levels
 LEVELS = {"rf_in": "v(rf_in)", "d_cg": "v(xlna.x1.xcore.d_cg)", "x": "v(xlna.x1.xcore.x)",
           "out_p": "v(out_p)", "out_n": "v(out_n)", "amp": "v(xlna.amp)", "ib_cs": "v(xlna.x1.ib_cs)", "ib_cg": "v(xlna.x1.ib_cg)",
           "ib_amp": "v(xlna.x1.ib_amp)", "vcas_p": "v(xlna.x1.vcas_p)", "vcas_n": "v(xlna.x1.vcas_n)"}
@@ -40,6 +46,7 @@ PORTS = {"cg_boost": {"rf_in": "RF_IN", "d_cg": "D_CG", "ib_cg": "IB_CG", "ib_am
                           "out_n": "OUT_N", "vdd": "VDD", "vss": "VSS"}}
 QUIET = {"vdd", "vss", "ib_cs", "ib_cg", "ib_amp", "vcas_p", "vcas_n"}
 WRITE = "set wr_singlescale\nset wr_vecnames\n"
+MIXER_LOADS = "xmixp out_p vdd 0 mixer_load\nxmixn out_n vdd 0 mixer_load\n"
 
 
 def printed(log, name):
@@ -174,39 +181,77 @@ def input_block(folder, cell, levels):
     z_open, i_rev = spot(folder / f"{cell}_open.txt", (f"v({node})", "i_rev"), SPOT)
     z_open_top, = spot(folder / f"{cell}_open.txt", (f"v({node})",), TOP)
     low, y_low = spot(folder / f"{cell}_short.txt", ("sink", "y_in"), 40e6)
-    (g1, g2, g3), (k1, k2, k3) = transfer_curve(folder, cell, levels)
+    (g1, g2, g3), (k1, k2, k3), swing = transfer_curve(folder, cell, levels)
     scale, scale_in = abs(low) / abs(g1), y_low.real / k1 if k1 else 0.0
-    return {"g2": g2 * scale ** 2, "g3": g3 * scale ** 3, "k2": k2 * scale_in ** 2, "k3": k3 * scale_in ** 3,"i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
+    return {"g2": g2 * scale ** 2, "g3": g3 * scale ** 3, "k2": k2 * scale_in ** 2, "k3": k3 * scale_in ** 3,
+            "swing": {term: value * scale ** term[0] for term, value in swing.items()},
+            "i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
             "y_out": 1 / z_open, "y_rev": i_rev / z_open, "y_out_top": 1 / z_open_top, "s_out": printed(log, "s_out"),
             "s_in": printed(log, "s_in")}
 
 
+def surface_table(path, names):
+    """Columns of a wrdata file of a nested DC sweep, whose scale repeats once for each outer step."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["v-sweep", *names]:
+        raise DataError(f"{path}: the columns are not v-sweep {' '.join(names)}")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != len(names) + 1:
+        raise DataError(f"{path}: no table of {len(names) + 1} columns")
+    return list(table.T)
+
+
 def transfer_curve(folder, cell, levels):
-    """Taylor coefficients of the sink current and of the input current from a DC sweep of the input.
+    """Taylor coefficients of the sink and input currents, and the output swing terms, from DC sweeps of the input.
 
     At DC the coupling capacitors are open, so the swept input is added to each coupled gate's bias
     line as well: the M_CS gate line for cs_bleed, and for cg_boost the amplifier's gate line and,
     through a VCVS, the change of AMP on the M_CG gate line.
+
+    Two copies of the block are swept in one deck. The first has its output held, and gives the
+    slopes that the drive is scaled by. The second drives cascode_load, whose own output is swept as
+    well, and gives every curvature as the surface of the current sunk at that output. A held drain
+    hides most of the third order: X swings about twice the input, and the outputs move each
+    cascode's drain.
     """
     if cell == "cg_boost":
-        inputs = ("vrf rf_in rf_line dc {rf_in}\nerf rf_line 0 sweep 0 1\n"
-                  "vib_amp ib_amp amp_line dc {ib_amp}\neamp amp_line 0 sweep 0 1\n"
-                  "vib_cg ib_cg cg_line dc {ib_cg}\necg cg_line 0 amp amp_level 1\nvamp amp_level 0 {amp}\n"
-                  "vcas_n vcas_n 0 {vcas_n}\nvhold d_cg 0 {d_cg}\n"
-                  "xblock rf_in d_cg ib_cg ib_amp vcas_n amp amp vdd 0 cg_boost\n")
+        copy = ("vrf{tag} rf_in{tag} rf_line{tag} dc {rf_in}\nerf{tag} rf_line{tag} 0 sweep 0 1\n"
+                "vib_amp{tag} ib_amp{tag} amp_line{tag} dc {ib_amp}\neamp{tag} amp_line{tag} 0 sweep 0 1\n"
+                "vib_cg{tag} ib_cg{tag} cg_line{tag} dc {ib_cg}\necg{tag} cg_line{tag} 0 amp{tag} amp_level 1\n"
+                "xblock{tag} rf_in{tag} d_cg{tag} ib_cg{tag} ib_amp{tag} vcas_n amp{tag} amp{tag} vdd 0 cg_boost\n")
+        held, other, out = "vhold d_cg 0 {d_cg}\nvamp amp_level 0 {amp}\n", "vother x_load 0 {x}\n", "out_p"
     else:
-        inputs = ("vrf rf_in 0 {rf_in}\nvib_cs ib_cs cs_line dc {ib_cs}\necs cs_line 0 sweep 0 1\n"
-                  "vcas_n vcas_n 0 {vcas_n}\nvhold x 0 {x}\nxblock rf_in x ib_cs vcas_n vdd 0 cs_bleed\n")
-    deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n" + inputs.format(**levels)
+        copy = ("vrf{tag} rf_in{tag} 0 {rf_in}\nvib_cs{tag} ib_cs{tag} cs_line{tag} dc {ib_cs}\n"
+                "ecs{tag} cs_line{tag} 0 sweep 0 1\nxblock{tag} rf_in{tag} x{tag} ib_cs{tag} vcas_n vdd 0 cs_bleed\n")
+        held, other, out = "vhold x 0 {x}\n", "vother d_cg_load 0 {d_cg}\n", "out_n"
+    loaded = ("vcas_p vcas_p 0 {vcas_p}\nvout_p out_p 0 {out_p}\nvout_n out_n 0 {out_n}\n"
+              "xload d_cg_load x_load vcas_p vcas_n out_p out_n vdd 0 cascode_load\n")
+    circuit = (copy.replace("{tag}", "") + held + copy.replace("{tag}", "_load") + other + loaded
+               + "vcas_n vcas_n 0 {vcas_n}\n").format(**levels)
+    level = levels[out]
+    deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n" + circuit
             + ".options reltol=1e-7 vntol=1e-10 abstol=1e-15\n"
             + control(f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 40}", "let sink = -i(vhold)",
-                      "let source = -i(vrf)", WRITE + f"wrdata {cell}_dc.txt sink source"))
+                      "let source = -i(vrf)", WRITE + f"wrdata {cell}_dc.txt sink source",
+                      f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 20} v{out} {level - SWING_V} {level + SWING_V} "
+                      f"{SWING_V / 10}", f"let path = -i(v{out})", "let source_load = -i(vrf_load)",
+                      f"let swing = v({out}) - {level}", "let input = v(sweep)",
+                      f"wrdata {cell}_surface.txt path source_load input swing"))
     simulate(f"{cell}_dc", corner_header() + deck, folder)
-    sweep, sink, source = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink", "source"],
-                                         complex_values=False)
+    sweep, sink, source = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink", "source"], complex_values=False)
+    _, path, source_load, sweep_load, swing = surface_table(folder / f"{cell}_surface.txt",
+                                                            ("path", "source_load", "input", "swing"))
+    first = model.taylor_coefficients(sweep, sink)[0]
+    surface = model.surface_coefficients(sweep_load, swing, path)
+    sink_curve = [first * surface[order, 0] / surface[1, 0] for order in (1, 2, 3)]
+    swing_terms = {term: abs(first / surface[1, 0]) * surface[term] for term in SWING_TERMS}
+
     # The M_CS gate moves alone in the cs_bleed sweep, so only cg_boost has an input curve.
-    return model.taylor_coefficients(sweep, sink), \
-        model.taylor_coefficients(sweep, source) if cell == "cg_boost" else (0.0, 0.0, 0.0)
+    if cell != "cg_boost":
+        return sink_curve, (0.0, 0.0, 0.0), swing_terms
+    input_surface = model.surface_coefficients(sweep_load, swing, source_load)
+    first_input = model.taylor_coefficients(sweep, source)[0]
+    return sink_curve, (first_input, input_surface[2, 0], input_surface[3, 0]), swing_terms
 
 
 def cascode_block(folder, levels, cg, cs):
@@ -284,7 +329,8 @@ def parameters(levels, cg, cs, cascode):
         "I_P": cg["i_sink"], "I_N": cs["i_sink"], "V_KNEE_P": cascode["knee_p"], "V_KNEE_N": cascode["knee_n"],
         "I_DD": levels["idd"] - cg["i_sink"] - cs["i_sink"], "I_OFF": max(levels["idd_off"], 0.0),
         "TRIM_G0": step0, "TRIM_G1": step1, "TRIM_REF": 2,
-    }
+    } | {f"{name}_{side}": block["swing"][term] * share
+         for block, side, share in ((cg, "P", scale_cg), (cs, "N", scale_cs)) for term, name in SWING_TERMS.items()}
 
 
 # MODEL RUNS
@@ -324,20 +370,22 @@ def model_circuit(card):
     return f"{card}\n.include {ROOT}/benches/fixtures.spice\nnlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
 
 
-def transients(name, folder, circuit, settings, step=5e-12):
+def transients(name, folder, circuit, settings, step=5e-12, options=TONE_OPTIONS):
     """Differential output of one two-tone transient per parameter setting, all in one deck.
 
     The model bench leaves the pad and mixer fixtures out of the circuit, so that the figure is the
     model's own. The records add the mixer loads where their tables say so. The DC block is 1 uF. With 1 nF its charging tail after the tones start lasts the whole record
     and leaks into the IM3 bins about 95 dB under the tones. The first setting goes on the .param
     line and later ones through alterparam and reset, so a deck of one run is not parsed twice.
+
+    At TONE_OPTIONS the transistors' IM3 at -45 dBm per tone read 1.4 dB low at tt, where it is
+    about 3e-7 V on a 1.2 V output, so their runs at such levels take FINE_OPTIONS.
     """
     values = {"amplitude": 1e-3, "second": 1e-3, "low": TONES[0], "high": TONES[1]} | settings[0]
     deck = (circuit + ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
             + f"\nvdd vdd 0 {{vdd}}\n{PINS[0]}\n"
             "vs src mid dc 0 sin(0 {amplitude} {low})\nvs2 mid 0 dc 0 sin(0 {second} {high})\n"
-            "rs src blk 50\ncblk blk rf_in 1u\n"
-            ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n")
+            f"rs src blk 50\ncblk blk rf_in 1u\n.options {options}\n")
     lines = []
     for number, values in enumerate(settings):
         if number:
@@ -352,24 +400,34 @@ def transients(name, folder, circuit, settings, step=5e-12):
     return waves
 
 
-def model_iip3(folder, card):
-    """Two tones of equal available power at 400 and 410 MHz; the IM3 products are at 390 and 420 MHz."""
-    settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in TONE_DBM]
-    waves = transients("model_tones", folder, model_circuit(card), settings)
+def tone_intercept(name, folder, circuit, levels, three_tolerance=0.3, options=TONE_OPTIONS):
+    """IIP3 and slopes of one two-tone deck, tones of equal available power at 400 and 410 MHz and IM3 at 390 MHz."""
+    settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in levels]
+    waves = transients(name, folder, circuit, settings, options=options)
     fundamental = [20 * math.log10(model.tone_amplitude(*wave, TONES[0], WINDOW)) for wave in waves]
     third = [20 * math.log10(model.tone_amplitude(*wave, 2 * TONES[0] - TONES[1], WINDOW)) for wave in waves]
-    return model.intercept_dbm(TONE_DBM, fundamental, third)
+    return model.intercept_dbm(levels, fundamental, third, three_tolerance=three_tolerance)
+
+
+def model_iip3(folder, card):
+    return tone_intercept("model_tones", folder, model_circuit(card), TONE_DBM)
+
+
+def fitted_card(folder):
+    """Levels of the whole circuit and the model card fitted at the corner, also written to balun_lna.card."""
+    levels = transistors(folder)
+    cg = input_block(folder, "cg_boost", levels)
+    cs = input_block(folder, "cs_bleed", levels)
+    cascode = cascode_block(folder, levels, cg, cs)
+    card = model.card(CARD, parameters(levels, cg, cs, cascode))
+    (folder / "balun_lna.card").write_text(card + "\n")
+    return levels, card
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        levels = transistors(folder)
-        cg = input_block(folder, "cg_boost", levels)
-        cs = input_block(folder, "cs_bleed", levels)
-        cascode = cascode_block(folder, levels, cg, cs)
-        card = model.card(CARD, parameters(levels, cg, cs, cascode))
-        (folder / "balun_lna.card").write_text(card + "\n")
+        levels, card = fitted_card(folder)
         for word in card.split()[3:]:
             print(f"* {word}")
 

@@ -23,7 +23,7 @@ LEVEL_SETS = tuple((top - 10, top - 5, top) for top in (-25.0, -30.0, -35.0, -40
 STEPS = (5e-12, 2.5e-12)                   # transistor two-tone, then once halved
 SLOPE_TOLERANCE = 0.1                      # transistor two-tone, both slopes
 STEP_CHANGE_DB = 0.2                       # largest change of the transistor IIP3 when the step is halved
-MIXER_LOADS = "xmixp out_p vdd 0 mixer_load\nxmixn out_n vdd 0 mixer_load\n"
+MIXER_LOADS = bench.MIXER_LOADS
 SLOTS = 3                                  # ngspice runs at a time
 RECORDS = ROOT / "build" / "records"
 NOTE = ROOT / "doc" / "records.md"
@@ -135,7 +135,7 @@ def transistor_levels(name, deck, setting, tones, step=STEPS[0], loaded=True):
     try:
         circuit = transistor_circuit(name, loaded)
         folder.mkdir(exist_ok=True)
-        wave, = bench.transients(deck, folder, circuit, [setting], step)
+        wave, = bench.transients(deck, folder, circuit, [setting], step, bench.FINE_OPTIONS)
         return [level_db(wave, freq) for freq in tones]
     except subprocess.TimeoutExpired:
         return f"{deck}: ngspice ran past 600 s; see {folder / deck}.log"
@@ -437,6 +437,8 @@ A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again 
 halved to 2.5 ps. It is refused when either fitted slope at either step is more than
 {SLOPE_TOLERANCE:g} from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
 at the lowest. The change of IIP3 when the step is halved must stay within {STEP_CHANGE_DB:g} dB.
+Every transistor deck runs at {bench.FINE_OPTIONS.replace("=", " ")}, ten times tighter than the
+model's decks, because at the default tolerances the IM3 of the lower levels was off by up to 1.4 dB.
 The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
 for open outputs).
 

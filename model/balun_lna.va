@@ -7,6 +7,7 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     electrical RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS;
     electrical CG, CS;  // input as each path sees it, after the path's own lag
     electrical NL;      // input level, low-passed
+    electrical LP, LN;  // output levels, low-passed
 
     // SMOOTH LIMITS
     // soft_plus is ln(1 + exp(y / width)) * width, written so that exp never overflows.
@@ -93,6 +94,20 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     parameter real V_KNEE_P = 0.6 from [0:inf);  // lowest output level with the cascode saturated
     parameter real V_KNEE_N = 0.4 from [0:inf);
 
+    // OUTPUT SWING
+    // Current sunk at each output for its swing w and its path's input u, beyond the linear load:
+    // w^2, w^3, u w, u^2 w and u w^2, in A/V^2 and A/V^3.
+    parameter real GW2_P = 0;
+    parameter real GW3_P = 0;
+    parameter real GUW_P = 0;
+    parameter real GUUW_P = 0;
+    parameter real GUWW_P = 0;
+    parameter real GW2_N = 0;
+    parameter real GW3_N = 0;
+    parameter real GUW_N = 0;
+    parameter real GUUW_N = 0;
+    parameter real GUWW_N = 0;
+
     // SUPPLY AND PINS
     parameter real I_DD = 3e-3 from [0:inf);     // supply current besides the two loads
     parameter real I_OFF = 0 from [0:inf);       // supply current with EN low
@@ -107,6 +122,7 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     localparam real EDGE = 1.0 / 128;
 
     real on, bit0, bit1, trim, v_in, v_ac, v_cg, v_cs, vdd, u_in, u_cg, u_cs, high_p, high_n, width_p, width_n;
+    real w_p, w_n, swing_p, swing_n;
 
     analog begin
         // STATIC PINS
@@ -117,25 +133,26 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
         trim = (1 + TRIM_G0 * bit0 + TRIM_G1 * bit1)
              / (1 + TRIM_G0 * (TRIM_REF - 2 * floor(TRIM_REF / 2)) + TRIM_G1 * floor(TRIM_REF / 2));
 
-        // INPUT ADMITTANCE
-        // The polynomial terms of the input act on the pin voltage less its 100 kHz low pass, so that
-        // the pin has one operating point with the DC block open. A plain cubic has a second root
-        // near 1.7 V. With EN low the pin keeps only its capacitance and a leak that holds its level.
-        v_in = V(RF_IN, VSS) - V_IN;
-        I(NL, VSS) <+ V(NL, VSS) - v_in + TAU_NL * ddt(V(NL, VSS));
-        v_ac = v_in - V(NL, VSS);
-        u_in = held(v_ac, G_M, G2_IN, G3_IN, EDGE);
-        I(RF_IN, VSS) <+ (on * G_M + 1e-9) * v_in + on * (G2_IN * u_in * u_in + G3_IN * u_in * u_in * u_in)
-                         + C_IN * ddt(V(RF_IN, VSS));
-        I(RF_IN, VSS) <+ white_noise(on * S_IN, "input");
-
         // PATH LAGS
+        v_in = V(RF_IN, VSS) - V_IN;
         I(CG, VSS) <+ V(CG, VSS) - v_in + TAU_CG * ddt(V(CG, VSS));
         I(CS, VSS) <+ V(CS, VSS) - v_in + TAU_CS * ddt(V(CS, VSS));
         v_cg = V(CG, VSS);
         v_cs = V(CS, VSS);
         u_cg = held(v_cg, G_CG, G2_CG, G3_CG, EDGE);
         u_cs = held(v_cs, G_CS, G2_CS, G3_CS, EDGE);
+
+        // INPUT ADMITTANCE
+        // The polynomial terms of the input act on the pin voltage less its 100 kHz low pass, so that
+        // the pin has one operating point with the DC block open. A plain cubic has a second root
+        // near 1.7 V. With EN low the pin keeps only its capacitance and a leak that holds its level.
+        // They are the CG device's own distortion current, so they take the CG path's lag.
+        I(NL, VSS) <+ V(NL, VSS) - v_in + TAU_NL * ddt(V(NL, VSS));
+        v_ac = v_cg - V(NL, VSS);
+        u_in = held(v_ac, G_M, G2_IN, G3_IN, EDGE);
+        I(RF_IN, VSS) <+ (on * G_M + 1e-9) * v_in + on * (G2_IN * u_in * u_in + G3_IN * u_in * u_in * u_in)
+                         + C_IN * ddt(V(RF_IN, VSS));
+        I(RF_IN, VSS) <+ white_noise(on * S_IN, "input");
 
         // BRANCH LIMITS
         // A branch carries no less than zero, and no more than pulls its output down to the knee
@@ -145,16 +162,26 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
         width_p = EDGE * max(I_P, 1e-6);
         width_n = EDGE * max(I_N, 1e-6);
 
+        // OUTPUT SWING
+        // The swing is the output less its 100 kHz low pass, as at the input, so that these terms
+        // leave the operating point and the small-signal gain alone.
+        I(LP, VSS) <+ V(LP, VSS) - V(OUT_P, VSS) + TAU_NL * ddt(V(LP, VSS));
+        I(LN, VSS) <+ V(LN, VSS) - V(OUT_N, VSS) + TAU_NL * ddt(V(LN, VSS));
+        w_p = V(OUT_P, LP);
+        w_n = V(OUT_N, LN);
+        swing_p = (GW2_P + GW3_P * w_p) * w_p * w_p + (GUW_P + GUUW_P * u_cg + GUWW_P * w_p) * u_cg * w_p;
+        swing_n = (GW2_N + GW3_N * w_n) * w_n * w_n + (GUW_N + GUUW_N * u_cs + GUWW_N * w_n) * u_cs * w_n;
+
         // CG PATH
         // The CG noise current runs from the drain side to the input node, as the channel noise of
         // the CG device does, so the CS path sees it at RF_IN and cancels it at the outputs.
-        I(OUT_P, VSS) <+ on * soft_clip(I_P - trim * (G_CG * u_cg + G2_CG * u_cg * u_cg + G3_CG * u_cg * u_cg * u_cg),
-                                        0, high_p, width_p, width_p);
+        I(OUT_P, VSS) <+ on * soft_clip(I_P - trim * (G_CG * u_cg + G2_CG * u_cg * u_cg + G3_CG * u_cg * u_cg * u_cg)
+                                        + swing_p, 0, high_p, width_p, width_p);
         I(OUT_P, RF_IN) <+ white_noise(on * S_CG, "cg");
 
         // CS PATH
-        I(OUT_N, VSS) <+ on * soft_clip(I_N + trim * (G_CS * u_cs + G2_CS * u_cs * u_cs + G3_CS * u_cs * u_cs * u_cs),
-                                        0, high_n, width_n, width_n);
+        I(OUT_N, VSS) <+ on * soft_clip(I_N + trim * (G_CS * u_cs + G2_CS * u_cs * u_cs + G3_CS * u_cs * u_cs * u_cs)
+                                        + swing_n, 0, high_n, width_n, width_n);
         I(OUT_N, VSS) <+ white_noise(on * S_CS, "cs");
 
         // LOADS

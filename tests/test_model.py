@@ -35,6 +35,23 @@ def test_taylor_coefficients_refuse_short_or_flat_input():
         model.taylor_coefficients(np.zeros(40), np.arange(40.0))
 
 
+def test_surface_coefficients_of_known_polynomial():
+    u, w = (grid.ravel() for grid in np.meshgrid(np.linspace(-0.02, 0.02, 41), np.linspace(-0.1, 0.1, 21)))
+    i = 2e-3 + 0.02 * u + 3e-3 * w + 0.1 * u ** 2 - 0.3 * u ** 3 + 2e-4 * w ** 3 + 5e-3 * u * w - 0.02 * u ** 2 * w
+    found = model.surface_coefficients(u, w, i)
+    assert found[1, 0] == pytest.approx(0.02, rel=1e-6)
+    assert found[3, 0] == pytest.approx(-0.3, rel=1e-4)
+    assert found[0, 3] == pytest.approx(2e-4, rel=1e-4)
+    assert found[1, 1] == pytest.approx(5e-3, rel=1e-6)
+    assert found[2, 1] == pytest.approx(-0.02, rel=1e-4)
+    assert abs(found[1, 2]) < 1e-9
+
+
+def test_surface_coefficients_refuse_a_line():
+    with pytest.raises(DataError):
+        model.surface_coefficients(np.linspace(-0.02, 0.02, 100), np.zeros(100), np.arange(100.0))
+
+
 def test_lag_of_one_pole_and_its_gain():
     freq, tau = 864e6, 40e-12
     transfer = 0.02 / (1 + 2j * math.pi * freq * tau)
