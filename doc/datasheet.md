@@ -112,12 +112,15 @@ model/balun_lna.va is one Verilog-A module with the pins of balun_lna, compiled 
 
 - the input admittance G_M + j w C_IN about the RF_IN level, with second- and third-order terms
   G2_IN and G3_IN, high-passed at 100 kHz so that the pin keeps one operating point, and the
-  input-node noise of the sink;
+  input-node noise of the sink. The terms are the distortion current of M_CG, so they act on the
+  input behind the CG path's lag;
 - the CG path as a current G_CG v + G2_CG v^2 + G3_CG v^3 into OUT_P, behind a one-pole lag TAU_CG,
   with its white noise current S_CG flowing from OUT_P to RF_IN, as the channel noise of M_CG does,
   so that the CS path sees it at the pin and cancels it;
 - the CS path as G_CS v + G2_CS v^2 + G3_CS v^3 out of OUT_N behind TAU_CS, with white noise S_CS
   at OUT_N;
+- at each output, a current in the output swing w and its path's input u (w^2, w^3, u w, u^2 w and
+  u w^2, parameters GW2_P to GUWW_N), for the cascode and the load, whose drains the outputs move;
 - each load as R and C with its own white noise current;
 - limits that make the model compress as the transistors do: each polynomial stops at its turning
   point, and each branch current stays between cut-off and the current that pulls its output down
@@ -133,8 +136,11 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
    capacitor of lna_core added to the leaf that holds its nets. They give the short-circuit path
    transconductances, the output admittances of the input blocks and the input admittances of the
    cascodes (each path divides its current into its cascode), the noise currents from .noise at
-   400 MHz, and the second- and third-order coefficients from a DC sweep in which the bias lines of
-   the AC-coupled gates move with the input, scaled by the ratio of the RF and DC transconductances.
+   400 MHz, and the nonlinear terms from DC sweeps in which the bias lines of the AC-coupled gates
+   move with the input. Each input block drives cascode_load, whose output is swept as well, and a
+   fifth-order fit of the current sunk at that output in the input and the output swing gives the
+   path's second- and third-order terms and its swing terms. They are scaled by the ratio of the RF
+   and DC transconductances, which a second copy of the block with its output held gives.
    A DC sweep of cascode_load with each branch at its quiescent current gives the knees, where the
    cascode's source starts to follow its drain.
 3. The card is written, and the model runs the ac, noise and sp benches with the same fixtures,
@@ -145,13 +151,15 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
 
 | Corner | Gain at 400 MHz, transistors | Model | Error | NF, transistors | Model NF | S11, transistors | Model S11 | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.28 dB | 22.40 dB | 0.11 dB | 4.39 dB | 4.28 dB | -11.90 dB | -12.05 dB | -0.4 dBm |
-| ss_hot | 21.90 dB | 22.07 dB | 0.17 dB | 5.48 dB | 5.61 dB | -10.21 dB | -10.22 dB | refused (slopes 0.99 and 4.24) |
-| ss_cold | 21.47 dB | 21.73 dB | 0.27 dB | 3.92 dB | 3.77 dB | -10.61 dB | -10.78 dB | -3.8 dBm |
-| ff_cold | 22.58 dB | 22.56 dB | 0.02 dB | 3.48 dB | 3.33 dB | -12.60 dB | -12.85 dB | -2.3 dBm |
-| ff_hot | 21.62 dB | 21.58 dB | 0.03 dB | 5.19 dB | 5.27 dB | -11.78 dB | -11.75 dB | +3.6 dBm |
+| tt | 22.28 dB | 22.40 dB | 0.11 dB | 4.39 dB | 4.28 dB | -11.90 dB | -12.05 dB | +1.7 dBm |
+| ss_hot | 21.90 dB | 22.07 dB | 0.17 dB | 5.48 dB | 5.61 dB | -10.21 dB | -10.22 dB | -2.4 dBm |
+| ss_cold | 21.47 dB | 21.73 dB | 0.27 dB | 3.92 dB | 3.77 dB | -10.61 dB | -10.78 dB | +0.4 dBm |
+| ff_cold | 22.58 dB | 22.56 dB | 0.02 dB | 3.48 dB | 3.33 dB | -12.60 dB | -12.85 dB | +1.4 dBm |
+| ff_hot | 21.62 dB | 21.58 dB | 0.03 dB | 5.19 dB | 5.27 dB | -11.78 dB | -11.75 dB | -3.1 dBm |
 
-The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The
+The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The model
+IIP3 column is from `signoff sim signoff/balun_lna.toml model --corner CORNER` on commit 0bbc90d,
+which changed only the model's nonlinear terms. The
 two-tone test leaves out the pad and mixer fixtures and uses a 1 uF DC block, because their
 transient floor would otherwise sit above the IM3 of the lower levels (doc/failures.md).
 
@@ -173,6 +181,30 @@ loads on the outputs, levels moved down onto the 3:1 slope and the step halved o
 | ss_cold | -4.0 dBm | -7.1 dBm | -8.9 dBm | -9.1 dBm |
 | ff_cold | -0.5 dBm | -4.6 dBm | -9.7 dBm | -7.7 dBm |
 | ff_hot | no accepted set | -1.0 dBm | -11.1 dBm | -12.1 dBm |
+
+The iip3_agree bench runs the two-tone of the model and of the transistors side by side, with the
+mixer loads, at -45, -40 and -35 dBm per tone, ten times tighter in reltol than the model bench.
+On the present core the transistors' IM3 slope from -40 to -30 dBm is 3.10 to 3.12, so the higher
+set is refused. Its row asks for 1 dB at tt. From `signoff sim signoff/balun_lna.toml iip3_agree
+--corner CORNER` on commit 0bbc90d, with the model of the commit before in the same decks (one-off
+runs, build/explore in the working tree):
+
+| Corner | IIP3, extracted | IIP3, model | Difference | Model before 0bbc90d |
+|---|---|---|---|---|
+| tt | +3.08 dBm | +3.51 dBm | 0.43 dB | -0.67 dBm |
+| ss_cold | -2.16 dBm | -2.39 dBm | 0.23 dB | -5.62 dBm |
+| ff_cold | +2.68 dBm | +1.39 dBm | 1.29 dB | -2.22 dBm |
+| ss_hot | refused | refused (model slopes 1.00 and 3.36) | none | -0.69 dBm |
+
+The output IM3 is a near cancellation. At tt and -35 dBm per tone (transistors, mixer loads, in dB
+re 1 V at the differential output), the IM3 on the pin carried by both paths gives -87.0 dB, the
+CG path's own IM3 -85.5 dB nearly opposite to it, and the CS path's own IM3 -108.8 dB, which
+leaves -98.2 dB. The CS path's own IM3 is itself the difference of its cubic (-96.4 dB) and of its
+second-order term mixing the pin's difference and sum products (-93.9 dB). The model before
+0bbc90d took its curvature with the drains and outputs held, which made the CS cubic 16 times too
+small, so its CS path gave -85 dB of its own and the output IM3 was 3.6 dB too strong. At ss_hot
+and ff_cold the model's input still makes its difference and sum products about 0.8 dB too strong
+(doc/failures.md).
 
 The model's IIP3 reads 3.0 to 5.4 dB below the transistors' where they have a figure, so it is
 pessimistic, and we left it so. Its second-order products at the output are stronger than the
