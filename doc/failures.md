@@ -302,6 +302,42 @@ products mixed again. Fix: second-order terms on the input and on each path, fro
 The model now reads 4.5 to 4.6 dB below the transistors at tt and ss_cold, because its second-order
 products are 2 to 4 dB stronger than theirs. We kept the pessimistic model.
 
+## Model IM3 with the drains held
+
+With the mixer loads the model read IIP3 3.5 to 4.9 dB below the transistors (-0.67 against +3.08
+dBm at tt, -45 to -35 dBm per tone, reltol 1e-7). Phasors at each node of both two-tones, and the
+model driven at RF_IN by the transistors' own pin spectrum, put the fault on OUT_N: the model's CS
+path made -85 dB re 1 V of IM3 of its own where the transistors make -109 dB. A CS block bench
+driven with the transistors' pin spectrum gave its cubic as -96 dB and its second-order mixing as
+-94 dB, nearly opposite. The DC sweep held X and the outputs, and X swings twice the input: with X
+free the CS path's third-order term is 16 times that with X held, and with the outputs free as
+well it grows again (g3/g1 from -11.6 to -20.3 /V^2 at tt, +11.3 to -43.5 /V^2 at ss_hot). Fix:
+the path curvature comes from a surface of the current sunk at the output, with the block driving
+cascode_load and the output swept, and the output swing terms stay in the model as functions of
+the output voltage. The input polynomial acts behind the CG lag, since it is the distortion current
+of M_CG. The structures tried on the way, each at 400 and 410 MHz with the mixer loads:
+
+| Structure | Result |
+|---|---|
+| Drain free, outputs held, input polynomial without lag | tt output IM3 -98.1 against -98.2 dB re 1 V at -35 dBm, but OUT_N 4.5 dB too strong and 10 degrees off, so the match was a coincidence |
+| Drain and outputs free at DC, loaded by R_P and R_N only | tt output IM3 -103.4 against -98.2 dB, IIP3 2.6 dB high |
+| As above, outputs loaded at DC to the mixer's magnitude at 400 MHz | tt output IM3 -104.9 against -98.2 dB |
+| As above with the input polynomial behind the CG lag | tt IIP3 2.8 against 2.9 dBm, ss_hot -1.6 against +2.8 dBm |
+| Output swing terms, CG swing current returned to RF_IN | tt +3.64, ss_cold -2.68, ff_cold +1.13 dBm, each further from the transistors than the kept model |
+| TAU_CG raised to 60 ps at ff_cold, for the CG path's phase at 400 MHz | IIP3 1.36 against 1.34 dBm, no change |
+| Output swing of the surface 50 mV in place of 100 mV | ss_hot 4.52 against 4.53 dBm at -40 dBm, no change |
+
+The kept model is within 0.43 dB at tt and 0.23 dB at ss_cold, and 1.29 dB low at ff_cold (iip3_agree
+bench of commit 0bbc90d). At ss_hot its IM3 slope at -45 to -35 dBm is 3.36 and the bench refuses
+it. A cg_boost and cascode_load bench at ff_cold, driven with two clean tones, draws 6.19 uA of
+difference-frequency current at the pin where the model draws 6.76 uA. That 0.8 dB is still open,
+and about a third of it is the input current's dependence on the OUT_P swing.
+
+At the two-tone's default tolerances (reltol 1e-6) the transistors' IM3 at -45 dBm per tone read
+-130.4 dB re 1 V at tt, and -129.0 dB at reltol 1e-7, where -40 dBm moved only 0.13 dB. The IM3 is
+then about 3e-7 V on a 1.2 V output. Halving the step moved neither level. The iip3_agree bench and
+the records' transistor decks run at reltol 1e-7.
+
 ## Operating point of the input polynomial
 
 A plain polynomial on the pin current has a second root where G_M v + G3_IN v^3 = 0, near 1.7 V at
