@@ -7,8 +7,8 @@ model, and those of the transistors extracted (extracted lna_core with the bias_
 
 The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
 card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
-build/records/CORNER`. The run of `make records` that wrote this note took 36.6 min with at
-most three ngspice runs at a time, on the netlists built from commit 403775b. The
+build/records/CORNER`. The run of `make records` that wrote this note took 42.5 min with at
+most three ngspice runs at a time, on the netlists built from commit 5803f6d. The
 transistors were run at 400 MHz only, and the model's band records with open outputs only.
 
 ## Drive
@@ -29,11 +29,11 @@ tone.
 
 | Corner | 50 MHz | 100 MHz | 200 MHz | 400 MHz | 600 MHz | 850 MHz |
 |---|---|---|---|---|---|---|
-| tt | -3.13 | -3.13 | -3.10 | -2.97 | -2.78 | -2.47 |
-| ss_hot | failed | failed | failed | -0.15 | -0.30 | -0.15 |
-| ss_cold | -6.02 | -6.01 | -5.97 | -5.79 | -5.53 | -5.08 |
-| ff_cold | -4.74 | -4.73 | -4.70 | -4.58 | -4.38 | -4.07 |
-| ff_hot | -0.08 | -0.07 | -0.04 | 0.07 | 0.25 | 0.55 |
+| tt | 4.62 | 4.40 | 3.52 | 1.72 | 0.51 | -0.35 |
+| ss_hot | -3.04 | -3.00 | -2.87 | -2.44 | -1.82 | -0.84 |
+| ss_cold | 4.28 | 3.85 | 2.52 | 0.38 | -0.82 | -1.54 |
+| ff_cold | 2.82 | 2.74 | 2.40 | 1.39 | 0.47 | -0.31 |
+| ff_hot | -3.26 | -3.25 | -3.21 | -3.08 | -2.86 | -2.48 |
 
 ## Model IIP3 at 400 and 410 MHz
 
@@ -44,11 +44,11 @@ spacing.
 
 | Corner | IIP3 (dBm, model) | Slopes | Model bench print (dBm) | Stretch row |
 |---|---|---|---|---|
-| tt | -2.97 | 1.014, 3.129 | -2.97 | met |
-| ss_hot | -0.15 | 1.007, 2.789 | -0.15 | met |
-| ss_cold | -5.79 | 1.027, 3.176 | -5.79 | met |
-| ff_cold | -4.58 | 1.021, 3.172 | -4.58 | met |
-| ff_hot | 0.07 | 1.007, 3.075 | 0.07 | met |
+| tt | 1.72 | 0.996, 3.101 | 1.72 | met |
+| ss_hot | -2.44 | 0.987, 3.173 | -2.44 | met |
+| ss_cold | 0.38 | 0.999, 3.080 | 0.38 | met |
+| ff_cold | 1.39 | 1.002, 3.116 | 1.39 | met |
+| ff_hot | -3.08 | 0.985, 2.923 | -3.08 | met |
 
 ## Transistor two-tone at 400 and 410 MHz
 
@@ -62,21 +62,23 @@ A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again 
 halved to 2.5 ps. It is refused when either fitted slope at either step is more than
 0.1 from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
 at the lowest. The change of IIP3 when the step is halved must stay within 0.2 dB.
+Every transistor deck runs at reltol 1e-7 vntol 1e-10 abstol 1e-16, ten times tighter than the
+model's decks, because at the default tolerances the IM3 of the lower levels was off by up to 1.4 dB.
 The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
 for open outputs).
 
 | Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mixer loads | -40 / -35 / -30 | 1.68 | 1.001, 2.946 | 1.69 | +0.00 | -3.08 | -4.76 |
-| tt | open | -35 / -30 / -25 | 2.11 | 1.001, 2.923 | 2.11 | -0.00 | -2.97 | -5.09 |
-| ss_hot | mixer loads | -45 / -40 / -35 | 3.04 | 1.000, 2.909 | 3.08 | +0.04 | -2.35 | -5.39 |
-| ss_hot | open | failed | failed | failed | failed | failed | -0.15 | failed |
-| ss_cold | mixer loads | -35 / -30 / -25 | -4.02 | 1.022, 3.032 | -4.02 | +0.00 | -7.06 | -3.04 |
-| ss_cold | open | -40 / -35 / -30 | -1.75 | 1.003, 2.939 | -1.75 | -0.00 | -5.79 | -4.05 |
-| ff_cold | mixer loads | -40 / -35 / -30 | -0.54 | 1.002, 2.959 | -0.54 | +0.00 | -4.57 | -4.03 |
-| ff_cold | open | -40 / -35 / -30 | -0.31 | 1.002, 2.964 | -0.31 | +0.00 | -4.58 | -4.27 |
-| ff_hot | mixer loads | failed | failed | failed | failed | failed | -0.99 | failed |
-| ff_hot | open | -50 / -45 / -40 | 0.72 | 1.000, 3.048 | 0.76 | +0.04 | 0.07 | -0.64 |
+| tt | mixer loads | -45 / -40 / -35 | 3.08 | 1.000, 3.052 | 3.10 | +0.02 | 3.40 | +0.32 |
+| tt | open | -45 / -40 / -35 | 1.63 | 1.000, 3.066 | 1.64 | +0.01 | 1.72 | +0.09 |
+| ss_hot | mixer loads | -45 / -40 / -35 | 2.72 | 1.000, 3.037 | 2.72 | +0.01 | failed | failed |
+| ss_hot | open | -45 / -40 / -35 | -2.79 | 0.999, 3.059 | -2.79 | -0.00 | -2.44 | +0.34 |
+| ss_cold | mixer loads | -35 / -30 / -25 | -2.41 | 1.017, 3.075 | -2.41 | -0.00 | -3.16 | -0.75 |
+| ss_cold | open | -35 / -30 / -25 | 0.49 | 0.997, 3.069 | 0.49 | +0.00 | 0.38 | -0.11 |
+| ff_cold | mixer loads | -40 / -35 / -30 | 2.74 | 1.001, 2.962 | 2.74 | -0.00 | 1.12 | -1.63 |
+| ff_cold | open | -35 / -30 / -25 | 2.86 | 1.000, 3.007 | 2.86 | -0.00 | 1.39 | -1.47 |
+| ff_hot | mixer loads | -45 / -40 / -35 | -1.36 | 0.999, 3.052 | -1.34 | +0.01 | 0.28 | +1.63 |
+| ff_hot | open | -40 / -35 / -30 | -3.86 | 0.994, 3.090 | -3.85 | +0.00 | -3.08 | +0.78 |
 
 ## Input 1 dB compression at 400 MHz
 
@@ -94,37 +96,26 @@ off.
 
 | Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|
-| tt | -10.01 | -1.00 dB at -10 dBm | +11.69 | -10.29 | -1.12 dB at -10 dBm | -0.28 |
-| ss_hot | -11.82 | -1.72 dB at -10 dBm | +14.86 | -14.67 | -1.28 dB at -14 dBm | -2.85 |
-| ss_cold | -8.90 | -1.36 dB at -8 dBm | +4.88 | -9.11 | -1.07 dB at -9 dBm | -0.20 |
-| ff_cold | -9.68 | -1.57 dB at -8 dBm | +9.14 | -7.65 | -1.29 dB at -7 dBm | +2.04 |
-| ff_hot | -11.14 | -1.32 dB at -10 dBm | failed | -12.11 | -1.04 dB at -12 dBm | -0.96 |
+| tt | -10.92 | -1.23 dB at -10 dBm | +14.00 | -11.58 | -1.22 dB at -11 dBm | -0.66 |
+| ss_hot | -12.75 | -1.19 dB at -12 dBm | +15.47 | -15.23 | -1.07 dB at -15 dBm | -2.48 |
+| ss_cold | -9.52 | -1.65 dB at -8 dBm | +7.11 | -10.16 | -1.09 dB at -10 dBm | -0.64 |
+| ff_cold | -10.27 | -1.07 dB at -10 dBm | +13.02 | -9.82 | -1.24 dB at -9 dBm | +0.45 |
+| ff_hot | -12.66 | -1.13 dB at -12 dBm | +11.31 | -14.05 | -1.02 dB at -14 dBm | -1.39 |
 
 ## Failures
 
 Refused level sets are listed here as well, with the fit that refused them.
 
-- IIP3 at 50 MHz, ss_hot: intercept: slopes 1.01 and 2.52, not 1 and 3.
-- IIP3 at 100 MHz, ss_hot: intercept: slopes 1.01 and 2.44, not 1 and 3.
-- IIP3 at 200 MHz, ss_hot: intercept: slopes 1.01 and 2.54, not 1 and 3.
-- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.81, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 1.52, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 2.85, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.53, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.17, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.18, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.89, not 1 and 3), moved down.
-- IIP3 at 400 MHz, ss_hot, extracted, open outputs: every level set was refused.
-- ss_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.70, not 1 and 3), moved down.
-- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.85, not 1 and 3), moved down.
-- ff_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.01 and 2.84, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.42, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -45 / -40 / -35 dBm refused (intercept: slopes 1.00 and 3.16, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -50 / -45 / -40 dBm refused (intercept: slopes 1.00 and 3.25, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -55 / -50 / -45 dBm refused (intercept: slopes 1.00 and 2.40, not 1 and 3), moved down.
-- IIP3 at 400 MHz, ff_hot, extracted, mixer loads: every level set was refused.
-- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.32, not 1 and 3), moved down.
-- ff_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.12, not 1 and 3), moved down.
-- ff_hot, extracted, open outputs: level set -45 / -40 / -35 dBm refused (at 2.5 ps, intercept: slopes 1.00 and 3.10, not 1 and 3), moved down.
+- IIP3 at 400 MHz with the mixer loads, ss_hot: intercept: slopes 1.00 and 3.82, not 1 and 3.
+- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.28, not 1 and 3), moved down.
+- tt, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
+- tt, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.28, not 1 and 3), moved down.
+- tt, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.88, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.26, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.98 and 3.41, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.16, not 1 and 3), moved down.
+- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.90, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.34, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.15, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.98 and 3.19, not 1 and 3), moved down.
