@@ -170,17 +170,17 @@ two-tone test on the transistors at every corner, the extracted core with the bi
 driven as the model is, with the mixer loads and with open outputs, and adds a one-tone
 compression sweep of both (doc/records.md).
 
-The records below were not rerun for the present core and bias. From the `make records` run of
-doc/records.md (commit 403775b, the core before its second change), at 400 and 410 MHz with the mixer
-loads on the outputs, levels moved down onto the 3:1 slope and the step halved once:
+From the `make records` run of doc/records.md (commit 5803f6d, 42.5 min), at 400 and 410 MHz with
+the mixer loads on the outputs, the transistors' levels moved down onto the 3:1 slope and the step
+halved once, and the model at -35, -30 and -25 dBm per tone:
 
 | Corner | IIP3, extracted | IIP3, model | P1dB at 400 MHz, extracted | P1dB, model |
 |---|---|---|---|---|
-| tt | +1.7 dBm | -3.1 dBm | -10.0 dBm | -10.3 dBm |
-| ss_hot | +3.0 dBm | -2.4 dBm | -11.8 dBm | -14.7 dBm |
-| ss_cold | -4.0 dBm | -7.1 dBm | -8.9 dBm | -9.1 dBm |
-| ff_cold | -0.5 dBm | -4.6 dBm | -9.7 dBm | -7.7 dBm |
-| ff_hot | no accepted set | -1.0 dBm | -11.1 dBm | -12.1 dBm |
+| tt | +3.1 dBm | +3.4 dBm | -10.9 dBm | -11.6 dBm |
+| ss_hot | +2.7 dBm | refused (slopes 1.00 and 3.82) | -12.8 dBm | -15.2 dBm |
+| ss_cold | -2.4 dBm | -3.2 dBm | -9.5 dBm | -10.2 dBm |
+| ff_cold | +2.7 dBm | +1.1 dBm | -10.3 dBm | -9.8 dBm |
+| ff_hot | -1.4 dBm | +0.3 dBm | -12.7 dBm | -14.1 dBm |
 
 The iip3_agree bench runs the two-tone of the model and of the transistors side by side, with the
 mixer loads, at -45, -40 and -35 dBm per tone, ten times tighter in reltol than the model bench.
