@@ -194,7 +194,7 @@ runs, build/explore in the working tree):
 | tt | +3.08 dBm | +3.51 dBm | 0.43 dB | -0.67 dBm |
 | ss_cold | -2.16 dBm | -2.39 dBm | 0.23 dB | -5.62 dBm |
 | ff_cold | +2.68 dBm | +1.39 dBm | 1.29 dB | -2.22 dBm |
-| ss_hot | +2.8 dBm (one-off run at the model bench's tolerances) | refused (slopes 1.00 and 3.36) | none | -0.69 dBm |
+| ss_hot | +2.7 dBm (records of 5803f6d) | refused (slopes 1.00 and 3.36) | none | -0.69 dBm |
 
 The output IM3 is a near cancellation. At tt and -35 dBm per tone (transistors, mixer loads, in dB
 re 1 V at the differential output), the IM3 on the pin carried by both paths gives -87.0 dB, the
