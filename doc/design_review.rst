@@ -12,7 +12,9 @@ branch for noise, made before the change by a reviewer with no part in it, on th
 Rows 38 and 39 are findings 14 and 15 of the review of the resized core. Rows 40 to 46 are from
 the review of the matched reference and the second change of the core, made by a reviewer with no
 part in either, on the redrawn core before its currents and CEQ were centred (R_REF units
-16.7 um, CEQ 9.0 um), with 30 mismatch samples at the locked corners and the crossings.
+16.7 um, CEQ 9.0 um), with 30 mismatch samples at the locked corners and the crossings. Rows 47
+and 48 are findings 14 (in layout) and 16 of the review of the resized core, taken when bias_gm was
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +365,26 @@ part in either, on the redrawn core before its currents and CEQ were centred (R_
      - The power budget is restated per change in the datasheet. The row holds at nominal,
        13.19 mW, and with the centred currents the worst sample at tt reads 13.94 mW.
      - row power at tt
+   * - 47
+     - Finding 14 in layout: the matching of the reference existed only in simulation, and R_REF was
+       a 1 um wide resistor that the kit's generator does not draw.
+     - high
+     - bias_gm is drawn (layout/bias_gm.tcl): the reference pair common-centroid with dummies, the
+       mirror and trim legs interdigitated with their references, R_REF in four 5.73 um units of
+       the loads' width and orientation. RRCP in 1.41 um segments that track R_REF, the currents
+       re-centred (doc/bias.md). The gradient between R_REF and the loads, which no layout shows,
+       is stated with its sensitivities.
+     - ``signoff run signoff/bias_gm.toml`` (DRC, LVS, extraction, bias_startup, the planted fault
+       mirror_leg_layout); every row of balun_lna and crossings on the extracted core and bias,
+       with bias_spread and saturation_mismatch over 30 samples
+   * - 48
+     - Finding 16: the model's IIP3 was 3.0 to 5.4 dB below the transistors', and at ff_hot the
+       transistor two-tone with the mixer loads had no 3:1 region.
+     - medium
+     - The model's third-order term is refitted (doc/datasheet.md), and the device that sets IM3
+       at ff_hot is named in doc/records.md.
+     - project row iip3_agree at tt (``iip3_agree`` bench, model and transistors with the mixer
+       loads); the other corners in ``make records``
 
 Row 13 in detail
 ----------------

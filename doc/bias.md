@@ -125,15 +125,52 @@ The reference is now sized for its spread:
 |---|---|---|---|
 | MN1 | 2 / 0.25 um | 32 / 1 um, 16 fingers | 1 mV of sigma, four times the current |
 | MN2 | 8 / 0.25 um, 4 fingers | 128 / 1 um, 64 fingers | K = 4, fingers of MN1's width |
-| R_REF | one 1 x 16.7 um unit | four 1 x 16.5 um units in parallel | the same unit, I_REF 44 uA at tt, 62 mV on R_REF |
+| R_REF | one 1 x 16.7 um unit | four 5.73 x 4.93 um units in series | the loads' width and orientation (below), I_REF 45 uA at tt, 64 mV on R_REF |
 | MP1, MP2 | 20 / 2 um | 80 / 4 um | 0.33 mV of sigma at a higher overdrive |
 | MP3, MSC | 20 / 2 um | 20 / 4 um | a quarter of MP2, so the trim mirror keeps its input of about 11 uA |
 | MLB, ML0, ML1, trim switches | 13, 1 and 2 units | 52, 4 and 8 units, switches 4 um | trim mirror output four times its input |
 | MPD | one 40 / 1 um unit | four units | four times the area at the same density, so the output legs keep their sizes |
 
-The reference and the trim mirror take 0.2 mW more than before. The shorter R_REF units add about
-2.5 % to every branch current (0.19 mW at tt) to win back the NF at ss_hot that the tracking of the
-longer pair had cost (doc/noise.md).
+The reference and the trim mirror take 0.2 mW more than before. The R_REF length was chosen to win
+back the NF at ss_hot that the tracking of the longer pair had cost (doc/noise.md), first with
+1 um units and then with the units of the loads (next section).
+
+## Tracking of the drawn reference
+
+Every gain goes as gm R_L with gm = c / R_REF, so R_REF is drawn in the units of the loads: four
+res_high_po segments 5.73 um wide, in the loads' orientation, in series. Against one load unit
+(5.73 x 6.14 um) its value stays within 0.15 % over the five corners. The 1 um units that the
+schematic had before, which the kit's generator does not draw, strayed from -1.1 % at ss_cold to
++1.2 % at ff_hot (ngspice on the resistors alone at each corner, run by hand).
+
+The nominal balance had been centred on that stray, and the drawn bias moved the currents as well,
+so the reference was re-centred (doc/failures.md, R_REF in the loads' units):
+
+| Part | Before | Now | Reason |
+|---|---|---|---|
+| R_REF | four 1 x 16.5 um units in parallel | four 5.73 x 4.93 um units in series | tracks the loads, and 2.4 % more current than 5.05 um units for NF at ss_hot |
+| RRCP | one 0.35 x 24.3 um resistor | eight 1.41 x 11.89 um segments in series | within 0.6 % of R_REF over the corners, against a 3.2 % stray each way at ss_hot and ff_hot, and its total sets the centre of the balance |
+| MP1, MP2 | 80 / 4 um in one finger | 80 / 4 um in four 20 um fingers | as drawn, so that MP3 (20 / 4 um) is an exact quarter in the models' bins |
+| MPD and its legs | 40 / 1 um units in one finger | 40 / 1 um units in two 20 um fingers | as drawn |
+
+RRCP sets VCAS_P and with it D_CG, and the balance moves 0.04 dB for each um of the RRCP
+segments. A narrow RRCP rose against the loads at low resistance (ff_hot) and fell at high
+resistance (ss_hot), which pushed the two hot corners apart. RRCN (0.69 um) strays the same way,
+but a higher VCAS_N lowers OUT_P - OUT_N, so its stray draws the hot corners together and it was
+left as it is. The balance is still
+set by the drift of M_CS against M_CG, and the figures below hold each budget by a few hundredths
+of a dB:
+
+| Corner | Imbalance (dB, at most 0.3) | Phase error (deg, at most 3) |
+|---|---|---|
+| tt | 0.214 | 1.19 |
+| ss_hot | 0.281 | 1.60 |
+| ss_cold | 0.270 | 0.78 |
+| ff_cold | 0.086 | 1.62 |
+| ff_hot | 0.284 | 2.82 |
+
+These are from `signoff sim signoff/balun_lna.toml ac --corner C` on the extracted core and the
+extracted bias of commit 1f017bc. NF at ss_hot reads 5.46 dB in the noise bench of the same design.
 
 ### Spread under mismatch
 
@@ -230,7 +267,7 @@ The matched groups:
 | MP1, MP2, MP3, MSC | pfet_01v8 20 / 4 um | one row of dummy, MP3, A B B A A B B A, MSC, dummy (A is MP1) |
 | MPD and its legs | pfet_01v8 40 / 1 um in two 20 um fingers | four rows of 21 between dummies, point symmetric about the array's centre, MPD in column 6 of rows 9 and 11 and column 16 of rows 10 and 12, counted without the dummies |
 | MNM, MLB, ML0, ML1 | nfet_01v8 1 / 4 um | five rows of 17 between dummies, point symmetric about the centre unit (an MNM), three pairs of filler dummies at row ends |
-| R_REF | res_high_po 5.73 x 5.05 um, the loads' width and orientation | one row of RREF to RREF4 between two dummies, ends joined in turn on m2 |
+| R_REF | res_high_po 5.73 x 4.93 um, the loads' width and orientation | one row of RREF to RREF4 between two dummies, ends joined in turn on m2 |
 
 The channels inside each array hold equal sets of buses, so the rows stand symmetric as well, and
 every device of a group has its centroid at the group's centre. A copy of the script that printed
@@ -250,3 +287,30 @@ on the extracted bias, with the core's leaves and wire loads, reads:
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Start-up (us, at most 20) | 5.60 | 6.44 | 7.06 | 4.66 | 3.87 |
+
+## What the two layouts cannot show
+
+R_REF in bias_gm and the loads in lna_core are matched in width, orientation and unit, but they lie
+in two cells, and the kit's models hold no gradient across a die, so no run of this project shows
+how far apart they drift. The top cell is not drawn yet. With bias_gm placed to the left of
+lna_core, bottom edges aligned and 10 um apart, which is the placement that the estimated 30 fF
+bias routes of spice/balun_lna_wires.spice assume, the centre of the R_REF row (114.4, 9.6 um in
+bias_gm) lies 77.7 um to the left of and 87.5 um below the centre of the load row (23.1, 97.1 um in
+lna_core), 117 um away.
+
+A gradient of sheet resistance therefore moves R_REF against the loads by about 0.12 % for each
+% per mm. Hand runs of the noise, ac and margins benches at ss_hot with R_REF 2 % up and down
+(outside CI, bias_gm schematic of commit 8c4ec41, extracted core), and the ac bench at ff_hot with
+1.2 % less R_REF, give these sensitivities to R_REF against the loads:
+
+| Figure | Change per % of R_REF | Margin now | R_REF stray that uses it |
+|---|---|---|---|
+| NF at ss_hot | +0.044 dB | 0.036 dB | +0.8 % |
+| Imbalance at ss_hot | +0.022 dB | 0.019 dB | +0.9 % |
+| Imbalance at ff_hot | -0.032 dB | 0.016 dB | -0.5 % |
+| Gain at ss_hot | -0.09 dB | 7.3 dB | none that matters |
+| Saturation margin at ss_hot | -1.9 mV | 37 mV | none that matters |
+
+A gradient of 4 to 7 % per mm across the 117 um would use the NF or balance margin of one hot
+corner. The top cell should therefore bring R_REF close to the load row, and the margins above are
+the whole budget for that gradient.
