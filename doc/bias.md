@@ -175,33 +175,33 @@ extracted bias of commit 1f017bc. NF at ss_hot reads 5.46 dB in the noise bench 
 ### Spread under mismatch
 
 Margins bench over 30 fixed-seed samples at each corner (`signoff sim signoff/balun_lna.toml margins
---corner C --samples 30`), on the extracted core of each design with the bias_gm schematic. The
-project rows bias_spread (sigma/mean of the RF_IN level at most 0.05) and saturation_mismatch (at
-least 0.05 V in every sample) hold these in the signoff run.
+--corner C --samples 30`, or the margins bench of `signoff run signoff/balun_lna.toml`). "Before"
+is the design of commit 35da890 on its extracted core with the bias_gm schematic. "Now" is the
+signoff run of commit 0d990e6 on the extracted core and the extracted bias, in which every drawn
+unit of the reference and the mirrors takes its own mismatch draw. The project rows bias_spread
+(sigma/mean of the RF_IN level at most 0.05) and saturation_mismatch (at least 0.05 V in every
+sample) hold these in the signoff run.
 
 | Corner | RF_IN over 30 samples, before | sigma / mean, before | least margin, before | RF_IN over 30 samples, now | sigma / mean, now | least margin, now |
 |---|---|---|---|---|---|---|
-| tt | 0.206 to 0.371 V | 14.1 % | 0.127 V | 0.265 to 0.292 V | 2.6 % | 0.144 V |
-| ss_hot | 0.281 to 0.440 V | 10.7 % | -0.026 V | 0.319 to 0.347 V | 2.2 % | 0.112 V |
-| ss_cold | 0.136 to 0.296 V | 18.7 % | 0.082 V | 0.190 to 0.214 V | 3.3 % | 0.099 V |
-| ff_cold | 0.164 to 0.329 V | 16.8 % | 0.134 V | 0.234 to 0.261 V | 2.9 % | 0.157 V |
-| ff_hot | 0.267 to 0.422 V | 11.0 % | 0.025 V | 0.336 to 0.365 V | 2.1 % | 0.111 V |
+| tt | 0.206 to 0.371 V | 14.1 % | 0.127 V | 0.265 to 0.292 V | 2.1 % | 0.130 V |
+| ss_hot | 0.281 to 0.440 V | 10.7 % | -0.026 V | 0.320 to 0.347 V | 1.8 % | 0.107 V |
+| ss_cold | 0.136 to 0.296 V | 18.7 % | 0.082 V | 0.185 to 0.211 V | 2.9 % | 0.094 V |
+| ff_cold | 0.164 to 0.329 V | 16.8 % | 0.134 V | 0.234 to 0.261 V | 2.4 % | 0.155 V |
+| ff_hot | 0.267 to 0.422 V | 11.0 % | 0.025 V | 0.343 to 0.369 V | 1.7 % | 0.109 V |
 
-"Before" is the design of commit 35da890. At the crossings of signoff/crossings.toml the spread is
-2.1 to 3.1 % (a copy of that configuration with the bias_spread row added, run outside CI), and
-the least margin is 0.057 V (ss_hot_lowres, sample 30, saturation_mismatch row of `signoff run
-signoff/crossings.toml`).
+At the crossings of signoff/crossings.toml the least margin is 0.076 V (ss_hot_lowres, sample 22,
+saturation_mismatch row of `signoff run signoff/crossings.toml` on the same design).
 
-The other levels that the margins bench prints spread alike in the same samples of the signoff run
-(`signoff run signoff/balun_lna.toml`, margins bench, 30 samples at each corner, extracted core):
+The other levels that the margins bench prints spread alike in the same samples:
 
 | Corner | D_CG over 30 samples | sigma / mean | X over 30 samples | sigma / mean |
 |---|---|---|---|---|
-| tt | 0.516 to 0.584 V | 2.6 % | 0.263 to 0.294 V | 3.1 % |
-| ss_hot | 0.575 to 0.641 V | 2.2 % | 0.289 to 0.317 V | 2.7 % |
-| ss_cold | 0.362 to 0.424 V | 3.4 % | 0.206 to 0.238 V | 3.8 % |
-| ff_cold | 0.517 to 0.581 V | 2.5 % | 0.248 to 0.281 V | 3.3 % |
-| ff_hot | 0.647 to 0.711 V | 1.9 % | 0.296 to 0.324 V | 2.5 % |
+| tt | 0.505 to 0.551 V | 1.7 % | 0.263 to 0.290 V | 2.6 % |
+| ss_hot | 0.576 to 0.619 V | 1.5 % | 0.288 to 0.315 V | 2.4 % |
+| ss_cold | 0.357 to 0.403 V | 2.3 % | 0.205 to 0.229 V | 3.0 % |
+| ff_cold | 0.497 to 0.542 V | 1.7 % | 0.249 to 0.275 V | 2.7 % |
+| ff_hot | 0.628 to 0.669 V | 1.3 % | 0.295 to 0.324 V | 2.3 % |
 
 The drops across the loads and the cascode lines spread more than these levels. The review of this
 change read the drain voltage of M_B (OUT_N - X) at 4.3 to 4.4 % and VDD - VCAS_P at 5.5 to 6.4 %
@@ -246,8 +246,8 @@ Every matched device is drawn as equal units, each a kit device with its own gua
 dummies at the row ends. Each row of PMOS units has one n-well drawn over it, so that the units
 stand at the 0.8 um that the implants need rather than the 1.8 um between separate wells. The NMOS
 devices at the ends of PMOS rows have their rings on a strip of their own, dropped to VSS. RRCP is
-drawn as two series halves of 12.15 um, which LVS merges, so that it is no taller than the mirror
-row beside it.
+drawn as its eight series segments in two rows of four beside the top mirror row, the upper row
+folded back over the lower one, so that it stands no taller than two mirror units.
 
 The floorplan, from the bottom:
 
@@ -268,25 +268,28 @@ The matched groups:
 | MPD and its legs | pfet_01v8 40 / 1 um in two 20 um fingers | four rows of 21 between dummies, point symmetric about the array's centre, MPD in column 6 of rows 9 and 11 and column 16 of rows 10 and 12, counted without the dummies |
 | MNM, MLB, ML0, ML1 | nfet_01v8 1 / 4 um | five rows of 17 between dummies, point symmetric about the centre unit (an MNM), three pairs of filler dummies at row ends |
 | R_REF | res_high_po 5.73 x 4.93 um, the loads' width and orientation | one row of RREF to RREF4 between two dummies, ends joined in turn on m2 |
+| RRCP | res_high_po 1.41 x 11.89 um | eight segments in two rows of four, ends joined in turn on m2 |
 
 The channels inside each array hold equal sets of buses, so the rows stand symmetric as well, and
 every device of a group has its centroid at the group's centre. A copy of the script that printed
-each device's mean unit position (run by hand, not part of the build) gave (47.30, 14.81) um for MN1
+each device's mean unit position (run by hand on the first drawing, commit 61fa86e, not part of the
+build) gave (47.30, 14.81) um for MN1
 and MN2, (56.68, 175.69) um for MPD and all five legs, and (63.88, 84.69) um for the four trim
 devices. MP1 and MP2 share (42.08, 50.34) um.
 
-The cell is 145.82 x 338.91 um (49,420 um2, against 41,771 um2 for lna_core), and its box runs from
-(-5.00, 0.75) to (140.82, 339.66) um in its own coordinates. The centre of the R_REF row is at
-(114.38, 9.67) um, 114.79 um from the origin and 119.38 um from the left edge with the ports.
+The cell is 159.02 x 352.99 um (56,132 um2, against 41,771 um2 for lna_core), and its box runs from
+(-5.00, 0.75) to (154.02, 353.74) um in its own coordinates. The RRCP segments added 6,712 um2 to
+the first drawing, which had RRCP in two 0.35 um halves. The centre of the R_REF row is at
+(114.38, 9.61) um, 114.78 um from the origin and 119.38 um from the left edge with the ports.
 
-`make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` passes the
-kit's DRC deck and Magic's full rules, matches 47 devices and 10 ports in LVS, extracts 5,352 fF of
-wiring, and catches the planted fault tests/faults/mirror_leg_layout.patch in LVS. Its start-up row
-on the extracted bias, with the core's leaves and wire loads, reads:
+`make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` on commit
+0d990e6 passes the kit's DRC deck and Magic's full rules, matches 54 devices and 10 ports in LVS, extracts 5,372 fF of wiring,
+and catches the planted fault tests/faults/mirror_leg_layout.patch in LVS. Its start-up row on the
+extracted bias, with the core's leaves and wire loads, reads:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Start-up (us, at most 20) | 5.60 | 6.44 | 7.06 | 4.66 | 3.87 |
+| Start-up (us, at most 20) | 5.58 | 6.54 | 7.07 | 4.60 | 3.80 |
 
 ## What the two layouts cannot show
 
@@ -309,7 +312,7 @@ A gradient of sheet resistance therefore moves R_REF against the loads by about 
 | Imbalance at ss_hot | +0.022 dB | 0.019 dB | +0.9 % |
 | Imbalance at ff_hot | -0.032 dB | 0.016 dB | -0.5 % |
 | Gain at ss_hot | -0.09 dB | 7.3 dB | none that matters |
-| Saturation margin at ss_hot | -1.9 mV | 37 mV | none that matters |
+| Saturation margin at ss_hot | -1.9 mV | 31 mV | none that matters |
 
 A gradient of 4 to 7 % per mm across the 117 um would use the NF or balance margin of one hot
 corner. The top cell should therefore bring R_REF close to the load row, and the margins above are
