@@ -626,9 +626,10 @@ rail $ref_b $ref_b_right $trunk_vss
 # R_REF: NR at the bottom of RREF, ends joined in turn on m2, VSS at the bottom of RREF4
 foreach name {RREF RREF2 RREF3 RREF4} {res_wire $name}
 foreach name {RDUML RDUMR} {res_dummy $name}
-foreach {left right end} {RREF RREF2 T RREF2 RREF3 B RREF3 RREF4 T} {
+foreach {left right end net} {RREF RREF2 T NR1 RREF2 RREF3 B NR2 RREF3 RREF4 T NR3} {
     set yk [dict get $geo($left) $end]
     rect m2 [dict get $geo($left) x2] [expr {$yk - 0.7}] [dict get $geo($right) x1] [expr {$yk + 0.7}]
+    tag $net m2 [dict get $geo($left) x2] [expr {$yk - 0.7}] [dict get $geo($right) x1] [expr {$yk + 0.7}]
 }
 res_drop RREF B NR C0b
 res_drop RREF4 B VSS C0b
@@ -671,17 +672,22 @@ foreach row $mirror_rows chan {C_o1 C_o1 C_o3 C_o3} {
 
 # replica resistors: top ends drop beside the body, the RRCP segments are joined in turn
 foreach name [concat $rrcp RRCN] {res_wire $name 0.1 1.2}
+# the joins carry the schematic's names of the chain nets, SCP1 to SCP7
+set join 0
 foreach first [lrange $rrcp 0 end-1] second [lrange $rrcp 1 end] end {B T B {} T B T} {
+    set net SCP[incr join]
     if {$first eq "RRCP4"} {
         set xc [dict get $geo($first) cx]
-        rect m2 [expr {$xc - 0.7}] [expr {[dict get $geo($first) T] - 0.7}] [expr {$xc + 0.7}] \
-            [expr {[dict get $geo($second) B] + 0.7}]
-        continue
+        set box [list [expr {$xc - 0.7}] [expr {[dict get $geo($first) T] - 0.7}] [expr {$xc + 0.7}] \
+            [expr {[dict get $geo($second) B] + 0.7}]]
+    } else {
+        set yk [dict get $geo($first) $end]
+        set xa [expr {min([dict get $geo($first) x2], [dict get $geo($second) x2])}]
+        set xb [expr {max([dict get $geo($first) x1], [dict get $geo($second) x1])}]
+        set box [list $xa [expr {$yk - 0.7}] $xb [expr {$yk + 0.7}]]
     }
-    set yk [dict get $geo($first) $end]
-    set xa [expr {min([dict get $geo($first) x2], [dict get $geo($second) x2])}]
-    set xb [expr {max([dict get $geo($first) x1], [dict get $geo($second) x1])}]
-    rect m2 $xa [expr {$yk - 0.7}] $xb [expr {$yk + 0.7}]
+    rect m2 {*}$box
+    tag $net m2 {*}$box
 }
 foreach {name end net chan} {RRCP T SCP C_o3 RRCP8 B VSS C_o4 RRCN T VSS C_o3} {
     drop $net $chan [expr {[dict get $geo($name) x2] + 0.9}] [dict get $geo($name) $end]
