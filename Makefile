@@ -90,9 +90,11 @@ sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 
 # MODEL RECORDS
 # IIP3 over the band, P1dB and IIP3 of the model at the five corners, with the transistors' IIP3 and P1dB at
-# every corner, into doc/records.md. Not part of CI.
+# every corner, into doc/records.md, then the IM3 at ff_hot with each device group of the core made
+# linear in turn (benches/im3_swap.py). Not part of CI.
 records: $(PYTHON) netlist layout model
 	$(PYTHON) benches/records.py
+	$(PYTHON) benches/im3_swap.py ff_hot MBLD --note doc/records.md
 
 # NOISE BUDGET
 # Each device's share of the noise factor at the spot frequencies of benches/noise_budget.sp, at

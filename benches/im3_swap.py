@@ -162,10 +162,35 @@ def fits(found):
     return rows
 
 
+def section(name, variants, found):
+    """The records section of one corner: IM3 per level and variant, and each variant's three-level fits."""
+    heads = " | ".join(" + ".join(groups) + " linear" if groups else "as drawn" for groups in variants)
+    lines = [f"## IM3 at {name} with the mixer loads", "",
+             f"Transistor two-tone of the extracted circuit at {name} with the mixer loads, as in the table "
+             "above, with each group of fingers of the extracted core in turn replaced by its linear equivalent "
+             f"at the operating point (`benches/im3_swap.py {name} {' '.join(','.join(groups) for groups in variants[1:])}`, "
+             f"netlists of commit {records.design()}). IM3 at 390 MHz in dBc of the 400 MHz tone:", "",
+             f"| Level (dBm) | {heads} |", "|---|" + "---|" * len(variants)]
+    for dbm in LEVELS:
+        lines.append(f"| {dbm:g} | " + " | ".join(f"{found[groups, dbm][1] - found[groups, dbm][0]:.2f}"
+                                                  for groups in variants) + " |")
+    lines += ["", "Fits over three levels, refused where a slope is more than 0.1 from 1 or 3:", ""]
+    for groups in variants:
+        lines.append(f"- {' + '.join(groups) + ' linear' if groups else 'As drawn'}:")
+        lines += [f"  - {row}" for row in fits({dbm: found[groups, dbm] for dbm in LEVELS})]
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: im3_swap.py CORNER [GROUP[,GROUP...] ...]")
-    name, variants = sys.argv[1], [tuple(word.split(",")) for word in sys.argv[2:]]
+    arguments = sys.argv[1:]
+    note = None
+    if "--note" in arguments:
+        at = arguments.index("--note")
+        note = Path(arguments[at + 1])
+        del arguments[at:at + 2]
+    if not arguments:
+        raise SystemExit("usage: im3_swap.py CORNER [GROUP[,GROUP...] ...] [--note RECORDS]")
+    name, variants = arguments[0], [tuple(word.split(",")) for word in arguments[1:]]
     for groups in variants:
         if set(groups) - set(GROUPS):
             raise SystemExit(f"im3_swap: groups are {', '.join(GROUPS)}")
@@ -176,16 +201,27 @@ def main():
     with ThreadPoolExecutor(SLOTS) as pool:
         results = list(pool.map(lambda job: tones(name, paths[job[0]], "_".join(job[0]) or "base", job[1]), jobs))
     found = {job: result for job, result in zip(jobs, results)}
+    text = section(name, variants, found)
+    print(text)
 
-    print(f"IM3 at 390 MHz in dBc of the 400 MHz tone, {name}, mixer loads, extracted")
-    print("| Level (dBm) | " + " | ".join(" + ".join(groups) + " linear" if groups else "as drawn" for groups in variants) + " |")
-    print("|---|" + "---|" * len(variants))
-    for dbm in LEVELS:
-        print(f"| {dbm:g} | " + " | ".join(f"{found[groups, dbm][1] - found[groups, dbm][0]:.2f}" for groups in variants) + " |")
-    for groups in variants:
-        print(f"\n{' + '.join(groups) + ' linear' if groups else 'As drawn'}, tone at -45 dBm {found[groups, LEVELS[0]][0]:.2f} dB(V)")
-        for row in fits({dbm: found[groups, dbm] for dbm in LEVELS}):
-            print(f"- {row}")
+    if note:
+        insert(note, name, text)
+
+
+def insert(note, name, text):
+    """Put a corner's section into the records note, in place of its earlier self or ahead of Failures."""
+    body = note.read_text()
+    heading = f"## IM3 at {name} with the mixer loads"
+    if heading in body:
+        begin = body.index(heading)
+        end = body.find("\n## ", begin + len(heading))
+        body = body[:begin] + text + ("\n" + body[end + 1:] if end >= 0 else "")
+    elif "\n## Failures" in body:
+        begin = body.index("\n## Failures")
+        body = body[:begin + 1] + text + "\n" + body[begin + 1:]
+    else:
+        body = body.rstrip("\n") + "\n\n" + text
+    note.write_text(body)
 
 
 if __name__ == "__main__":
