@@ -27,48 +27,55 @@ RF_IN --+-| cg_boost: M_CG, sink R_K, boost amplifier -- D_CG --> cascode_load: 
 
 ## Results
 
-Figures from `signoff run` on each configuration of the commit that carries this README. Every row
-of signoff/balun_lna.toml simulates lna_core from its Magic layout (capacitance extraction) with
-the bias_gm schematic, which is not drawn yet. The typical column is at tt, 1.8 V, 27 C, and the
-worst column is the worst of the five locked corners. Rows that are not yet met stand in
-`signoff/pending`.
+Figures from `signoff run` of balun_lna at commit 0d990e6, of bias_gm and lna_core at 6db30ad and of
+crossings at e3fc553. Between these commits only documents, the model, the names of two chains of
+nets in bias_gm and the records changed, and no row of the other configurations simulates those. Every row of signoff/balun_lna.toml simulates lna_core and
+bias_gm from their Magic layouts (capacitance extraction), joined by the estimated routes of
+spice/balun_lna_wires.spice until the top cell is drawn, so no block is simulated from its
+schematic. The typical column is at tt, 1.8 V, 27 C, and the worst column is the worst of the five
+locked corners. Rows that are not yet met stand in `signoff/pending`.
 
 | Row | Limit | Typical, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| Differential gain from the pin, least in band | at least 13 dB | 21.11 dB | 19.94 dB, ss_cold | 20.55 dB, ss_cold | met |
-| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.49 dB | 20.39 dB, ss_cold | (drawn only) | met |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.17 dB, ss_cold | not run | met |
-| S11, largest in band | at most -9 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | met |
-| S11, stretch | at most -10 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | met |
-| S11 with margin (project row) | at most -10.5 dB | -11.90 dB | -10.21 dB, ss_hot | -11.75 dB, ss_hot | open |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.39 dB | 5.48 dB, ss_hot | 5.26 dB, ss_hot | met |
-| NF with margin (project row) | at most 5.2 dB | 4.39 dB | 5.48 dB, ss_hot | 5.26 dB, ss_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.43 dB | 0.80 dB, ss_cold | not run | met |
-| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.31 deg, ff_hot | not run | met |
-| Imbalance without mismatch (project row) | at most 0.3 dB | 0.19 dB | 0.30 dB, ff_hot | 0.59 dB, ss_cold | met |
-| Phase error without mismatch (project row) | at most 3 deg | 1.19 deg | 2.66 deg, ff_hot | 4.59 deg, ss_cold | met |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 149 | 91, ff_hot | not run | met |
-| abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740, tt | not run | met |
+| Differential gain from the pin, least in band | at least 13 dB | 21.12 dB | 19.83 dB, ss_cold | 20.47 dB, ss_cold | met |
+| Differential gain of the drawn core (core_gain) | at least 13 dB | 21.52 dB | 20.31 dB, ss_cold | (drawn only) | met |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.29 dB, ss_cold | not run | met |
+| S11, largest in band | at most -9 dB | -11.89 dB | -10.23 dB, ss_hot | -11.79 dB, ss_hot | met |
+| S11, stretch | at most -10 dB | -11.89 dB | -10.23 dB, ss_hot | -11.79 dB, ss_hot | met |
+| S11 with margin (project row) | at most -10.5 dB | -11.89 dB | -10.23 dB, ss_hot | -11.79 dB, ss_hot | open |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.38 dB | 5.46 dB, ss_hot | 5.22 dB, ss_hot | met |
+| NF with margin (project row) | at most 5.2 dB | 4.38 dB | 5.46 dB, ss_hot | 5.22 dB, ss_hot | open |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.53 dB | 0.65 dB, ss_cold | not run | met |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.55 deg | 3.60 deg, ff_hot | not run | met |
+| Imbalance without mismatch (project row) | at most 0.3 dB | 0.21 dB | 0.28 dB, ff_hot | 0.57 dB, ss_cold | met |
+| Phase error without mismatch (project row) | at most 3 deg | 1.19 deg | 2.82 deg, ff_hot | 4.57 deg, ss_cold | met |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 139 | 80, ff_hot | 81, ff_hot | met |
+| abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740, tt | 0.659, tt | met |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972, ff_cold | not run | met |
-| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.166 V | 0.124 V, ss_cold | 0.125 V, ss_cold | met |
-| Saturation margin, 30 mismatch samples (project row) | at least 0.05 V | 0.145 V | 0.099 V, ss_cold | not run | met |
-| Spread of the RF_IN level, sigma/mean of 30 samples (project row) | at most 0.05 | 0.027 | 0.034, ss_cold | not run | met |
-| Supply power, no signal | at most 14 mW | 13.19 mW | (tt only) | not run | met |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.27 dB | 21.47 dB, ss_cold | not run | met |
-| Start-up settling | at most 20 us | 5.77 us | 7.29 us, ss_cold | not run | met |
-| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.11 dB | 0.27 dB, ss_cold | (model) | met |
-| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | -0.4 dBm | -3.8 dBm, ss_cold; no figure at ss_hot | (model) | not measured at ss_hot |
-| Model gain, least in band (project row) | at least 13 dB | 21.51 dB | 20.55 dB, ss_cold | (model) | met |
-| Model NF, largest in band (project row) | at most 5.5 dB | 4.28 dB | 5.61 dB, ss_hot | (model) | open |
-| Model S11, largest in band (project row) | at most -9 dB | -12.05 dB | -10.22 dB, ss_hot | (model) | met |
+| Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.154 V | 0.117 V, ss_cold | 0.119 V, ss_cold | met |
+| Saturation margin, 30 mismatch samples (project row) | at least 0.05 V | 0.130 V | 0.094 V, ss_cold | not run | met |
+| Spread of the RF_IN level, sigma/mean of 30 samples (project row) | at most 0.05 | 0.021 | 0.029, ss_cold | not run | met |
+| Supply power, no signal | at most 14 mW | 13.27 mW | (tt only) | not run | met |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.29 dB | 21.36 dB, ss_cold | not run | met |
+| Start-up settling | at most 20 us | 5.90 us | 7.39 us, ss_cold | not run | met |
+| Start-up of the drawn bias alone (bias_startup) | at most 20 us | 5.68 us | 7.16 us, ss_cold | (drawn only) | met |
+| Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB, ss_cold | (model) | met |
+| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | 1.46 dBm | -3.47 dBm, ff_hot | (model) | met |
+| Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | not measured | (tt only) | (model) | open |
+| Model gain, least in band (project row) | at least 13 dB | 21.52 dB | 20.43 dB, ss_cold | (model) | met |
+| Model NF, largest in band (project row) | at most 5.5 dB | 4.27 dB | 5.60 dB, ss_hot | (model) | open |
+| Model S11, largest in band (project row) | at most -9 dB | -12.02 dB | -10.24 dB, ss_hot | (model) | met |
 
-The stretch IIP3 row gates nothing. At ss_hot the model's two-tone gives IM3 slopes of 0.99 and
-4.24, so the bench refuses the intercept there, and no figure is printed for that corner.
+The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at
+-45, -40 and -35 dBm per tone and refuses a slope more than 0.1 from 1 or 3. On the drawn bias the
+transistors' IM3 slope at tt is 3.13 there and no other set of three levels is cleaner, so the row
+has no figure and stands in `signoff/pending` with the level-by-level comparison. The model against
+the transistors at the other corners is in `doc/records.md`.
 
 The model rows come from the model bench, which builds the Verilog-A model's card at each corner
 from block benches and runs the model through the same fixtures. The agreement row compares the
-model with the extracted core. The datasheet (`doc/datasheet.md`) tags every figure model, schematic
-or extracted, with the bench and corner that made it.
+model with the extracted circuit. The datasheet (`doc/datasheet.md`) tags every figure model,
+schematic or extracted, with the bench and corner that made it.
 
 The schematic column comes from `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --schematic`
 for the ac, noise, sp and margins benches at the five corners, on the same netlists with estimated
@@ -76,25 +83,30 @@ wire loads, which miss about 0.45 pF of the drawn core's wiring. The design is c
 drawn wiring, so the schematic's balance reads off-centre. The other rows were not run on the
 schematic for this commit.
 
-lna_core (signoff/lna_core.toml) is DRC clean in the kit's KLayout deck and Magic's full rules and
-LVS matched, 41,771 um2. `signoff/bias_gm.toml` holds the locked start-up row of the drawn bias,
-which is met on the schematic and stays open until bias_gm is drawn. `signoff/crossings.toml` runs the short benches at three crossings of the
-ranges (doc/crossings.md). The bias scheme is in `doc/bias.md`, the balance under mismatch in
-`doc/mismatch.md` and the per-device noise budget, before and after the last change of the core,
-in `doc/noise.md`. `make plots` draws the gain, NF and S11 of the extracted core at the five corners
-(`doc/gain_nf_s11.png`) and the balance of the mismatch samples (`doc/balance_hist.png`) from the
-last `signoff run signoff/balun_lna.toml`. A picture of the layout is in `layout/lna_core.png`.
+lna_core (signoff/lna_core.toml) and bias_gm (signoff/bias_gm.toml) are each DRC clean in the kit's
+KLayout deck and Magic's full rules and LVS matched, 41,771 um2 and 56,132 um2, and each catches its
+planted layout fault in LVS. `signoff/crossings.toml` runs the short benches at three crossings of
+the ranges (doc/crossings.md). The bias scheme, the layout of the reference and what the two layouts
+cannot show of its tracking are in `doc/bias.md`, the balance under mismatch in `doc/mismatch.md` and
+the per-device noise budget, before and after the last change of the core, in `doc/noise.md`. `make
+plots` draws the gain, NF and S11 at the five corners (`doc/gain_nf_s11.png`) and the balance of the
+mismatch samples (`doc/balance_hist.png`) from the last `signoff run signoff/balun_lna.toml`. Pictures
+of the layouts are `layout/lna_core.png` and `layout/bias_gm.png`.
+
+| lna_core | bias_gm |
+|---|---|
+| ![lna_core](layout/lna_core.png) | ![bias_gm](layout/bias_gm.png) |
 
 ## Commands
 
 ```
 make run          # netlist every cell and run every bench once at the typical corner
 make test         # what CI runs: netlists, layout, pytest, signoff run on each configuration, then signoff/pending
-make layout       # draw lna_core with layout/lna_core.tcl into build/layout
+make layout       # draw lna_core and bias_gm with layout/lna_core.tcl and layout/bias_gm.tcl into build/layout
 make sensitivity  # mismatch sensitivity table of the balance at tt, one run per device (not in CI)
 make plots        # datasheet plots in doc/ from the signoff run of balun_lna in build/signoff (not in CI)
 make model        # compile model/balun_lna.va with OpenVAF into build/model
-make records      # model IIP3 over the band and P1dB, transistor IIP3 and P1dB at every corner, into doc/records.md (not in CI)
+make records      # model IIP3 over the band and P1dB, model and transistor IIP3 and P1dB at every corner, the IM3 at ff_hot with the bleeders linear, into doc/records.md (not in CI)
 make noise-budget CORNER=ss_hot  # per-device noise budget at 400 and 864 MHz on the signoff netlists (not in CI)
 make wired BENCH=noise CORNER=ss_hot  # a bench on the schematic with the drawn core's wiring added, the estimate of a resized core (not in CI)
 ```
@@ -140,5 +152,5 @@ Changed block ports against the plan:
 | model | Verilog-A model of balun_lna, compiled by OpenVAF |
 | tests | pytest, with the decks and data the tests keep in tests/cases, and the planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
-| layout | Magic Tcl script of lna_core, its LVS wrapper and a picture of the layout |
+| layout | Magic Tcl scripts of lna_core and bias_gm, the core's LVS wrapper and pictures of the layouts |
 | doc | datasheet, bias scheme, noise budget, mismatch, crossings, model records, design review table, design failures, plots |

@@ -283,13 +283,13 @@ the first drawing, which had RRCP in two 0.35 um halves. The centre of the R_REF
 (114.38, 9.61) um, 114.78 um from the origin and 119.38 um from the left edge with the ports.
 
 `make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` on commit
-0d990e6 passes the kit's DRC deck and Magic's full rules, matches 54 devices and 10 ports in LVS, extracts 5,372 fF of wiring,
+6db30ad passes the kit's DRC deck and Magic's full rules, matches 54 devices and 10 ports in LVS, extracts 5,372 fF of wiring,
 and catches the planted fault tests/faults/mirror_leg_layout.patch in LVS. Its start-up row on the
 extracted bias, with the core's leaves and wire loads, reads:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Start-up (us, at most 20) | 5.58 | 6.54 | 7.07 | 4.60 | 3.80 |
+| Start-up (us, at most 20) | 5.68 | 6.61 | 7.16 | 4.69 | 3.98 |
 
 ## What the two layouts cannot show
 
