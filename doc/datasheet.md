@@ -9,17 +9,18 @@ reference with start-up biases every stage, so every gain goes as R_L / R_REF. E
 static pins decoded by transistors in bias_gm, and there is no clocked logic, so the IP has no RTL,
 no digital flow and no logic fault.
 
-The core (lna_core: cg_boost, cs_bleed and cascode_load) is drawn in Magic, DRC clean and LVS
-matched, 41,771 um2. bias_gm is not drawn yet, so every figure below simulates the extracted core
-(capacitance only) biased by the bias_gm schematic. Such a figure is tagged "extracted".
+The core (lna_core: cg_boost, cs_bleed and cascode_load) and the bias (bias_gm) are drawn in Magic,
+each DRC clean and LVS matched, 41,771 um2 and 56,132 um2. Every figure below simulates both blocks
+from their extractions (capacitance only), joined by estimated routes until the top cell is drawn.
+Such a figure is tagged "extracted".
 
 ## Ports
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| RF_IN | input | DC 0.28 V at tt, 0.20 V at ss_cold to 0.35 V at ff_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
-| OUT_P | output | DC 1.47 V at tt, 1.21 V at ff_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
-| OUT_N | output | DC 1.16 V at tt, 0.80 V at ff_hot | inverting RF output, as OUT_P |
+| RF_IN | input | DC 0.28 V at tt, 0.20 V at ss_cold to 0.36 V at ff_hot | single-ended RF from a 50 ohm source through an off-chip DC block (1 nF on the testbench) |
+| OUT_P | output | DC 1.47 V at tt, 1.20 V at ff_hot | non-inverting RF output, to the passive mixer through its coupling capacitor |
+| OUT_N | output | DC 1.15 V at tt, 0.77 V at ff_hot | inverting RF output, as OUT_P |
 | EN | input | CMOS, 0 or VDD | enable, active high; low turns every branch off |
 | TRIM0, TRIM1 | input | CMOS, 0 or VDD | static bias trim, binary, code 2 (TRIM1 high, TRIM0 low) nominal |
 | VDD | supply | 1.62 to 1.98 V | |
@@ -34,7 +35,7 @@ matched, 41,771 um2. bias_gm is not drawn yet, so every figure below simulates t
 | Source | 50 ohm, 1 nF off-chip DC block |
 | Load on each output | passive-mixer switch pair behind 2 pF (one switch on), 2 kohm and 50 fF to 0.6 V; the balance holds for this load only (below) |
 | Pin | ESD diodes and 0.1 pF of pad metal |
-| Trim code | 2; code 3 raises the gain at 400 MHz by 0.49 dB and code 0 lowers it by 1.11 dB at tt (model bench, extracted) |
+| Trim code | 2; code 3 raises the gain at 400 MHz by 0.45 dB and code 0 lowers it by 1.04 dB at tt (model bench, extracted) |
 
 The five corners of sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors
 high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low).
@@ -43,49 +44,56 @@ Mismatch rows take 30 fixed-seed samples at each corner.
 ## Results
 
 Every figure is from `signoff run signoff/balun_lna.toml` on the commit that carries this datasheet,
-at the bench and corner named. The source tag says what was simulated: "extracted" is the Magic
-extraction of lna_core with the bias_gm schematic, and "model" is the Verilog-A model with its card
-from the model bench at that corner.
+at the bench and corner named (commit 0d990e6; the drawn blocks alone from their own configurations
+at 6db30ad). The source tag says what was simulated: "extracted" is the Magic extraction of lna_core
+and of bias_gm, and "model" is the Verilog-A model with its card from the model bench at that corner.
 
 | Figure | Limit | Typical (tt) | Worst | Tag | Bench, corner of the worst |
 |---|---|---|---|---|---|
-| Differential gain from RF_IN, least in band | at least 13 dB | 21.11 dB | 19.94 dB | extracted | ac, ss_cold |
-| Gain distance from typical | at most 1.5 dB | 0 dB | 1.17 dB | extracted | flat, ss_cold |
-| S11, largest in band | at most -9 dB | -11.90 dB | -10.21 dB | extracted | sp, ss_hot |
-| S11, stretch | at most -10 dB | -11.90 dB | -10.21 dB | extracted | sp, ss_hot |
-| NF, largest in band, 290 K source | at most 5.5 dB | 4.39 dB | 5.48 dB | extracted | noise, ss_hot |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.43 dB | 0.80 dB | extracted | ac, ss_cold sample 1 |
-| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.31 deg | extracted | ac, ff_hot sample 30 |
-| Rollet K, 1 MHz to 10 GHz | above 1 | 149 | 91 | extracted | sp, ff_hot |
+| Differential gain from RF_IN, least in band | at least 13 dB | 21.12 dB | 19.83 dB | extracted | ac, ss_cold |
+| Gain distance from typical | at most 1.5 dB | 0 dB | 1.29 dB | extracted | flat, ss_cold |
+| S11, largest in band | at most -9 dB | -11.89 dB | -10.23 dB | extracted | sp, ss_hot |
+| S11, stretch | at most -10 dB | -11.89 dB | -10.23 dB | extracted | sp, ss_hot |
+| NF, largest in band, 290 K source | at most 5.5 dB | 4.38 dB | 5.46 dB | extracted | noise, ss_hot |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.53 dB | 0.65 dB | extracted | ac, ss_cold sample 12 |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.55 deg | 3.60 deg | extracted | ac, ff_hot sample 22 |
+| Rollet K, 1 MHz to 10 GHz | above 1 | 139 | 80 | extracted | sp, ff_hot |
 | abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740 | extracted | sp, tt |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972 | extracted | loop, ff_cold |
-| Supply power, no signal | at most 14 mW | 13.19 mW | (tt only) | extracted | tran, tt |
-| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.27 dB | 21.47 dB | extracted | tran, ss_cold |
-| Start-up settling | at most 20 us | 5.77 us | 7.29 us | extracted | startup, ss_cold |
-| Supply current with EN low | at most 50 uA | 0.0002 uA | 0.21 uA | extracted | startup, ff_hot |
-| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.11 dB | 0.27 dB | model and extracted | model, ss_cold |
-| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | -0.4 dBm | -3.8 dBm; not measured at ss_hot | model | model, ss_cold |
-| Model gain, least in band | at least 13 dB | 21.51 dB | 20.55 dB | model | model, ss_cold |
-| Model NF, largest in band | at most 5.5 dB | 4.28 dB | 5.61 dB, not met | model | model, ss_hot |
-| Model S11, largest in band | at most -9 dB | -12.05 dB | -10.22 dB | model | model, ss_hot |
-| Gain of the drawn core alone | at least 13 dB | 21.49 dB | 20.39 dB | extracted | core (signoff/lna_core.toml), ss_cold |
+| Supply power, no signal | at most 14 mW | 13.27 mW | (tt only) | extracted | tran, tt |
+| Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.29 dB | 21.36 dB | extracted | tran, ss_cold |
+| Start-up settling | at most 20 us | 5.90 us | 7.39 us | extracted | startup, ss_cold |
+| Supply current with EN low | at most 50 uA | 0.005 uA | 0.19 uA | extracted | startup, ff_hot |
+| Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB | model and extracted | model, ss_cold |
+| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | +1.5 dBm | -3.5 dBm | model | model, ff_hot |
+| Model IIP3 against the transistors', mixer loads, at tt | at most 1 dB | not measured | (tt only) | model and extracted | iip3_agree, tt |
+| Model gain, least in band | at least 13 dB | 21.52 dB | 20.43 dB | model | model, ss_cold |
+| Model NF, largest in band | at most 5.5 dB | 4.27 dB | 5.60 dB, not met | model | model, ss_hot |
+| Model S11, largest in band | at most -9 dB | -12.02 dB | -10.24 dB | model | model, ss_hot |
+| Gain of the drawn core alone | at least 13 dB | 21.52 dB | 20.31 dB | extracted core, bias schematic | core (signoff/lna_core.toml), ss_cold |
+| Start-up of the drawn bias alone | at most 20 us | 5.68 us | 7.16 us | extracted bias, core schematic | startup (signoff/bias_gm.toml), ss_cold |
 
-The project's own budgets are met: the imbalance without mismatch reads 0.30 dB at ff_hot against
-0.3 dB and the phase error 2.66 deg at ff_hot against 3 deg (ac bench), the least saturation margin
-is 0.124 V at ss_cold against 0.1 V and 0.099 V over 30 mismatch samples against 0.05 V, and the
-spread of the RF_IN level over 30 samples is 3.4 % at ss_cold against 5 % (margins bench). The
-project's aims with margin are not: NF 5.48 dB against 5.2 dB and S11 -10.21 dB against -10.5 dB.
+The project's own budgets are met: the imbalance without mismatch reads 0.28 dB at ff_hot against
+0.3 dB and the phase error 2.82 deg at ff_hot against 3 deg (ac bench), the least saturation margin
+is 0.117 V at ss_cold against 0.1 V and 0.094 V over 30 mismatch samples against 0.05 V, and the
+spread of the RF_IN level over 30 samples is 2.9 % at ss_cold against 5 % (margins bench). The
+project's aims with margin are not: NF 5.46 dB against 5.2 dB and S11 -10.23 dB against -10.5 dB.
 
-NF is met at every corner, by 0.02 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
-(doc/noise.md) gives M_CS 0.79 of F, M_B 0.42, the residue of M_CG 0.41, the loads 0.37 and R_K
-0.13, with F - 1 = 2.53. The model reads 0.13 dB more there, so its NF row stands in
-signoff/pending.
+NF is met at every corner, by 0.04 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
+(`make noise-budget CORNER=ss_hot`, extracted core and bias) gives M_CS 0.79 of F, M_B 0.41, the
+residue of M_CG 0.41, the loads 0.37 and R_K 0.13, with F - 1 = 2.52. The model reads 0.14 dB more
+there, so its NF row stands in signoff/pending.
+
+The balance and NF at the hot corners depend on R_REF against the loads, which lie in different
+cells. doc/bias.md gives the sensitivities and the placement that the estimated routes assume: a
+gradient of 4 to 7 % per mm of sheet resistance across the 117 um between them would take the
+margin of one of these rows.
 
 The loads are units of one width and different lengths (R_LP 1.27 times R_LN in length, 1.22 in
 resistance with the heads), so the balance holds for the mixer load above only. With the outputs
-unloaded the imbalance reads 0.67 dB at ss_hot and 1.04 dB at the ff_cold_highres crossing, against
-0.30 and 0.50 dB with the mixer load (ac decks with the fixture changed, outside CI). The stretch
-IIP3 row has no figure at ss_hot, where the model's IM3 slope is 4.24 and the bench refuses the fit.
+unloaded the imbalance read 0.67 dB at ss_hot and 1.04 dB at the ff_cold_highres crossing, against
+0.30 and 0.50 dB with the mixer load (ac decks with the fixture changed, outside CI, on the design
+before the bias was drawn).
 
 ### Supply power
 
@@ -96,14 +104,17 @@ IIP3 row has no figure at ss_hot, where the model's IM3 slope is 4.24 and the be
 | Matched reference and trim mirror output (four times its current) | +0.2 mW |
 | Core current that the longer reference pair adds at tt against the pair at the core's L | +0.3 mW |
 | R_REF units shortened for NF at ss_hot | +0.19 mW |
-| Total, tran bench after start-up | 13.19 mW |
+| Total at commit cd58b7e, tran bench after start-up | 13.19 mW |
+| Drawn bias: R_REF in the loads' units at 4.93 um, RRCP segments, PMOS fingers as drawn | +0.08 mW |
+| Total, tran bench after start-up | 13.27 mW |
 
-The total and the first row are the tran bench of the signoff runs of this commit and of the design
-before. The core change is the tran bench on its schematic estimate at tt (doc/noise.md), the
-reference is its added branch currents at 1.8 V, the R_REF step is the supply current of the ac
-bench before and after it, and the tracking row is what remains. The power row is judged at nominal only. The worst of the 30 mismatch samples at tt draws 7.75 mA,
-13.94 mW (supply current of the ac bench in the same signoff run), just inside the 14 mW limit, so
-the power has no room left for mismatch.
+The totals are the tran bench of the signoff runs of commit cd58b7e and of commit 0d990e6, and the
+first row that of the design before both. The core change is the tran bench on its schematic
+estimate at tt (doc/noise.md), the reference is its added branch currents at 1.8 V, the R_REF step
+is the supply current of the ac bench before and after it, and the tracking row is what remains.
+The power row is judged at nominal only. The worst of the 30 mismatch samples at tt draws 7.63 mA,
+13.74 mW (supply current of the ac bench in the same signoff run), inside the 14 mW limit by little,
+so the power has almost no room left for mismatch.
 
 ## Behavioural model
 
@@ -166,7 +177,7 @@ transient floor would otherwise sit above the IM3 of the lower levels (doc/failu
 The model's IIP3 comes mostly from its second-order terms. The second-order current of the input,
 flowing into the source, puts the difference and sum frequencies on the pin, and the paths' own
 second-order terms mix them back onto 390 and 420 MHz. `make records` (not part of CI) repeats the
-two-tone test on the transistors at every corner, the extracted core with the bias_gm schematic
+two-tone test on the transistors at every corner, the extracted core and bias
 driven as the model is, with the mixer loads and with open outputs, and adds a one-tone
 compression sweep of both (doc/records.md).
 
@@ -221,7 +232,8 @@ doc/plots.py draws the plots from the same `signoff run` (`make plots`):
 - doc/gain_nf_s11.png: gain, NF and S11 over frequency at the five corners, extracted core;
 - doc/balance_hist.png: imbalance and phase error of the 30 mismatch samples at each corner,
   extracted core;
-- layout/lna_core.png: the drawn core (`make layout/lna_core.png`).
+- layout/lna_core.png and layout/bias_gm.png: the drawn core and bias (`make layout/lna_core.png
+  layout/bias_gm.png`).
 
 ![Gain, NF and S11 at the five corners](gain_nf_s11.png)
 
@@ -241,16 +253,17 @@ doc/plots.py draws the plots from the same `signoff run` (`make plots`):
 | Per-device noise budget at 400 and 864 MHz | `make noise-budget CORNER=CORNER` (not in CI; doc/noise.md) |
 | Capacitance at RF_IN and at X, part by part | `signoff sim signoff/balun_lna.toml node_cap --corner CORNER --samples 0` (not in CI; doc/noise.md) |
 | A bench on a resized schematic with the drawn wiring | `make wired BENCH=BENCH CORNER=CORNER` (not in CI; doc/noise.md) |
-| Start-up row of the bias on its own | `signoff run signoff/bias_gm.toml` |
+| DRC, LVS, the start-up row and the layout fault of the drawn bias | `signoff run signoff/bias_gm.toml` |
 | Mismatch sensitivity per device | `make sensitivity` (doc/mismatch.md) |
 | Plots | `make plots` |
 
-Two circuit faults and one layout fault are planted in CI. A VCAS_P replica resistor drawn short
-(tests/faults/cascode_bias_short.patch) is caught by the saturation row. Bleeders sized for N = 4
+Two circuit faults and two layout faults are planted in CI. VCAS_P replica resistor segments drawn
+short (tests/faults/cascode_bias_short.patch) are caught by the saturation row. Bleeders sized for N = 4
 in the cs_bleed schematic (tests/faults/bleed_ratio_model.patch) are caught by the model's agreement
-row. In the signoff run of this datasheet they move the model's gain 0.63 to 0.98 dB from the
+row. In the signoff run of this datasheet they move the model's gain 0.63 to 1.02 dB from the
 drawn core's at every corner. A cascode drawn
-at L = 0.15 um (tests/faults/cascode_length_layout.patch) is caught by LVS.
+at L = 0.15 um (tests/faults/cascode_length_layout.patch) and a mirror unit of the IB_CS leg drawn
+into the VCAS_N leg (tests/faults/mirror_leg_layout.patch) are caught by LVS.
 
 ## Changes from the published 2.8 V form
 
@@ -286,55 +299,54 @@ L = 1 um for matching (doc/bias.md, doc/failures.md).
 
 ### Headroom at 1.62 V
 
-The figures below are from the margins bench of signoff/balun_lna.toml at each corner, run with
-`signoff sim signoff/balun_lna.toml margins --corner CORNER --samples 0`. In these runs lna_core is
-its Magic extraction and bias_gm is the schematic. RF_IN, D_CG, X and the margins are printed by the
-bench. OUT_P, OUT_N, VCAS_P, VCAS_N and the supply current come from the deck that the bench leaves,
-rerun with signoff's ngspice settings and those signals printed at the end of the same 8 us transient. The rerun reads the same
-RF_IN, D_CG and X as the bench. The three 1.62 V corners are ss_cold (-40 C, high
-resistors), ss_hot (125 C, high resistors) and ff_hot (125 C, low resistors), and tt is given for
-reference.
+The figures below are from the margins bench of the signoff run of balun_lna at commit 0d990e6, on
+the extracted core and the extracted bias. RF_IN, D_CG, X and the margins are printed by the bench.
+OUT_P, OUT_N, VCAS_P and VCAS_N come from the deck that the bench leaves, rerun by hand with
+signoff's ngspice settings and those signals printed at the end of the same 8 us transient, and the
+supply current is that of the ac bench in the same run. The three 1.62 V corners are ss_cold
+(-40 C, high resistors), ss_hot (125 C, high resistors) and ff_hot (125 C, low resistors), and tt is
+given for reference.
 
 | Level | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| RF_IN | 0.278 V | 0.202 V | 0.333 V | 0.350 V |
-| D_CG | 0.552 V | 0.396 V | 0.610 V | 0.681 V |
-| X | 0.279 V | 0.222 V | 0.303 V | 0.309 V |
-| OUT_P | 1.475 V | 1.384 V | 1.231 V | 1.212 V |
-| OUT_N | 1.156 V | 1.179 V | 0.814 V | 0.796 V |
-| VCAS_P | 1.218 V | 1.122 V | 1.314 V | 1.293 V |
-| VCAS_N | 1.153 V | 1.067 V | 1.238 V | 1.243 V |
-| Supply current | 7.32 mA | 4.62 mA | 7.56 mA | 10.34 mA |
+| RF_IN | 0.280 V | 0.200 V | 0.335 V | 0.358 V |
+| D_CG | 0.535 V | 0.386 V | 0.604 V | 0.655 V |
+| X | 0.278 V | 0.219 V | 0.302 V | 0.310 V |
+| OUT_P | 1.473 V | 1.388 V | 1.228 V | 1.202 V |
+| OUT_N | 1.152 V | 1.186 V | 0.807 V | 0.774 V |
+| VCAS_P | 1.198 V | 1.110 V | 1.307 V | 1.265 V |
+| VCAS_N | 1.152 V | 1.061 V | 1.239 V | 1.253 V |
+| Supply current | 7.37 mA | 4.56 mA | 7.63 mA | 10.62 mA |
 
 The margins below are the least over the fingers of each device, grouped by their nets in the
 extraction.
 
 | Margin above saturation (V_DS - V_DSAT) | tt, 1.8 V | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| M_CG | 0.173 V | 0.124 V | 0.140 V | 0.183 V |
-| MA | 0.823 V | 0.924 V | 0.483 V | 0.379 V |
-| M_CS | 0.166 V | 0.148 V | 0.148 V | 0.134 V |
-| MB and each M_BLD | 0.675 V | 0.826 V | 0.221 V | 0.175 V |
-| M_AMP | 0.279 V | 0.194 V | 0.253 V | 0.338 V |
-| VCAS_P source leg (bias_gm) | 0.485 V | 0.426 V | 0.188 V | 0.196 V |
-| VCAS_N source leg (bias_gm) | 0.549 V | 0.481 V | 0.264 V | 0.245 V |
-| IB_CG leg (bias_gm) | 0.732 V | 0.624 V | 0.480 V | 0.481 V |
-| Least, sat_margin_v | 0.166 V | 0.124 V | 0.140 V | 0.134 V |
+| M_CG | 0.154 V | 0.117 V | 0.131 V | 0.147 V |
+| MA | 0.839 V | 0.937 V | 0.486 V | 0.395 V |
+| M_CS | 0.164 V | 0.144 V | 0.146 V | 0.133 V |
+| MB and each M_BLD | 0.672 V | 0.837 V | 0.215 V | 0.148 V |
+| M_AMP | 0.278 V | 0.190 V | 0.252 V | 0.340 V |
+| VCAS_P source leg (bias_gm) | 0.504 V | 0.438 V | 0.195 V | 0.223 V |
+| VCAS_N source leg (bias_gm) | 0.550 V | 0.488 V | 0.263 V | 0.234 V |
+| IB_CG leg (bias_gm) | 0.729 V | 0.627 V | 0.476 V | 0.468 V |
+| Least, sat_margin_v | 0.154 V | 0.117 V | 0.131 V | 0.133 V |
 
 In the CG stack the limit is at the bottom.
 
-- R_K places RF_IN at 0.20 to 0.35 V, and the VCAS_P replica places D_CG 0.19 to 0.33 V above it.
-  M_CG has the least margin at ss_cold, 0.124 V.
-- Above D_CG there is room. MA keeps at least 0.38 V.
+- R_K places RF_IN at 0.20 to 0.36 V, and the VCAS_P replica places D_CG 0.19 to 0.30 V above it.
+  M_CG has the least margin at ss_cold, 0.117 V.
+- Above D_CG there is room. MA keeps at least 0.39 V.
 - D_CG is not raised into that room, because VCAS_P sits a V_GS of MA above it, and the PMOS leg
-  that sources VCAS_P is down to 0.188 V at ss_hot. MA is 100 um wide to keep that V_GS small at
+  that sources VCAS_P is down to 0.195 V at ss_hot. MA is 100 um wide to keep that V_GS small at
   125 C.
 
 The CS stack is the one that fills the supply.
 
-- The VCAS_N replica holds X at 0.22 to 0.31 V, and M_CS keeps at least 0.134 V.
-- The constant-gm currents rise when hot, and R_LN drops about 0.82 V of the 1.62 V at ff_hot,
-  which leaves MB with 0.175 V. R_LN is the longest unit that keeps MB 0.1 V in saturation at the
+- The VCAS_N replica holds X at 0.22 to 0.31 V, and M_CS keeps at least 0.133 V.
+- The constant-gm currents rise when hot, and R_LN drops about 0.85 V of the 1.62 V at ff_hot,
+  which leaves MB with 0.148 V. R_LN is the longest unit that keeps MB 0.1 V in saturation at the
   ss_hot_lowres crossing, because the drain voltage of MB sets its noise (doc/noise.md).
 - Each M_BLD with its R_BLD unit is a copy of the MB and R_LN branch, so the bleed node sits at the
   OUT_N level and M_BLD has the margin of MB. The split holds only while M_B and the bleeders share
@@ -350,7 +362,7 @@ The CS stack is the one that fills the supply.
 - The two outputs do not carry the same DC current, unlike the published form. R_LP carries the CG
   current, which is a I_L / (1 + A + gmb/gm) for balance (a is the coupling ratio of C_C), and
   G_M sits under 1/Rs, so that the source is loaded less, and R_LP is longer than R_LN so that
-  G_M R_LP equals G_CS R_LN. OUT_P sits 0.21 to 0.42 V above OUT_N. The balance therefore holds for
+  G_M R_LP equals G_CS R_LN. OUT_P sits 0.20 to 0.43 V above OUT_N. The balance therefore holds for
   the mixer load of the operating conditions only (Results).
 
 ### Added bias
@@ -359,8 +371,10 @@ The published form shows no bias circuit. bias_gm and the replicas in the core w
 every gain goes as R_L / R_REF and tracks over the corners.
 
 - A beta-multiplier constant-gm reference, MN1 (32/1 um) and MN2 (128/1 um, K = 4) in lvt, with
-  R_REF as four parallel res_high_po units (1 x 16.5 um) and 80/4 um PMOS mirrors. I_REF is 44 uA
-  at tt, and its spread over 30 mismatch samples is 2.1 to 3.4 % (doc/bias.md).
+  R_REF as four series res_high_po units of the loads' width and orientation (5.73 x 4.93 um) and
+  80/4 um PMOS mirrors. I_REF is 45 uA at tt, and the spread of the RF_IN level over 30 mismatch
+  samples is 1.7 to 2.9 % (doc/bias.md). The reference pair is common-centroid, and the mirror and
+  trim legs are interdigitated with their references (layout/bias_gm.tcl).
 - A trim mirror on TRIM[1:0] in binary steps of about 7 %, with code 2 nominal. Its 40/1 um PMOS
   legs, mirrored from four units, feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and
   VCAS_P (2). The legs are wide
@@ -368,8 +382,8 @@ every gain goes as R_L / R_REF and tracks over the corners.
 - Replicas in the core at the density of their devices. MREP (47/0.22 um, M_CS / 11.7) is split on
   both sides of M_CS, MCGR (20/0.25 um) sits over RKR so that its source is at the RF_IN level, and
   MAMPR (20/0.25 um) sits over RSR.
-- Cascode bias lines. VCAS_P comes from MRCP (5.7/0.15 um, at the MA density) over a 0.35 x 24.3 um
-  res_high_po, and VCAS_N from MRCN (2/0.25 um, at the MB density) over a 0.69 x 5 um res_high_po.
+- Cascode bias lines. VCAS_P comes from MRCP (5.7/0.15 um, at the MA density) over eight
+  1.41 x 11.89 um res_high_po segments, which track R_REF within 0.6 % over the corners, and VCAS_N from MRCN (2/0.25 um, at the MB density) over a 0.69 x 5 um res_high_po.
   IB_CG, IB_AMP, VCAS_P and VCAS_N are each decoupled by three 30 x 30 um MIM units.
 - Start-up and enable. While EN is low, VBP and VBT are pulled to VDD, VBN, IB_CG, IB_AMP, VCAS_P
   and VCAS_N to VSS, and the start-up node SU is held low. When EN rises, MSI (0.42/4 um PMOS)
