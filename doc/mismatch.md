@@ -34,22 +34,23 @@ for 1.2 mW more, so it was not kept.
 
 ## Thirty samples on the extracted core
 
-From `signoff run signoff/balun_lna.toml` (extracted lna_core, bias_gm schematic), on the core of its
-second change with the matched reference (doc/bias.md, doc/noise.md):
+From `signoff run signoff/balun_lna.toml` at commit 0d990e6 (extracted lna_core and bias_gm), on the
+core of its second change with the drawn reference (doc/bias.md, doc/noise.md). Every drawn unit of
+the reference and the mirrors takes its own mismatch draw:
 
 | Corner | Imbalance without mismatch | Imbalance mean, sd, worst | Phase without mismatch | Phase mean, sd, worst |
 |---|---|---|---|---|
-| tt | 0.19 dB | 0.22, 0.08, 0.43 dB | 1.19 deg | 1.14, 0.18, 1.63 deg |
-| ss_hot | 0.28 dB | 0.26, 0.07, 0.43 dB | 1.58 deg | 1.52, 0.28, 2.16 deg |
-| ss_cold | 0.29 dB | 0.42, 0.12, 0.80 dB | 0.77 deg | 0.78, 0.17, 1.33 deg |
-| ff_cold | 0.11 dB | 0.20, 0.09, 0.45 dB | 1.61 deg | 1.55, 0.16, 1.99 deg |
-| ff_hot | 0.30 dB | 0.32, 0.10, 0.66 dB | 2.66 deg | 2.62, 0.27, 3.31 deg |
+| tt | 0.21 dB | 0.27, 0.10, 0.53 dB | 1.19 deg | 1.17, 0.20, 1.55 deg |
+| ss_hot | 0.28 dB | 0.29, 0.08, 0.45 dB | 1.60 deg | 1.57, 0.29, 2.39 deg |
+| ss_cold | 0.27 dB | 0.39, 0.12, 0.65 dB | 0.78 deg | 0.82, 0.20, 1.26 deg |
+| ff_cold | 0.09 dB | 0.18, 0.09, 0.38 dB | 1.62 deg | 1.57, 0.18, 1.93 deg |
+| ff_hot | 0.28 dB | 0.28, 0.10, 0.52 dB | 2.82 deg | 2.80, 0.29, 3.60 deg |
 
 Both locked rows are met at every corner, and so are the project budgets of 0.3 dB and 3 degrees
-without mismatch, by less than 0.01 dB at ff_hot. The sensitivity table above is from the design at
-0.25 um before the reference and the core changed, and `make sensitivity` was not rerun.
+without mismatch, by 0.016 dB and 0.18 degree at ff_hot. The sensitivity table above is from the
+design at 0.25 um before the reference and the core changed, and `make sensitivity` was not rerun.
 
 The bias spread no longer drives the balance. Before the matched reference, sample 1 drew about
 28 % more reference current at every corner, and at the ss_hot_lowres crossing it took M_B and the
 bleeders out of saturation (1.03 dB). signoff/crossings.toml now holds the imbalance under mismatch
-at the three crossings, 0.97 dB at worst (ff_cold_highres, doc/crossings.md).
+at the three crossings, 0.81 dB at worst (ff_cold_highres, doc/crossings.md).

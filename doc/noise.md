@@ -678,3 +678,29 @@ mismatch has a slope of 0.15 to 0.4 dB across the band, largest at ss_cold and f
 cause was not traced in this change. The 5.2 dB aim of the
 project stays open with the two layout measures above as the next step.
 
+## Drawn bias
+
+With bias_gm drawn, R_REF in the loads' units and RRCP in 1.41 um segments, the currents were
+centred once more on the extraction of both blocks (doc/bias.md, doc/failures.md). R_REF units of
+4.93 um give 2.4 % more current than the 5.05 um units that matched the former R_REF at tt, and
+0.08 mW more at tt (13.27 mW). Figures from `signoff run signoff/balun_lna.toml` at commit 0d990e6,
+extracted core and bias:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---:|---:|---:|---:|---:|
+| NF (dB) | 4.38 | 5.46 | 3.95 | 3.48 | 5.11 |
+| S11 (dB) | -11.89 | -10.23 | -10.50 | -12.60 | -11.78 |
+| gain (dB) | 21.12 | 20.28 | 19.83 | 21.82 | 20.86 |
+| imbalance without mismatch (dB) | 0.21 | 0.28 | 0.27 | 0.09 | 0.28 |
+| phase error without mismatch (deg) | 1.19 | 1.60 | 0.78 | 1.62 | 2.82 |
+| imbalance, worst of 30 samples (dB) | 0.53 | 0.45 | 0.65 | 0.38 | 0.52 |
+| phase error, worst of 30 samples (deg) | 1.55 | 2.39 | 1.26 | 1.93 | 3.60 |
+| saturation margin (V) | 0.154 | 0.131 | 0.117 | 0.176 | 0.133 |
+| saturation margin, least of 30 samples (V) | 0.130 | 0.107 | 0.094 | 0.155 | 0.109 |
+
+NF is met at every corner, by 0.04 dB at ss_hot. At ss_hot and 864 MHz (`make noise-budget
+CORNER=ss_hot` on commit 6db30ad, extracted core and bias) the contributors above 5 % of F - 1 are
+M_CS 0.79, M_B 0.41, M_CG 0.41, R_LP 0.23, R_LN 0.14 and R_K 0.13, F - 1 = 2.52, the same parts as
+before. The devices of bias_gm are among the smaller contributors, which together make 0.2 % of
+F - 1. The 5.2 dB aim stays open.
+
