@@ -14,7 +14,7 @@ SLOPE_TOLERANCE = 0.1  # both slopes, model and transistors
 
 
 def transistor_circuit():
-    """The extracted lna_core and bias_gm schematic in balun_lna, with the mixer loads.
+    """The extracted lna_core and bias_gm in balun_lna, with the mixer loads.
 
     The signoff netlist comes ahead of balun_lna.spice, so that ngspice ignores the schematic
     lna_core there as a redefinition.

@@ -112,7 +112,7 @@ def loaded_iip3(folder, circuit):
 # TRANSISTOR RUNS
 
 def transistor_circuit(name, loaded=True):
-    """The extracted lna_core and bias_gm schematic that signoff prepared for the model bench at one corner.
+    """The extracted lna_core and bias_gm that signoff prepared for the model bench at one corner.
 
     cells.spice must come ahead of balun_lna.spice, whose schematic lna_core ngspice then ignores as a
     redefinition. Loaded, each output carries the mixer load of the product's benches.
@@ -384,9 +384,9 @@ def note(results, check, minutes):
     return f"""# Linearity records of the model
 
 The Verilog-A model of balun_lna (model/balun_lna.va) is fitted at each corner by the model bench,
-to the extracted lna_core with the bias_gm schematic. We record its linearity here over the band and
+to the extracted lna_core and bias_gm. We record its linearity here over the band and
 the five corners, and check it against the transistors at 400 MHz. Figures of the model are tagged
-model, and those of the transistors extracted (extracted lna_core with the bias_gm schematic).
+model, and those of the transistors extracted (extracted lna_core and bias_gm).
 
 The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
 card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
