@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ("cg_boost", "cs_bleed", "cascode_load")  # the leaves that lna_core holds
 PATH = {"cg_boost": "xlna.x1.xcore.xcg", "cs_bleed": "xlna.x1.xcore.xcs", "cascode_load": "xlna.x1.xcore.xcas",
         "lna_core": "xlna.x1.xcore", "bias_gm": "xlna.x1.xbias"}  # instance paths in the bench decks
+TIMEOUT = 600  # seconds for one ngspice run; the scripts outside CI may set a longer one
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open",
                    re.I | re.M)
 
@@ -42,7 +43,7 @@ def simulate(name, text, folder):
     """Run one deck in folder and return its log; any ngspice error ends the bench with a failure."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"* {name}\n{text}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):

@@ -7,12 +7,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as bench  # noqa: E402
 import records  # noqa: E402
+import bench_deck  # noqa: E402
 from bench_deck import simulate  # noqa: E402
 from balunlna import model  # noqa: E402
 from balunlna.spicedata import DataError  # noqa: E402
 
 LEVELS = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0)
 SLOTS = 2
+bench_deck.TIMEOUT = 3600            # the swapped decks run slower than the bench decks
 TOLERANCE = 0.1                            # both fitted slopes, as in the records
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 GROUPS = {  # drain, gate and source in the extracted lna_core
