@@ -180,11 +180,13 @@ def input_block(folder, cell, levels):
     sink_top, = spot(folder / f"{cell}_short.txt", ("sink",), TOP)
     z_open, i_rev = spot(folder / f"{cell}_open.txt", (f"v({node})", "i_rev"), SPOT)
     z_open_top, = spot(folder / f"{cell}_open.txt", (f"v({node})",), TOP)
-    low, y_low = spot(folder / f"{cell}_short.txt", ("sink", "y_in"), 40e6)
-    (g1, g2, g3), (k1, k2, k3), swing = transfer_curve(folder, cell, levels)
-    scale, scale_in = abs(low) / abs(g1), y_low.real / k1 if k1 else 0.0
-    return {"g2": g2 * scale ** 2, "g3": g3 * scale ** 3, "k2": k2 * scale_in ** 2, "k3": k3 * scale_in ** 3,
-            "swing": {term: value * scale ** term[0] for term, value in swing.items()},
+    low, = spot(folder / f"{cell}_short.txt", ("sink",), 40e6)
+    first, surface, (k2, k3, k_uw) = transfer_curve(folder, cell, levels)
+
+    # The input terms are the CG device's own current, so they scale as its drain current does.
+    scale = abs(low) / abs(first)
+    return {"surface": surface, "rf_ratio": abs(low) / abs(surface[1, 0]),
+            "k2": k2 * scale ** 2, "k3": k3 * scale ** 3, "k_uw": k_uw * scale,
             "i_sink": printed(log, "i_sink"), "y_in": y_in, "sink": sink, "sink_top": sink_top,
             "y_out": 1 / z_open, "y_rev": i_rev / z_open, "y_out_top": 1 / z_open_top, "s_out": printed(log, "s_out"),
             "s_in": printed(log, "s_in")}
@@ -202,17 +204,18 @@ def surface_table(path, names):
 
 
 def transfer_curve(folder, cell, levels):
-    """Taylor coefficients of the sink and input currents, and the output swing terms, from DC sweeps of the input.
+    """Held-output slope, output surface and input curvature of one input block, from DC sweeps of the input.
 
     At DC the coupling capacitors are open, so the swept input is added to each coupled gate's bias
     line as well: the M_CS gate line for cs_bleed, and for cg_boost the amplifier's gate line and,
     through a VCVS, the change of AMP on the M_CG gate line.
 
     Two copies of the block are swept in one deck. The first has its output held, and gives the
-    slopes that the drive is scaled by. The second drives cascode_load, whose own output is swept as
+    slope that the drive is scaled by. The second drives cascode_load, whose own output is swept as
     well, and gives every curvature as the surface of the current sunk at that output. A held drain
     hides most of the third order: X swings about twice the input, and the outputs move each
-    cascode's drain.
+    cascode's drain. For cg_boost the current at RF_IN gives the input's second- and third-order
+    terms and its term in the input and the OUT_P swing.
     """
     if cell == "cg_boost":
         copy = ("vrf{tag} rf_in{tag} rf_line{tag} dc {rf_in}\nerf{tag} rf_line{tag} 0 sweep 0 1\n"
@@ -232,26 +235,23 @@ def transfer_curve(folder, cell, levels):
     deck = (leaves() + "vdd vdd 0 {vdd}\nvsweep sweep 0 0\n" + circuit
             + ".options reltol=1e-7 vntol=1e-10 abstol=1e-15\n"
             + control(f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 40}", "let sink = -i(vhold)",
-                      "let source = -i(vrf)", WRITE + f"wrdata {cell}_dc.txt sink source",
+                      WRITE + f"wrdata {cell}_dc.txt sink",
                       f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_V / 20} v{out} {level - SWING_V} {level + SWING_V} "
                       f"{SWING_V / 10}", f"let path = -i(v{out})", "let source_load = -i(vrf_load)",
                       f"let swing = v({out}) - {level}", "let input = v(sweep)",
                       f"wrdata {cell}_surface.txt path source_load input swing"))
     simulate(f"{cell}_dc", corner_header() + deck, folder)
-    sweep, sink, source = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink", "source"], complex_values=False)
+    sweep, sink = spicedata.load(folder / f"{cell}_dc.txt", "v-sweep", ["sink"], complex_values=False)
     _, path, source_load, sweep_load, swing = surface_table(folder / f"{cell}_surface.txt",
                                                             ("path", "source_load", "input", "swing"))
     first = model.taylor_coefficients(sweep, sink)[0]
     surface = model.surface_coefficients(sweep_load, swing, path)
-    sink_curve = [first * surface[order, 0] / surface[1, 0] for order in (1, 2, 3)]
-    swing_terms = {term: abs(first / surface[1, 0]) * surface[term] for term in SWING_TERMS}
 
     # The M_CS gate moves alone in the cs_bleed sweep, so only cg_boost has an input curve.
     if cell != "cg_boost":
-        return sink_curve, (0.0, 0.0, 0.0), swing_terms
+        return first, surface, (0.0, 0.0, 0.0)
     input_surface = model.surface_coefficients(sweep_load, swing, source_load)
-    first_input = model.taylor_coefficients(sweep, source)[0]
-    return sink_curve, (first_input, input_surface[2, 0], input_surface[3, 0]), swing_terms
+    return first, surface, (input_surface[2, 0], input_surface[3, 0], input_surface[1, 1])
 
 
 def cascode_block(folder, levels, cg, cs):
@@ -309,6 +309,9 @@ def parameters(levels, cg, cs, cascode):
     cs_top = path(cs, cascode["y_b_top"], cascode["h_n_top"], cascode["z_n_top"], "_top")
     tau_cg, tau_cs = model.lag_seconds(-cg_top, TOP), model.lag_seconds(cs_top, TOP)
     scale_cg, scale_cs = abs(cg_spot / cg["sink"]), abs(cs_spot / cs["sink"])
+
+    # The surface is read at the DC input that sinks as much at the output as the RF input does.
+    ratio_cg, ratio_cs = cg["rf_ratio"] * scale_cg, cs["rf_ratio"] * scale_cs
     omega = 2 * math.pi * SPOT
     y_in = sum(block["y_in"] - block["y_rev"] * block["sink"] / (block["y_out"] + load)
                for block, load in ((cg, cascode["y_a"]), (cs, cascode["y_b"])))
@@ -318,19 +321,20 @@ def parameters(levels, cg, cs, cascode):
     return {
         "V_IN": levels["rf_in"], "G_M": y_in.real, "C_IN": y_in.imag / omega, "S_IN": cg["s_in"] + cs["s_in"],
         "G2_IN": cg["k2"], "G3_IN": cg["k3"],
-        "G_CG": model.lagged_gain(cg_spot, tau_cg, SPOT), "G2_CG": -cg["g2"] * scale_cg,
-        "G3_CG": -cg["g3"] * scale_cg, "TAU_CG": tau_cg,
+        "G_CG": model.lagged_gain(cg_spot, tau_cg, SPOT), "G2_CG": -cg["surface"][2, 0] * ratio_cg ** 2,
+        "G3_CG": -cg["surface"][3, 0] * ratio_cg ** 3, "TAU_CG": tau_cg,
         "S_CG": cg["s_out"] * scale_cg ** 2,
-        "G_CS": model.lagged_gain(cs_spot, tau_cs, SPOT), "G2_CS": cs["g2"] * scale_cs,
-        "G3_CS": cs["g3"] * scale_cs, "TAU_CS": tau_cs,
+        "G_CS": model.lagged_gain(cs_spot, tau_cs, SPOT), "G2_CS": cs["surface"][2, 0] * ratio_cs ** 2,
+        "G3_CS": cs["surface"][3, 0] * ratio_cs ** 3, "TAU_CS": tau_cs,
         "S_CS": cs["s_out"] * scale_cs ** 2,
         "R_P": 1 / (1 / cascode["z_p_low"]).real, "R_N": 1 / (1 / cascode["z_n_low"]).real,
         "C_P": y_p.imag / omega, "C_N": y_n.imag / omega, "S_P": cascode["s_p"], "S_N": cascode["s_n"],
         "I_P": cg["i_sink"], "I_N": cs["i_sink"], "V_KNEE_P": cascode["knee_p"], "V_KNEE_N": cascode["knee_n"],
         "I_DD": levels["idd"] - cg["i_sink"] - cs["i_sink"], "I_OFF": max(levels["idd_off"], 0.0),
         "TRIM_G0": step0, "TRIM_G1": step1, "TRIM_REF": 2,
-    } | {f"{name}_{side}": block["swing"][term] * share
-         for block, side, share in ((cg, "P", scale_cg), (cs, "N", scale_cs)) for term, name in SWING_TERMS.items()}
+    } | {f"{name}_{side}": block["surface"][term] * ratio ** term[0]
+         for block, side, ratio in ((cg, "P", ratio_cg), (cs, "N", ratio_cs)) for term, name in SWING_TERMS.items()} \
+      | {"GUW_IN": cg["k_uw"]}
 
 
 # MODEL RUNS

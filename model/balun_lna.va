@@ -107,6 +107,7 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
     parameter real GUW_N = 0;
     parameter real GUUW_N = 0;
     parameter real GUWW_N = 0;
+    parameter real GUW_IN = 0;                   // current drawn at RF_IN for the input and the OUT_P swing, A/V^2
 
     // SUPPLY AND PINS
     parameter real I_DD = 3e-3 from [0:inf);     // supply current besides the two loads
@@ -171,6 +172,10 @@ module balun_lna(RF_IN, OUT_P, OUT_N, EN, TRIM0, TRIM1, VDD, VSS);
         w_n = V(OUT_N, LN);
         swing_p = (GW2_P + GW3_P * w_p) * w_p * w_p + (GUW_P + GUUW_P * u_cg + GUWW_P * w_p) * u_cg * w_p;
         swing_n = (GW2_N + GW3_N * w_n) * w_n * w_n + (GUW_N + GUUW_N * u_cs + GUWW_N * w_n) * u_cs * w_n;
+
+        // INPUT SWING
+        // OUT_P moves the CG device's drain through the cascode, and that device's current leaves RF_IN.
+        I(RF_IN, VSS) <+ on * GUW_IN * u_in * w_p;
 
         // CG PATH
         // The CG noise current runs from the drain side to the input node, as the channel noise of
