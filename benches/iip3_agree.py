@@ -39,7 +39,7 @@ def main():
     for side, circuit in (("model", bench.model_circuit(card) + bench.MIXER_LOADS), ("transistor", transistor_circuit())):
         try:
             found[side] = bench.tone_intercept(f"{side}_tones", folder, circuit, levels, SLOPE_TOLERANCE,
-                                               bench.FINE_OPTIONS)
+                                               bench.FINE_OPTIONS, separate=side == "transistor")
         except DataError as error:
             raise SystemExit(f"iip3_agree: {side} two-tone: {error}")
     model_iip3, transistor_iip3 = found["model"], found["transistor"]

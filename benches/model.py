@@ -374,7 +374,7 @@ def model_circuit(card):
     return f"{card}\n.include {ROOT}/benches/fixtures.spice\nnlna rf_in out_p out_n en trim0 trim1 vdd 0 {CARD}\n"
 
 
-def transients(name, folder, circuit, settings, step=5e-12, options=TONE_OPTIONS):
+def transients(name, folder, circuit, settings, step=5e-12, options=TONE_OPTIONS, separate=False):
     """Differential output of one two-tone transient per parameter setting, all in one deck.
 
     The model bench leaves the pad and mixer fixtures out of the circuit, so that the figure is the
@@ -384,7 +384,13 @@ def transients(name, folder, circuit, settings, step=5e-12, options=TONE_OPTIONS
 
     At TONE_OPTIONS the transistors' IM3 at -45 dBm per tone read 1.4 dB low at tt, where it is
     about 3e-7 V on a 1.2 V output, so their runs at such levels take FINE_OPTIONS.
+
+    With separate, each setting runs in a deck of its own. The transistors' three levels at FINE_OPTIONS
+    take up to 15 min in one deck on a loaded machine, past the time limit of one ngspice run.
     """
+    if separate:
+        return [wave for number, values in enumerate(settings)
+                for wave in transients(f"{name}{number}_", folder, circuit, [values], step, options)]
     values = {"amplitude": 1e-3, "second": 1e-3, "low": TONES[0], "high": TONES[1]} | settings[0]
     deck = (circuit + ".param " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
             + f"\nvdd vdd 0 {{vdd}}\n{PINS[0]}\n"
@@ -404,10 +410,10 @@ def transients(name, folder, circuit, settings, step=5e-12, options=TONE_OPTIONS
     return waves
 
 
-def tone_intercept(name, folder, circuit, levels, three_tolerance=0.3, options=TONE_OPTIONS):
+def tone_intercept(name, folder, circuit, levels, three_tolerance=0.3, options=TONE_OPTIONS, separate=False):
     """IIP3 and slopes of one two-tone deck, tones of equal available power at 400 and 410 MHz and IM3 at 390 MHz."""
     settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in levels]
-    waves = transients(name, folder, circuit, settings, options=options)
+    waves = transients(name, folder, circuit, settings, options=options, separate=separate)
     fundamental = [20 * math.log10(model.tone_amplitude(*wave, TONES[0], WINDOW)) for wave in waves]
     third = [20 * math.log10(model.tone_amplitude(*wave, 2 * TONES[0] - TONES[1], WINDOW)) for wave in waves]
     return model.intercept_dbm(levels, fundamental, third, three_tolerance=three_tolerance)
