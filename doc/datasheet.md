@@ -113,7 +113,8 @@ model/balun_lna.va is one Verilog-A module with the pins of balun_lna, compiled 
 - the input admittance G_M + j w C_IN about the RF_IN level, with second- and third-order terms
   G2_IN and G3_IN, high-passed at 100 kHz so that the pin keeps one operating point, and the
   input-node noise of the sink. The terms are the distortion current of M_CG, so they act on the
-  input behind the CG path's lag;
+  input behind the CG path's lag, and a term GUW_IN in that input and the OUT_P swing carries the
+  part of M_CG's current that the OUT_P swing makes through the cascode;
 - the CG path as a current G_CG v + G2_CG v^2 + G3_CG v^3 into OUT_P, behind a one-pole lag TAU_CG,
   with its white noise current S_CG flowing from OUT_P to RF_IN, as the channel noise of M_CG does,
   so that the CS path sees it at the pin and cancels it;
@@ -139,8 +140,11 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
    400 MHz, and the nonlinear terms from DC sweeps in which the bias lines of the AC-coupled gates
    move with the input. Each input block drives cascode_load, whose output is swept as well, and a
    fifth-order fit of the current sunk at that output in the input and the output swing gives the
-   path's second- and third-order terms and its swing terms. They are scaled by the ratio of the RF
-   and DC transconductances, which a second copy of the block with its output held gives.
+   path's second- and third-order terms and its swing terms. The surface is read at the DC input
+   that sinks as much at the output as the RF input does, so a term in u^j w^k scales with the j-th
+   power of the ratio of the path's RF and DC transconductances to its output. The input terms come
+   from the current at RF_IN on the same surface, scaled as the CG drain current is, which a second
+   copy of the block with its output held gives at DC.
    A DC sweep of cascode_load with each branch at its quiescent current gives the knees, where the
    cascode's source starts to follow its drain.
 3. The card is written, and the model runs the ac, noise and sp benches with the same fixtures,
@@ -195,6 +199,26 @@ runs, build/explore in the working tree):
 | ss_cold | -2.16 dBm | -2.39 dBm | 0.23 dB | -5.62 dBm |
 | ff_cold | +2.68 dBm | +1.39 dBm | 1.29 dB | -2.22 dBm |
 | ss_hot | +2.7 dBm (records of 5803f6d) | refused (slopes 1.00 and 3.36) | none | -0.69 dBm |
+
+With the bias drawn, the input terms scaled as the CG drain current, the input term GUW_IN and the
+surface read at the RF-equivalent input (commit 84b2501, doc/failures.md), from the same command
+with the run folder given:
+
+| Corner | IIP3, extracted | IIP3, model | Difference | Model of 0d990e6 | Run |
+|---|---|---|---|---|---|
+| tt | +3.04 dBm, refused (slopes 1.00 and 3.13) | +3.69 dBm | not measured | +3.30 dBm | build/iip3_tt_final2 |
+| ss_cold | -2.11 dBm at -45 dBm alone | -2.11 dBm | not measured | -2.29 dBm | build/iip3_ss_cold_final |
+| ff_cold | +2.82 dBm | +2.08 dBm | 0.74 dB | +1.54 dBm | build/iip3_ff_cold_final |
+| ss_hot | +2.25 dBm at -45 dBm alone (build/iip3_ss_hot_base) | +1.49 dBm (slopes 1.00 and 3.05), +1.60 dBm at -45 dBm | 0.65 dB at -45 dBm | refused (slopes 1.00 and 3.35) | build/iip3_ss_hot_final |
+
+The model of 0d990e6 at tt and ss_cold is its two-tone on the card of that commit in the same deck
+(build/explore, not in CI). The ss_cold transistor deck of that run passed the 600 s limit of one
+ngspice run after two levels, and the tt run was repeated with each level in a deck of its own
+(commit 8e86b0c). At tt the transistors' own IM3 slope is 3.13, so the row at tt reads not measured
+on the transistor side. At ss_hot the model's slope is now accepted, but the
+transistors' three levels had not finished when this note was written. What is left at the
+differential output there is the difference of the mixer load's own IM3 and the model's, so the
+model's slope is close to the limit (3.05 in the bench, 3.10 to 3.12 in the one-off decks).
 
 The output IM3 is a near cancellation. At tt and -35 dBm per tone (transistors, mixer loads, in dB
 re 1 V at the differential output), the IM3 on the pin carried by both paths gives -87.0 dB, the

@@ -501,3 +501,73 @@ Fix: after the fold the joins alternate from the top.
   errors). The units stand 0.8 um apart under one n-well per PMOS row.
 - Replica legs and line switches on the MIM channel, to save buses in the mirror channels, left no
   room for the MIM columns' VSS drops. Reverted.
+
+## Model IM3 at ff_cold and ss_hot
+
+With the bias drawn, the model of commit 0d990e6 read IIP3 +1.54 dBm at ff_cold against +2.82 dBm on
+the transistors (iip3_agree bench, mixer loads, -45 to -35 dBm per tone, build/iip3_ff_cold_base),
+and at ss_hot its IM3 slope was 3.35, so the bench refused it. We took phasors of the 390 MHz
+product at each output and of the pin, on the transistors and on the model at the same levels.
+
+At ff_cold and -40 dBm per tone the model's pin carried 0.86 dB too much second-order voltage, at
+10 MHz and at 810 MHz alike, and 0.97 dB too much IM3, and both outputs carried it on (OUT_P 0.9 dB,
+OUT_N 1.7 dB too strong, phases within 3 degrees). The same excess at both frequencies points at
+the input's second-order current, not at the pin's admittance, which agrees with the transistors
+within 1 ohm from 40 to 800 MHz. Two parts of it were found:
+
+- The input terms had been scaled from DC to RF by the whole input conductance, which holds more
+  than the CG device. They are that device's own current (the pin's surface terms are exactly
+  those of the path with the opposite sign), so they now scale as its drain current does, 0.17 dB
+  lower at ff_cold.
+- The CG device's current depends on the OUT_P swing through the cascode, and that part leaves
+  the pin too. GUW_IN (u w at RF_IN, from the same surface) takes 0.3 dB off the pin's
+  second-order voltage at ff_cold.
+
+At ss_hot, OUT_N is at 0.81 V and the N cascode has about 0.1 V in hand, so its swing terms are
+large, and the two outputs' IM3 nearly cancel in the model. The transistors at -45 dBm put
+-133.4 dB re 1 V on OUT_N and -123.4 dB on OUT_P. The model put -124.0 and -123.2 dB there. The
+mixer load alone, with every nonlinear term of the model set to zero, gives -123.5 dB at the
+differential output (IIP3 +0.4 dBm, slope 3.08), nearly opposite to the model's own IM3. The surface
+terms had been scaled as currents of the input block, divided into the cascode at RF as at DC. They
+are now read at the DC input that sinks as much at the output as the RF input does, so that a term
+in u^j w^k scales with the j-th power of the path's RF-to-DC ratio (0.84 for the CS path at ss_hot,
+nearly 1 elsewhere). This took the model's OUT_N product at ss_hot to -130.4 dB.
+
+| Corner | Transistors | Model of 0d990e6 | Model now | Difference now |
+|---|---|---|---|---|
+| tt | +3.04, slopes 1.00 and 3.13, refused | +3.30 | +3.69 | 0.65 dB against the refused fit |
+| ss_cold | -2.11 at -45 dBm, -2.03 at -40 dBm | -2.29 | -2.11, slopes 1.00 and 3.07 | 0.0 dB at -45 dBm |
+| ff_cold | +2.82 | +1.54 | +2.08 | 0.74 dB |
+| ss_hot | +2.25 at -45 dBm alone | +4.29, slopes 1.00 and 3.35 | +1.49, slopes 1.00 and 3.05 (+1.60 at -45 dBm) | 0.65 dB at -45 dBm |
+
+IIP3 in dBm with the mixer loads. The model of 0d990e6 at tt and ss_cold is its two-tone on the card
+of that commit (build/explore), The rest are iip3_agree runs of commits 0d990e6 and 84b2501 (build/iip3_CORNER_base and
+build/iip3_CORNER_final). The transistors' single deck at ss_cold passed the bench's 600 s limit of
+one ngspice run after two of its three levels, so those two are given per level.
+
+Structures tried, each as a model two-tone with the mixer loads at -45, -40 and -35 dBm on the card
+of the corner (one-off decks in build/explore, IIP3 in dBm, tt / ss_cold / ff_cold / ss_hot):
+
+| Structure | Result |
+|---|---|
+| Input u w, u^2 w and u w^2 with the first scaling | +3.56 / -2.58 / +1.31 / +4.71 (slope 3.38) |
+| Input u w alone with the first scaling | +3.49 / -2.25 / +1.77 / +4.33 (slope 3.42) |
+| Input terms scaled as the CG drain current, first path scaling, u w | +3.39 / -2.14 / +2.19 / +4.00 (slope 3.34) |
+| As kept, with u^2 w and u w^2 at the input as well | +3.72 / -2.43 / +1.47 / +2.12 (slope 3.11) |
+| As kept, without the input u w | +3.56 / -2.10 / +1.82 / +1.54 (slope 3.11) |
+| Model output swing terms of OUT_N set to zero, ss_hot | -2.00, IM3 5 dB too strong |
+| Fit over 10 mV of input, or 50 mV of swing, or order 4 or 6 (refit of the stored surfaces) | every term within 2 % at ff_cold, CS cubic within 5 % at ss_hot, so the fit range is not the cause |
+
+The u^2 w and u w^2 input terms are the same device's current and belong in principle, but they
+made ff_cold and ss_cold worse by 0.3 to 0.6 dB and were left out. At ss_hot the kept model's IM3 slope is 3.05
+in the bench and 3.10 to 3.12 in the one-off decks, close to the limit of 0.1, because what is left
+at the differential output is the difference of the mixer load's own IM3 (slope 3.08) and the
+model's. The transistors' three levels at ss_hot on the kept model's run had not finished at the
+time of this note, so the difference is given at -45 dBm, from the deck of build/iip3_ss_hot_base.
+The transistors' three-level deck took about 15 min at ss_hot and 11 min at tt and ss_cold on the
+shared machine, past the 600 s limit of one ngspice run in the bench. Fix: iip3_agree runs each
+transistor level in a deck of its own.
+
+At tt the transistors on the drawn bias have an IM3 slope of 3.13 at -45 to -35 dBm (3.42, 2.95 and
+2.75 dBm per level), so iip3_agree refuses the transistor side there and its row reads not
+measured, whatever the model gives (build/iip3_tt_final2). This is not fixed here.
