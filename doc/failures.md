@@ -541,9 +541,10 @@ nearly 1 elsewhere). This took the model's OUT_N product at ss_hot to -130.4 dB.
 | ss_hot | +2.25 at -45 dBm alone | +4.29, slopes 1.00 and 3.35 | +1.49, slopes 1.00 and 3.05 (+1.60 at -45 dBm) | 0.65 dB at -45 dBm |
 
 IIP3 in dBm with the mixer loads. The model of 0d990e6 at tt and ss_cold is its two-tone on the card
-of that commit (build/explore), The rest are iip3_agree runs of commits 0d990e6 and 84b2501 (build/iip3_CORNER_base and
-build/iip3_CORNER_final). The transistors' single deck at ss_cold passed the bench's 600 s limit of
-one ngspice run after two of its three levels, so those two are given per level.
+of that commit (build/explore). The rest are iip3_agree runs of commits 0d990e6 and 84b2501
+(build/iip3_CORNER_base and build/iip3_CORNER_final, tt repeated in build/iip3_tt_final2 on
+8e86b0c). The transistors' single deck at ss_cold passed the bench's 600 s limit of one ngspice run
+after two of its three levels, so those two are given per level.
 
 Structures tried, each as a model two-tone with the mixer loads at -45, -40 and -35 dBm on the card
 of the corner (one-off decks in build/explore, IIP3 in dBm, tt / ss_cold / ff_cold / ss_hot):
@@ -559,8 +560,8 @@ of the corner (one-off decks in build/explore, IIP3 in dBm, tt / ss_cold / ff_co
 | Fit over 10 mV of input, or 50 mV of swing, or order 4 or 6 (refit of the stored surfaces) | every term within 2 % at ff_cold, CS cubic within 5 % at ss_hot, so the fit range is not the cause |
 
 The u^2 w and u w^2 input terms are the same device's current and belong in principle, but they
-made ff_cold and ss_cold worse by 0.3 to 0.6 dB and were left out. At ss_hot the kept model's IM3 slope is 3.05
-in the bench and 3.10 to 3.12 in the one-off decks, close to the limit of 0.1, because what is left
+made ff_cold and ss_cold worse by 0.3 to 0.6 dB and were left out. At ss_hot the kept model's IM3
+slope is 3.05 in the bench and 3.10 to 3.12 in the one-off decks, close to the limit of 0.1, because what is left
 at the differential output is the difference of the mixer load's own IM3 (slope 3.08) and the
 model's. The transistors' three levels at ss_hot on the kept model's run had not finished at the
 time of this note, so the difference is given at -45 dBm, from the deck of build/iip3_ss_hot_base.
