@@ -91,7 +91,8 @@ sensitivity: $(PYTHON) netlist build/netlist/lna_core.spice
 # MODEL RECORDS
 # IIP3 over the band, P1dB and IIP3 of the model at the five corners, with the transistors' IIP3 and P1dB at
 # every corner, into doc/records.md, then the IM3 at ff_hot with each device group of the core made
-# linear in turn (benches/im3_swap.py). Not part of CI.
+# linear in turn (benches/im3_swap.py). Not part of CI. RECORDS_EARLIER=FOLDER in the environment takes the
+# transistor decks of an earlier build/records whose extracted circuit is the same, when only the model changed.
 records: $(PYTHON) netlist layout model
 	$(PYTHON) benches/records.py
 	$(PYTHON) benches/im3_swap.py ff_hot MBLD --note doc/records.md

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as bench  # noqa: E402
 from bench_deck import ROOT  # noqa: E402
-from balunlna import model  # noqa: E402
+from balunlna import model, spicedata  # noqa: E402
 from balunlna.spicedata import DataError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -26,6 +26,7 @@ STEP_CHANGE_DB = 0.2                       # largest change of the transistor II
 MIXER_LOADS = bench.MIXER_LOADS
 SLOTS = 3                                  # ngspice runs at a time
 RECORDS = ROOT / "build" / "records"
+EARLIER = Path(os.environ["RECORDS_EARLIER"]) if os.environ.get("RECORDS_EARLIER") else None
 NOTE = ROOT / "doc" / "records.md"
 
 # WHOLE PERIODS
@@ -129,12 +130,44 @@ def transistor_circuit(name, loaded=True):
             + (MIXER_LOADS if loaded else ""))
 
 
+def same_circuit(first, second):
+    """Whether two extracted netlists are equal up to the names of nets that the layout leaves unlabelled."""
+    def plain(path):
+        return re.sub(r"(?i)\b(net_[0-9_]+|scp[1-7]|nr[1-3])\b", "n", path.read_text())
+    return first.exists() and second.exists() and plain(first) == plain(second)
+
+
+def earlier_wave(name, deck):
+    """The wave of one transistor deck from the records run in RECORDS_EARLIER, or None.
+
+    A deck's name fixes its drive, and the transistor decks do not hold the model, so a deck of the
+    same name on the same extracted circuit and corner stands when only the model has changed.
+    """
+    if not EARLIER:
+        return None
+    before, now = EARLIER / name, RECORDS / name
+    model_run = Path("spec") / "model" / name
+    if not same_circuit(before / model_run / "cells.spice", now / model_run / "cells.spice"):
+        return None
+    if (before / model_run / "header.spice").read_text() != (now / model_run / "header.spice").read_text():
+        return None
+    data = before / "transistors" / f"{deck}0.txt"
+    if not data.exists():
+        return None
+    scale, vp, vn = spicedata.load(data, "time", ["v(out_p)", "v(out_n)"], complex_values=False)
+    return scale, vp - vn
+
+
 def transistor_levels(name, deck, setting, tones, step=STEPS[0], loaded=True):
     """Output levels (dB) of the given tones in one transistor run, or the cause of its failure."""
     folder = RECORDS / name / "transistors"
     try:
         circuit = transistor_circuit(name, loaded)
         folder.mkdir(exist_ok=True)
+        found = earlier_wave(name, deck)
+        if found:
+            (folder / f"{deck}.earlier").write_text(str(EARLIER / name / "transistors" / f"{deck}0.txt") + "\n")
+            return [level_db(found, freq) for freq in tones]
         wave, = bench.transients(deck, folder, circuit, [setting], step, bench.FINE_OPTIONS)
         return [level_db(wave, freq) for freq in tones]
     except subprocess.TimeoutExpired:
@@ -313,6 +346,19 @@ def level_set(levels):
     return "failed" if levels is None else " / ".join(f"{dbm:g}" for dbm in levels)
 
 
+def earlier():
+    """What the note owes to an earlier run whose transistor decks it took."""
+    taken = sorted(RECORDS.glob("*/transistors/*.earlier"))
+    if not taken:
+        return ""
+    source = EARLIER / "commit"
+    commit = source.read_text().strip() if source.exists() else "unknown (no commit file in the earlier run)"
+    return (f"\n{len(taken)} of the transistor decks were taken from an earlier run of `make records` on the netlists"
+            f" of commit {commit} (RECORDS_EARLIER={EARLIER.relative_to(ROOT) if EARLIER.is_relative_to(ROOT) else EARLIER}),"
+            " whose extracted circuit at that corner differs from this one in the names of unlabelled nets only."
+            " Every model run and the card of each corner are of this run.")
+
+
 def design():
     """The commit the netlists were built from, marked when the tree differs from it."""
     done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
@@ -392,7 +438,7 @@ The records are kept out of CI and are made with `make records` (benches/records
 card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
 build/records/CORNER`. The run of `make records` that wrote this note took {minutes:.1f} min with at
 most three ngspice runs at a time, on the netlists built from commit {design()}. The
-transistors were run at 400 MHz only, and the model's band records with open outputs only.
+transistors were run at 400 MHz only, and the model's band records with open outputs only.{earlier()}
 
 ## Drive
 
