@@ -29,7 +29,9 @@ RF_IN --+-| cg_boost: M_CG, sink R_K, boost amplifier -- D_CG --> cascode_load: 
 
 Figures from `signoff run` of balun_lna at commit 0d990e6, of bias_gm and lna_core at 6db30ad and of
 crossings at e3fc553. Between these commits only documents, the model, the names of two chains of
-nets in bias_gm and the records changed, and no row of the other configurations simulates those. Every row of signoff/balun_lna.toml simulates lna_core and
+nets in bias_gm and the records changed, and no row of the other configurations simulates those.
+The model rows are from `signoff sim signoff/balun_lna.toml model --corner CORNER` at commit 84b2501,
+the model's second fit of its third-order term, which changed no other row. Every row of signoff/balun_lna.toml simulates lna_core and
 bias_gm from their Magic layouts (capacitance extraction), joined by the estimated routes of
 spice/balun_lna_wires.spice until the top cell is drawn, so no block is simulated from its
 schematic. The typical column is at tt, 1.8 V, 27 C, and the worst column is the worst of the five
@@ -60,7 +62,7 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 | Start-up settling | at most 20 us | 5.90 us | 7.39 us, ss_cold | not run | met |
 | Start-up of the drawn bias alone (bias_startup) | at most 20 us | 5.68 us | 7.16 us, ss_cold | (drawn only) | met |
 | Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB, ss_cold | (model) | met |
-| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | 1.46 dBm | -3.47 dBm, ff_hot | (model) | met |
+| IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | 1.73 dBm | -4.24 dBm, ff_hot | (model) | met |
 | Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | not measured | (tt only) | (model) | open |
 | Model gain, least in band (project row) | at least 13 dB | 21.52 dB | 20.43 dB, ss_cold | (model) | met |
 | Model NF, largest in band (project row) | at most 5.5 dB | 4.27 dB | 5.60 dB, ss_hot | (model) | open |

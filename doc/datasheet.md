@@ -65,7 +65,7 @@ and of bias_gm, and "model" is the Verilog-A model with its card from the model 
 | Start-up settling | at most 20 us | 5.90 us | 7.39 us | extracted | startup, ss_cold |
 | Supply current with EN low | at most 50 uA | 0.005 uA | 0.19 uA | extracted | startup, ff_hot |
 | Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB | model and extracted | model, ss_cold |
-| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | +1.5 dBm | -3.5 dBm | model | model, ff_hot |
+| IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | +1.7 dBm | -4.2 dBm | model | model at 84b2501, ff_hot |
 | Model IIP3 against the transistors', mixer loads, at tt | at most 1 dB | not measured | (tt only) | model and extracted | iip3_agree, tt |
 | Model gain, least in band | at least 13 dB | 21.52 dB | 20.43 dB | model | model, ss_cold |
 | Model NF, largest in band | at most 5.5 dB | 4.27 dB | 5.60 dB, not met | model | model, ss_hot |
@@ -166,15 +166,16 @@ The model bench (`model` in signoff/balun_lna.toml) makes its own runs at each c
 
 | Corner | Gain at 400 MHz, transistors | Model | Error | NF, transistors | Model NF | S11, transistors | Model S11 | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.28 dB | 22.40 dB | 0.11 dB | 4.39 dB | 4.28 dB | -11.90 dB | -12.05 dB | +1.7 dBm |
-| ss_hot | 21.90 dB | 22.07 dB | 0.17 dB | 5.48 dB | 5.61 dB | -10.21 dB | -10.22 dB | -2.4 dBm |
-| ss_cold | 21.47 dB | 21.73 dB | 0.27 dB | 3.92 dB | 3.77 dB | -10.61 dB | -10.78 dB | +0.4 dBm |
-| ff_cold | 22.58 dB | 22.56 dB | 0.02 dB | 3.48 dB | 3.33 dB | -12.60 dB | -12.85 dB | +1.4 dBm |
-| ff_hot | 21.62 dB | 21.58 dB | 0.03 dB | 5.19 dB | 5.27 dB | -11.78 dB | -11.75 dB | -3.1 dBm |
+| tt | 22.30 dB | 22.40 dB | 0.10 dB | 4.38 dB | 4.27 dB | -11.89 dB | -12.02 dB | +1.7 dBm |
+| ss_hot | 21.94 dB | 22.10 dB | 0.16 dB | 5.46 dB | 5.60 dB | -10.23 dB | -10.24 dB | -3.5 dBm |
+| ss_cold | 21.36 dB | 21.62 dB | 0.26 dB | 3.95 dB | 3.79 dB | -10.50 dB | -10.66 dB | +0.7 dBm |
+| ff_cold | 22.60 dB | 22.58 dB | 0.02 dB | 3.48 dB | 3.32 dB | -12.60 dB | -12.84 dB | +2.1 dBm |
+| ff_hot | 21.70 dB | 21.65 dB | 0.05 dB | 5.11 dB | 5.23 dB | -11.78 dB | -11.71 dB | -4.2 dBm |
 
-The transistor NF and S11 are the noise and sp benches of the same run, largest in band. The model
-IIP3 column is from `signoff sim signoff/balun_lna.toml model --corner CORNER` on commit 0bbc90d,
-which changed only the model's nonlinear terms. The
+The gain, NF and S11 columns are from the model, noise and sp benches of the signoff run at commit
+0d990e6, largest in band for NF and S11. The model IIP3 column is from `signoff sim
+signoff/balun_lna.toml model --corner CORNER` on commit 84b2501, which changed only the model's
+nonlinear terms. The
 two-tone test leaves out the pad and mixer fixtures and uses a 1 uF DC block, because their
 transient floor would otherwise sit above the IM3 of the lower levels (doc/failures.md).
 
