@@ -133,7 +133,16 @@ def transistor_circuit(name, loaded=True):
 def same_circuit(first, second):
     """Whether two extracted netlists are equal up to the names of nets that the layout leaves unlabelled."""
     def plain(path):
-        return re.sub(r"(?i)\b(net_[0-9_]+|scp[1-7]|nr[1-3])\b", "n", path.read_text())
+        # Labels reorder the extractor's lines, renumber its capacitors and swap their ends, so the
+        # lines are compared as a set, without their element names and with a capacitor's ends sorted.
+        text = re.sub(r"(?i)\b(net_[0-9_]+|scp[1-7]|nr[1-3])\b", "n", path.read_text())
+        lines = []
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][0] in "cC" and len(words) >= 4:
+                words[1:3] = sorted(words[1:3])
+            lines.append(" ".join(words[1:]))
+        return sorted(lines)
     return first.exists() and second.exists() and plain(first) == plain(second)
 
 
