@@ -151,6 +151,10 @@ def tones(name, path, tag, dbm):
     return records.level_db(wave, records.SPOT), records.level_db(wave, records.SPOT - records.SPACING)
 
 
+NAMES = {"MA": "the CG cascode MA", "MB": "the CS cascode MB", "MBLD": "the bleeders MBLD1 and MBLD2",
+         "MCS": "M_CS", "MCG": "M_CG", "MAMP": "the boost amplifier M_AMP", "MAC": "its cascode MAC"}
+
+
 def fits(found):
     rows = []
     for start in range(len(LEVELS) - 2):
@@ -158,9 +162,9 @@ def fits(found):
         try:
             iip3, one, three = model.intercept_dbm(chosen, [found[dbm][0] for dbm in chosen],
                                                    [found[dbm][1] for dbm in chosen], TOLERANCE, TOLERANCE)
-            rows.append(f"{chosen[0]:g} / {chosen[1]:g} / {chosen[2]:g} dBm: {iip3:.2f} dBm, slopes {one:.3f} and {three:.3f}")
+            rows.append((f"{chosen[0]:g} / {chosen[1]:g} / {chosen[2]:g} dBm: {iip3:.2f} dBm, slopes {one:.3f} and {three:.3f}", True))
         except DataError as error:
-            rows.append(f"{chosen[0]:g} / {chosen[1]:g} / {chosen[2]:g} dBm: {error}")
+            rows.append((f"{chosen[0]:g} / {chosen[1]:g} / {chosen[2]:g} dBm: {error}", False))
     return rows
 
 
@@ -177,9 +181,16 @@ def section(name, variants, found):
         lines.append(f"| {dbm:g} | " + " | ".join(f"{found[groups, dbm][1] - found[groups, dbm][0]:.2f}"
                                                   for groups in variants) + " |")
     lines += ["", "Fits over three levels, refused where a slope is more than 0.1 from 1 or 3:", ""]
+    counts = {}
     for groups in variants:
+        rows = fits({dbm: found[groups, dbm] for dbm in LEVELS})
+        counts[groups] = sum(ok for _, ok in rows)
         lines.append(f"- {' + '.join(groups) + ' linear' if groups else 'As drawn'}:")
-        lines += [f"  - {row}" for row in fits({dbm: found[groups, dbm] for dbm in LEVELS})]
+        lines += [f"  - {row}" for row, _ in rows]
+    sets = len(LEVELS) - 2
+    lines += ["", f"As drawn, {counts[()]} of the {sets} level sets are accepted. "
+              + " ".join(f"With {' and '.join(NAMES[group] for group in groups)} made linear, {counts[groups]} are."
+                         for groups in variants[1:])]
     return "\n".join(lines) + "\n"
 
 
