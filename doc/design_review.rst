@@ -381,8 +381,12 @@ drawn.
      - Finding 16: the model's IIP3 was 3.0 to 5.4 dB below the transistors', and at ff_hot the
        transistor two-tone with the mixer loads had no 3:1 region.
      - medium
-     - The model's third-order term is refitted (doc/datasheet.md), and the device that sets IM3
-       at ff_hot is named in doc/records.md.
+     - The model's third-order term is refitted from DC surfaces with the drains and outputs free,
+       output-swing terms and input terms scaled as the CG drain current (doc/datasheet.md). With
+       the mixer loads it reads 0.76 dB from the transistors at tt, 0.74 dB at ff_cold and about
+       0 dB at ss_cold. At ff_hot the bleeders MBLD1 and MBLD2 set the departure from the 3:1
+       slope: made linear at their operating point, every level set from -45 to -20 dBm is clean
+       (doc/records.md, benches/im3_swap.py).
      - project row iip3_agree at tt (``iip3_agree`` bench, model and transistors with the mixer
        loads); the other corners in ``make records``
 

@@ -63,16 +63,17 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 | Start-up of the drawn bias alone (bias_startup) | at most 20 us | 5.68 us | 7.16 us, ss_cold | (drawn only) | met |
 | Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB, ss_cold | (model) | met |
 | IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | 1.73 dBm | -4.24 dBm, ff_hot | (model) | met |
-| Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | not measured | (tt only) | (model) | open |
+| Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | 0.76 dB | (tt only) | (model) | met |
 | Model gain, least in band (project row) | at least 13 dB | 21.52 dB | 20.43 dB, ss_cold | (model) | met |
 | Model NF, largest in band (project row) | at most 5.5 dB | 4.27 dB | 5.60 dB, ss_hot | (model) | open |
 | Model S11, largest in band (project row) | at most -9 dB | -12.02 dB | -10.24 dB, ss_hot | (model) | met |
 
 The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at
--45, -40 and -35 dBm per tone and refuses a slope more than 0.1 from 1 or 3. On the drawn bias the
-transistors' IM3 slope at tt is 3.13 there and no other set of three levels is cleaner, so the row
-has no figure and stands in `signoff/pending` with the level-by-level comparison. The model against
-the transistors at the other corners is in `doc/records.md`.
+-45, -40 and -35 dBm per tone, with the mixer loads, and refuses a slope more than 0.1 from 1 or 3.
+At tt the transistors read +2.92 dBm with an IM3 slope of 3.07 and the model +3.69 dBm (clean CI run
+of commit 8e9e847). The transistors' slope there is close to the limit: run as one deck with the
+three levels in turn it read 3.13 and was refused (doc/failures.md). The model against the
+transistors at the other corners is in `doc/records.md`.
 
 The model rows come from the model bench, which builds the Verilog-A model's card at each corner
 from block benches and runs the model through the same fixtures. The agreement row compares the
