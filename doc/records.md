@@ -102,6 +102,34 @@ off.
 | ff_cold | -10.27 | -1.07 dB at -10 dBm | +13.02 | -9.82 | -1.24 dB at -9 dBm | +0.45 |
 | ff_hot | -12.66 | -1.13 dB at -12 dBm | +11.31 | -14.05 | -1.02 dB at -14 dBm | -1.39 |
 
+## IM3 at ff_hot with the mixer loads
+
+Transistor two-tone of the extracted circuit at ff_hot with the mixer loads, as in the table above, with each group of fingers of the extracted core in turn replaced by its linear equivalent at the operating point (`benches/im3_swap.py ff_hot MBLD`, netlists of commit 8e9e847). IM3 at 390 MHz in dBc of the 400 MHz tone:
+
+| Level (dBm) | as drawn | MBLD linear |
+|---|---|---|
+| -45 | -86.64 | -82.55 |
+| -40 | -76.53 | -72.41 |
+| -35 | -66.12 | -62.30 |
+| -30 | -55.04 | -52.23 |
+| -25 | -42.84 | -42.08 |
+| -20 | -32.31 | -32.11 |
+
+Fits over three levels, refused where a slope is more than 0.1 from 1 or 3:
+
+- As drawn:
+  - -45 / -40 / -35 dBm: -1.79 dBm, slopes 0.999 and 3.051
+  - -40 / -35 / -30 dBm: intercept: slopes 1.00 and 3.14, not 1 and 3
+  - -35 / -30 / -25 dBm: intercept: slopes 0.98 and 3.31, not 1 and 3
+  - -30 / -25 / -20 dBm: intercept: slopes 0.95 and 3.22, not 1 and 3
+- MBLD linear:
+  - -45 / -40 / -35 dBm: -3.79 dBm, slopes 1.002 and 3.026
+  - -40 / -35 / -30 dBm: -3.84 dBm, slopes 1.006 and 3.024
+  - -35 / -30 / -25 dBm: -3.90 dBm, slopes 1.019 and 3.041
+  - -30 / -25 / -20 dBm: -3.93 dBm, slopes 1.061 and 3.073
+
+As drawn, 1 of the 4 level sets are accepted. With the bleeders MBLD1 and MBLD2 made linear, 4 are.
+
 ## Failures
 
 Refused level sets are listed here as well, with the fit that refused them.
