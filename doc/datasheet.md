@@ -246,13 +246,15 @@ small, so its CS path gave -85 dB of its own and the output IM3 was 3.6 dB too s
 and ff_cold the model's input still makes its difference and sum products about 0.8 dB too strong
 (doc/failures.md).
 
-The model's IIP3 reads 3.0 to 5.4 dB below the transistors' where they have a figure, so it is
-pessimistic, and we left it so. Its second-order products at the output are stronger than the
-transistors', and IM3 that comes from them goes as their square. At ff_hot with the mixer loads the
-transistors' IM3 partly cancels near the 3:1 slope, and no level set down to -55 dBm per tone met
-the slope limits. The model now compresses at every corner through its branch limits, within 0.3 dB
-of the transistors' P1dB at tt and ss_cold, 1.0 dB early at ff_hot, 2.9 dB early at ss_hot and
-2.0 dB late at ff_cold.
+The model's IIP3 with the mixer loads is within 1 dB of the transistors' at tt (0.76 dB), ff_cold
+(0.74 dB) and ss_cold (about 0 dB at -45 dBm), and at ss_hot 0.65 to 0.92 dB level by level (tables
+above). At ff_hot the transistors' IM3 departs from the 3:1 slope from -40 dBm per tone up. The
+bleeders MBLD1 and MBLD2 set that departure: with them made linear at their operating point, every
+three-level set from -45 to -20 dBm is within 0.1 of the slope, and as drawn only the lowest is
+(doc/records.md, `benches/im3_swap.py ff_hot MBLD`). Their drains carry only R_BLD, so the mixer
+loads lower the IM3 of the rest of the circuit and leave the bleeders' term, which is nearly
+opposite in phase and grows more slowly than the cube. The model compresses at every corner through
+its branch limits, and its P1dB against the transistors' is in doc/records.md.
 
 ## Plots
 
