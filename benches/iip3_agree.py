@@ -8,7 +8,8 @@ from bench_deck import ROOT, netlist
 sys.path.insert(0, str(ROOT))
 from balunlna.spicedata import DataError  # noqa: E402
 
-# Levels per tone on the transistors' 3:1 slope with the mixer loads. ff_hot has no such set.
+# Levels per tone on the transistors' 3:1 slope with the mixer loads. At ff_hot only this lowest set is clean,
+# because the bleeders bend the IM3 above it (doc/records.md), so ff_hot is left out.
 TONE_DBM = {corner: (-45.0, -40.0, -35.0) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
 SLOPE_TOLERANCE = 0.1  # both slopes, model and transistors
 
