@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as bench  # noqa: E402
+import bench_deck  # noqa: E402
 from bench_deck import ROOT  # noqa: E402
 from balunlna import model, spicedata  # noqa: E402
 from balunlna.spicedata import DataError  # noqa: E402
@@ -160,8 +161,8 @@ def earlier_wave(name, deck):
         return None
     if (before / model_run / "header.spice").read_text() != (now / model_run / "header.spice").read_text():
         return None
-    data = before / "transistors" / f"{deck}0.txt"
-    if not data.exists():
+    data, log = before / "transistors" / f"{deck}0.txt", before / "transistors" / f"{deck}.log"
+    if not data.exists() or not log.exists() or bench_deck.ERROR.search(log.read_text()):
         return None
     scale, vp, vn = spicedata.load(data, "time", ["v(out_p)", "v(out_n)"], complex_values=False)
     return scale, vp - vn
