@@ -111,6 +111,26 @@ def loaded_iip3(folder, circuit):
         return str(error)
 
 
+def matched_iip3(name, loaded, levels):
+    """The model's two-tone at the levels whose transistor fit was taken, on the same loads.
+
+    It runs at the transistors' tolerances and slope limit, as in the iip3_agree bench, so that the
+    two figures compare the same part of the IM3 curve.
+    """
+    out = RECORDS / name
+    run = out / "spec" / "model" / name
+    os.environ["SIGNOFF_HEADER"] = str(run / "header.spice")
+    os.environ["SPICE_USERINIT_DIR"] = str(out / "spice")
+    if not (run / "balun_lna.card").exists():
+        return f"the model bench left no card, see build/records/{name}.log"
+    circuit = bench.model_circuit((run / "balun_lna.card").read_text().strip()) + (MIXER_LOADS if loaded else "")
+    try:
+        return bench.tone_intercept(f"matched_{'mixer' if loaded else 'open'}", out / "records", circuit, levels,
+                                    SLOPE_TOLERANCE, bench.FINE_OPTIONS)
+    except (SystemExit, DataError) as error:
+        return str(error)
+
+
 # TRANSISTOR RUNS
 
 def transistor_circuit(name, loaded=True):
@@ -425,8 +445,12 @@ def note(results, check, minutes):
         for loaded, key in ((True, "loaded"), (False, "iip3")):
             record = found["two_tone"][loaded]
             row = transistor_rows(name, loaded, record, failures)
+            same = found["matched"][loaded]
+            tag = "mixer loads" if loaded else "open outputs"
+            if isinstance(same, str) and not isinstance(record["iip3"], str) and record["iip3"] is not None:
+                failures.append(f"IIP3 at 400 MHz, {name}, model at the transistors' levels, {tag}: {same}.")
             tone_rows.append(f"| {name} | {'mixer loads' if loaded else 'open'} | {row} | {cell(model_found[key])} "
-                             f"| {less(model_found[key], record['iip3'])} |")
+                             f"| {cell(same)} | {slopes(same)} | {less(same, record['iip3'])} |")
         p1db, change = found["compression"]
         model_p1db, model_change = model_found["compression"]
         if isinstance(p1db, str) and p1db not in found["broken"]:
@@ -495,11 +519,13 @@ halved to 2.5 ps. It is refused when either fitted slope at either step is more 
 at the lowest. The change of IIP3 when the step is halved must stay within {STEP_CHANGE_DB:g} dB.
 Every transistor deck runs at {bench.FINE_OPTIONS.replace("=", " ")}, ten times tighter than the
 model's decks, because at the default tolerances the IM3 of the lower levels was off by up to 1.4 dB.
-The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
-for open outputs).
+The first model column is the model's two-tone on the same load at -35, -30 and -25 dBm, at the
+model's own tolerances (the CI figure for open outputs). The next is the model on the same load at the
+levels of the transistors' fit, at their tolerances and slope limit, as in the iip3_agree bench, and
+the difference is taken from that one.
 
-| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
-|---|---|---|---|---|---|---|---|---|
+| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 at -35 / -30 / -25 dBm (dBm, model) | IIP3 at the same levels (dBm, model) | Slopes (model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
 {chr(10).join(tone_rows)}
 
 ## Input 1 dB compression at 400 MHz
@@ -581,7 +607,12 @@ def main():
                  "broken": []}
         found["compression"], broken = check_compression(name, sweeps[name])
         found["broken"] += [broken] if broken else []
+        found["matched"] = {}
+        for loaded, record in found["two_tone"].items():
+            taken = record["levels"] is not None and not isinstance(record["iip3"], str)
+            found["matched"][loaded] = matched_iip3(name, loaded, record["levels"]) if taken else "no transistor fit"
         check[name] = found
+    (RECORDS / "commit").write_text(design() + "\n")
 
     NOTE.write_text(note(results, check, (time.monotonic() - start) / 60))
     print(NOTE.read_text())
