@@ -111,24 +111,24 @@ def loaded_iip3(folder, circuit):
         return str(error)
 
 
-def matched_iip3(name, loaded, levels):
-    """The model's two-tone at the levels whose transistor fit was taken, on the same loads.
+def model_sets(name, folder, circuit):
+    """The model's two-tone fit of every level set of the transistor two-tone, on one load.
 
-    It runs at the transistors' tolerances and slope limit, as in the iip3_agree bench, so that the
-    two figures compare the same part of the IM3 curve.
+    It runs at the transistors' tolerances and slope limit, as in the iip3_agree bench, so that a set
+    taken for the comparison is clean for both.
     """
-    out = RECORDS / name
-    run = out / "spec" / "model" / name
-    os.environ["SIGNOFF_HEADER"] = str(run / "header.spice")
-    os.environ["SPICE_USERINIT_DIR"] = str(out / "spice")
-    if not (run / "balun_lna.card").exists():
-        return f"the model bench left no card, see build/records/{name}.log"
-    circuit = bench.model_circuit((run / "balun_lna.card").read_text().strip()) + (MIXER_LOADS if loaded else "")
-    try:
-        return bench.tone_intercept(f"matched_{'mixer' if loaded else 'open'}", out / "records", circuit, levels,
-                                    SLOPE_TOLERANCE, bench.FINE_OPTIONS)
-    except (SystemExit, DataError) as error:
-        return str(error)
+    levels = sorted({dbm for levels in LEVEL_SETS for dbm in levels})
+    settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in levels]
+    waves = dict(zip(levels, bench.transients(name, folder, circuit, settings, options=bench.FINE_OPTIONS)))
+    fits = {}
+    for chosen in LEVEL_SETS:
+        try:
+            fits[chosen] = model.intercept_dbm(chosen, [level_db(waves[dbm], SPOT) for dbm in chosen],
+                                               [level_db(waves[dbm], SPOT - SPACING) for dbm in chosen],
+                                               SLOPE_TOLERANCE, SLOPE_TOLERANCE)
+        except DataError as error:
+            fits[chosen] = str(error)
+    return fits
 
 
 # TRANSISTOR RUNS
@@ -233,14 +233,19 @@ def fitted(name, loaded, levels, runs, step):
         return str(error)
 
 
-def two_tone(name, loaded, runs):
+def two_tone(name, loaded, runs, sets=None):
     """Where the transistor two-tone of one corner stands: the runs it still needs, or its record.
 
     A level set is fitted at the first step and then at the halved step. A set whose slopes miss at
-    either step is refused and the next, lower set is tried.
+    either step is refused and the next, lower set is tried. With sets, the model's fits by level
+    set, a set where the model's fit is refused is passed over first, so that the transistors and
+    the model are compared on levels clean for both.
     """
     record = {"refused": [], "levels": None, "iip3": None, "halved": None}
     for levels in LEVEL_SETS:
+        if sets is not None and isinstance(sets[levels], str):
+            record["refused"].append((levels, f"the model's fit there, {sets[levels]}"))
+            continue
         missing = [(dbm, STEPS[0]) for dbm in levels if (dbm, STEPS[0]) not in runs]
         if missing:
             return missing, record
@@ -320,7 +325,7 @@ def corner(name):
         cause = f"the model bench left no card or .spiceinit, see build/records/{name}.log"
         found["broken"].append(cause)
         return found | {"band": {low: cause for low in LOW_TONES}, "compression": (cause, None), "iip3": cause,
-                        "loaded": cause}
+                        "loaded": cause, "sets": {loaded: {levels: cause for levels in LEVEL_SETS} for loaded in (True, False)}}
 
     os.environ["SIGNOFF_HEADER"] = str(run / "header.spice")
     os.environ["SPICE_USERINIT_DIR"] = str(out / "spice")
@@ -337,6 +342,14 @@ def corner(name):
         except (SystemExit, DataError) as error:
             found["broken"].append(str(error))
             found[key] = failed(str(error))
+    found["sets"] = {}
+    for loaded in (True, False):
+        try:
+            found["sets"][loaded] = model_sets(f"matched_{'mixer' if loaded else 'open'}", folder,
+                                               circuit + (MIXER_LOADS if loaded else ""))
+        except (SystemExit, DataError) as error:
+            found["broken"].append(str(error))
+            found["sets"][loaded] = {levels: str(error) for levels in LEVEL_SETS}
     return found
 
 
@@ -446,9 +459,6 @@ def note(results, check, minutes):
             record = found["two_tone"][loaded]
             row = transistor_rows(name, loaded, record, failures)
             same = found["matched"][loaded]
-            tag = "mixer loads" if loaded else "open outputs"
-            if isinstance(same, str) and not isinstance(record["iip3"], str) and record["iip3"] is not None:
-                failures.append(f"IIP3 at 400 MHz, {name}, model at the transistors' levels, {tag}: {same}.")
             tone_rows.append(f"| {name} | {'mixer loads' if loaded else 'open'} | {row} | {cell(model_found[key])} "
                              f"| {cell(same)} | {slopes(same)} | {less(same, record['iip3'])} |")
         p1db, change = found["compression"]
@@ -516,13 +526,16 @@ is how the model bench runs the model.
 A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again with the step
 halved to 2.5 ps. It is refused when either fitted slope at either step is more than
 {SLOPE_TOLERANCE:g} from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
-at the lowest. The change of IIP3 when the step is halved must stay within {STEP_CHANGE_DB:g} dB.
+at the lowest. A set is passed over as well, before the transistors run it, where the model's
+two-tone on the same load, at the transistors' tolerances and slope limit, is refused there, so
+that the two are compared on levels where both are clean. The change of IIP3 when the step is halved must stay within {STEP_CHANGE_DB:g} dB.
 Every transistor deck runs at {bench.FINE_OPTIONS.replace("=", " ")}, ten times tighter than the
 model's decks, because at the default tolerances the IM3 of the lower levels was off by up to 1.4 dB.
 The first model column is the model's two-tone on the same load at -35, -30 and -25 dBm, at the
 model's own tolerances (the CI figure for open outputs). The next is the model on the same load at the
 levels of the transistors' fit, at their tolerances and slope limit, as in the iip3_agree bench, and
-the difference is taken from that one.
+the difference is taken from that one. The model's decks of these are matched_mixer.sp and
+matched_open.sp in build/records/CORNER/records, each with every level of the sets.
 
 | Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 at -35 / -30 / -25 dBm (dBm, model) | IIP3 at the same levels (dBm, model) | Slopes (model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -576,7 +589,7 @@ def main():
                 jobs.append((("sweep", name, number), sweep_job(name, number)))
         for name in ready:
             for loaded in (True, False):
-                missing, _ = two_tone(name, loaded, tones[name][loaded])
+                missing, _ = two_tone(name, loaded, tones[name][loaded], results[name]["sets"][loaded])
                 jobs += [(("tones", name, loaded, *run), tone_job(name, loaded, *run)) for run in missing]
         return [(key, call) for key, call in jobs if key not in flying]
 
@@ -603,14 +616,12 @@ def main():
     results = {name: results[name] for name in CORNERS}
     check = {}
     for name in CORNERS:
-        found = {"two_tone": {loaded: two_tone(name, loaded, tones[name][loaded])[1] for loaded in (True, False)},
-                 "broken": []}
+        found = {"two_tone": {loaded: two_tone(name, loaded, tones[name][loaded], results[name]["sets"][loaded])[1]
+                              for loaded in (True, False)}, "broken": []}
         found["compression"], broken = check_compression(name, sweeps[name])
         found["broken"] += [broken] if broken else []
-        found["matched"] = {}
-        for loaded, record in found["two_tone"].items():
-            taken = record["levels"] is not None and not isinstance(record["iip3"], str)
-            found["matched"][loaded] = matched_iip3(name, loaded, record["levels"]) if taken else "no transistor fit"
+        found["matched"] = {loaded: results[name]["sets"][loaded][record["levels"]] if record["levels"] else
+                            "no level set was taken" for loaded, record in found["two_tone"].items()}
         check[name] = found
     (RECORDS / "commit").write_text(design() + "\n")
 

@@ -316,3 +316,13 @@ def test_two_tone_record_refuses_a_set_that_misses_at_the_halved_step():
     assert missing == [] and record["levels"] == second
     assert len(record["refused"]) == 1 and record["refused"][0][1].startswith("at 2.5 ps")
     assert record["iip3"][0] == pytest.approx(5.0) and record["halved"][0] == pytest.approx(5.0)
+
+
+def test_two_tone_record_passes_over_a_set_the_model_refuses():
+    first, second = records.LEVEL_SETS[:2]
+    runs = tone_runs([first], 3.0, records.STEPS[0])  # the transistors are clean at the first set
+    sets = {levels: (5.0, 1.0, 3.0) for levels in records.LEVEL_SETS}
+    sets[first] = "intercept: slopes 1.00 and 3.29, not 1 and 3"
+    missing, record = records.two_tone("tt", True, runs, sets)
+    assert set(missing) == {(dbm, records.STEPS[0]) for dbm in second if dbm not in first}
+    assert record["refused"] == [(first, "the model's fit there, intercept: slopes 1.00 and 3.29, not 1 and 3")]
