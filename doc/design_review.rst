@@ -383,8 +383,9 @@ drawn.
      - medium
      - The model's third-order term is refitted from DC surfaces with the drains and outputs free,
        output-swing terms and input terms scaled as the CG drain current (doc/datasheet.md). With
-       the mixer loads it reads 0.76 dB from the transistors at tt, 0.74 dB at ff_cold and about
-       0 dB at ss_cold. At ff_hot the bleeders MBLD1 and MBLD2 set the departure from the 3:1
+       the mixer loads, on levels clean for both, it reads +0.76, -0.81, -0.05, -0.86 and -0.00 dB
+       from the transistors at tt, ss_hot, ss_cold, ff_cold and ff_hot (``make records`` on the
+       netlists of commit 7801348). At ff_hot the bleeders MBLD1 and MBLD2 set the departure from the 3:1
        slope: made linear at their operating point, every level set from -45 to -20 dBm is clean
        (doc/records.md, benches/im3_swap.py).
      - project row iip3_agree at tt (``iip3_agree`` bench, model and transistors with the mixer

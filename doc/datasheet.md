@@ -186,55 +186,34 @@ two-tone test on the transistors at every corner, the extracted core and bias
 driven as the model is, with the mixer loads and with open outputs, and adds a one-tone
 compression sweep of both (doc/records.md).
 
-From the `make records` run of doc/records.md (commit 5803f6d, 42.5 min), at 400 and 410 MHz with
-the mixer loads on the outputs, the transistors' levels moved down onto the 3:1 slope and the step
-halved once, and the model at -35, -30 and -25 dBm per tone:
+From the `make records` run of doc/records.md (netlists of commit 7801348, 18.3 min, with 94
+transistor decks taken from the run on commit 09d461f, whose extracted circuits are the same), at
+400 and 410 MHz with the mixer loads on the outputs. The transistors and the model are fitted on
+the same three levels, the highest set where both IM3 slopes are within 0.1 of 3, at the
+transistors' tolerances, and the transistors' step is halved once:
 
-| Corner | IIP3, extracted | IIP3, model | P1dB at 400 MHz, extracted | P1dB, model |
-|---|---|---|---|---|
-| tt | +3.1 dBm | +3.4 dBm | -10.9 dBm | -11.6 dBm |
-| ss_hot | +2.7 dBm | refused (slopes 1.00 and 3.82) | -12.8 dBm | -15.2 dBm |
-| ss_cold | -2.4 dBm | -3.2 dBm | -9.5 dBm | -10.2 dBm |
-| ff_cold | +2.7 dBm | +1.1 dBm | -10.3 dBm | -9.8 dBm |
-| ff_hot | -1.4 dBm | +0.3 dBm | -12.7 dBm | -14.1 dBm |
+| Corner | Levels per tone | IIP3, extracted | IIP3, model | Model less extracted | P1dB at 400 MHz, extracted | P1dB, model |
+|---|---|---|---|---|---|---|
+| tt | -45 / -40 / -35 dBm | +2.92 dBm | +3.69 dBm | +0.76 dB | -11.0 dBm | -11.4 dBm |
+| ss_hot | -45 / -40 / -35 dBm | +2.30 dBm | +1.49 dBm | -0.81 dB | -12.9 dBm | -15.1 dBm |
+| ss_cold | -45 / -40 / -35 dBm | -2.07 dBm | -2.11 dBm | -0.05 dB | -9.6 dBm | -10.0 dBm |
+| ff_cold | -40 / -35 / -30 dBm | +2.83 dBm | +1.98 dBm | -0.86 dB | -10.4 dBm | -9.7 dBm |
+| ff_hot | -45 / -40 / -35 dBm | -1.77 dBm | -1.78 dBm | -0.00 dB | -12.8 dBm | -13.8 dBm |
 
-The iip3_agree bench runs the two-tone of the model and of the transistors side by side, with the
-mixer loads, at -45, -40 and -35 dBm per tone, ten times tighter in reltol than the model bench.
-On the present core the transistors' IM3 slope from -40 to -30 dBm is 3.10 to 3.12, so the higher
-set is refused. Its row asks for 1 dB at tt. From `signoff sim signoff/balun_lna.toml iip3_agree
---corner CORNER` on commit 0bbc90d, with the model of the commit before in the same decks (one-off
-runs, build/explore in the working tree):
+With open outputs, as the model bench runs the model, the differences are +0.45, -0.48, +0.33,
+-0.56 and -0.24 dB in the same order (doc/records.md). The model's own slope is refused at -35 to
+-25 dBm per tone with the mixer loads at ss_hot, ss_cold, ff_cold and ff_hot (3.40, 3.29, 3.12 and
+2.89), which is why the comparison is made lower there. The model's P1dB is 2.2 dB low at ss_hot and
+within 1 dB elsewhere.
 
-| Corner | IIP3, extracted | IIP3, model | Difference | Model before 0bbc90d |
-|---|---|---|---|---|
-| tt | +3.08 dBm | +3.51 dBm | 0.43 dB | -0.67 dBm |
-| ss_cold | -2.16 dBm | -2.39 dBm | 0.23 dB | -5.62 dBm |
-| ff_cold | +2.68 dBm | +1.39 dBm | 1.29 dB | -2.22 dBm |
-| ss_hot | +2.7 dBm (records of 5803f6d) | refused (slopes 1.00 and 3.36) | none | -0.69 dBm |
-
-With the bias drawn, the input terms scaled as the CG drain current, the input term GUW_IN and the
-surface read at the RF-equivalent input (commit 84b2501, doc/failures.md), from the same command
-with the run folder given:
-
-| Corner | IIP3, extracted | IIP3, model | Difference | Model of 0d990e6 | Run |
-|---|---|---|---|---|---|
-| tt | +3.04 dBm, refused (slopes 1.00 and 3.13) | +3.69 dBm | not measured | +3.30 dBm | build/iip3_tt_final2 |
-| ss_cold | -2.11 dBm at -45 dBm alone | -2.11 dBm | not measured | -2.29 dBm | build/iip3_ss_cold_final |
-| ff_cold | +2.82 dBm | +2.08 dBm | 0.74 dB | +1.54 dBm | build/iip3_ff_cold_final |
-| ss_hot | +2.25 dBm at -45 dBm alone (build/iip3_ss_hot_base) | +1.49 dBm (slopes 1.00 and 3.05), +1.60 dBm at -45 dBm | 0.65 dB at -45 dBm | refused (slopes 1.00 and 3.35) | build/iip3_ss_hot_final |
-
-The model of 0d990e6 at tt and ss_cold is its two-tone on the card of that commit in the same deck
-(build/explore, not in CI). The ss_cold transistor deck of that run passed the 600 s limit of one
-ngspice run after two levels, and the transistors now run each level in a deck of its own (commit
-8e86b0c). In the clean CI run of commit 8e9e847, whose extraction of bias_gm carries the labels of
-its two resistor chains, the tt transistors read +2.92 dBm with a slope of 3.07 against +3.69 dBm
-for the model, 0.76 dB, and the row is met. The same circuit before the labels read a slope of 3.13
-and +3.04 dBm, and as one deck of three levels 3.13 as well, so the transistors' slope at tt sits
-within the numerical spread of a few hundredths of the 0.1 limit. At ss_hot the model's slope is now
-accepted, but the transistors' three levels had not finished when this note was written. What is
-left at the differential output there is the difference of the mixer load's own IM3 and the
-model's, so the model's slope is close to the limit (3.05 in the bench, 3.10 to 3.12 in the one-off
-decks).
+The iip3_agree bench runs the two-tone of the model and of the transistors side by side in one
+command, with the mixer loads, at -45, -40 and -35 dBm per tone, ten times tighter in reltol than
+the model bench, and its row asks for 1 dB at tt. In the clean CI run of commit 8e9e847, whose
+extraction of bias_gm carries the labels of its two resistor chains, the tt transistors read
++2.92 dBm with a slope of 3.07 against +3.69 dBm for the model, 0.76 dB, and the row is met; the
+records above read the same figures. The same circuit before the labels read a slope of 3.13 and
++3.04 dBm, and as one deck of three levels 3.13 as well, so the transistors' slope at tt sits within
+the numerical spread of a few hundredths of the 0.1 limit (doc/failures.md).
 
 The output IM3 is a near cancellation. At tt and -35 dBm per tone (transistors, mixer loads, in dB
 re 1 V at the differential output), the IM3 on the pin carried by both paths gives -87.0 dB, the
@@ -246,8 +225,7 @@ small, so its CS path gave -85 dB of its own and the output IM3 was 3.6 dB too s
 and ff_cold the model's input still makes its difference and sum products about 0.8 dB too strong
 (doc/failures.md).
 
-The model's IIP3 with the mixer loads is within 1 dB of the transistors' at tt (0.76 dB), ff_cold
-(0.74 dB) and ss_cold (about 0 dB at -45 dBm), and at ss_hot 0.65 to 0.92 dB level by level (tables
+The model's IIP3 with the mixer loads is within 1 dB of the transistors' at every corner (table
 above). At ff_hot the transistors' IM3 departs from the 3:1 slope from -40 dBm per tone up. The
 bleeders MBLD1 and MBLD2 set that departure: with them made linear at their operating point, every
 three-level set from -45 to -20 dBm is within 0.1 of the slope, and as drawn only the lowest is

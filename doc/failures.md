@@ -589,3 +589,20 @@ transistor level in a deck of its own.
 At tt the transistors on the drawn bias have an IM3 slope of 3.13 at -45 to -35 dBm (3.42, 2.95 and
 2.75 dBm per level), so iip3_agree refuses the transistor side there and its row reads not
 measured, whatever the model gives (build/iip3_tt_final2). This is not fixed here.
+
+## The records compared the model and the transistors on different levels
+
+The records of the final design (`make records` on the netlists of commit 09d461f, 143 min) fitted
+the model's two-tone at -35, -30 and -25 dBm per tone and the transistors at the highest set where
+their own slopes were clean. With the mixer loads that read -1.19 dB at ff_cold, where the
+transistors were clean at -35 to -25 dBm, and no model figure at ss_hot, where the model's slope was
+3.39. Cause: with the mixer loads the model's own IM3 slope at -35 to -25 dBm is 3.12 to 3.40 at
+ss_hot, ss_cold, ff_cold and ff_hot, and its figure there was fitted at a slope limit of 0.3, so the
+two fits sat on different parts of the IM3 curve. Fix: the records run the model at every level set
+at the transistors' tolerances and slope limit, pass over a set where either side is refused, and
+take the difference on the same levels (benches/records.py, commits c6c7fb8 and 7801348). On the
+netlists of commit 7801348, with the transistor decks of the 09d461f run reused and the lower sets
+at ss_cold and ff_cold run new, the differences are +0.76, -0.81, -0.05, -0.86 and -0.00 dB at tt,
+ss_hot, ss_cold, ff_cold and ff_hot (doc/records.md). This also settles the three-level transistor
+fit at ss_hot that an earlier note left unfinished: +2.30 dBm, slope 3.03, against +1.49 dBm.
+
