@@ -72,8 +72,10 @@ The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fi
 -45, -40 and -35 dBm per tone, with the mixer loads, and refuses a slope more than 0.1 from 1 or 3.
 At tt the transistors read +2.92 dBm with an IM3 slope of 3.07 and the model +3.69 dBm (clean CI run
 of commit 8e9e847). The transistors' slope there is close to the limit: run as one deck with the
-three levels in turn it read 3.13 and was refused (doc/failures.md). The model against the
-transistors at the other corners is in `doc/records.md`.
+three levels in turn it read 3.13 and was refused (doc/failures.md). `make records` on the
+netlists of commit 7801348 compares the model with the transistors at every corner, with the mixer
+loads, on the highest level set clean for both: +0.76, -0.81, -0.05, -0.86 and -0.00 dB at tt,
+ss_hot, ss_cold, ff_cold and ff_hot (`doc/records.md`).
 
 The model rows come from the model bench, which builds the Verilog-A model's card at each corner
 from block benches and runs the model through the same fixtures. The agreement row compares the
