@@ -403,10 +403,17 @@ def earlier():
 
 
 def design():
-    """The commit the netlists were built from, marked when the tree differs from it."""
-    done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown (git failed)"
+    """The commit the netlists were built from, marked when the tree differs from it.
+
+    The records note itself is left out of the comparison, because records.py writes it before
+    im3_swap.py asks.
+    """
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                             f":(exclude){NOTE.relative_to(ROOT)}"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode or status.returncode or not head.stdout.strip():
+        return "unknown (git failed)"
+    return head.stdout.strip() + (", with uncommitted changes" if status.stdout.strip() else "")
 
 
 def transistor_rows(name, loaded, record, failures):
