@@ -1,15 +1,16 @@
 # Linearity records of the model
 
 The Verilog-A model of balun_lna (model/balun_lna.va) is fitted at each corner by the model bench,
-to the extracted lna_core with the bias_gm schematic. We record its linearity here over the band and
+to the extracted lna_core and bias_gm. We record its linearity here over the band and
 the five corners, and check it against the transistors at 400 MHz. Figures of the model are tagged
-model, and those of the transistors extracted (extracted lna_core with the bias_gm schematic).
+model, and those of the transistors extracted (extracted lna_core and bias_gm).
 
 The records are kept out of CI and are made with `make records` (benches/records.py), which takes the
 card of each corner from `signoff sim signoff/balun_lna.toml model --corner CORNER --samples 0 --out
-build/records/CORNER`. The run of `make records` that wrote this note took 42.5 min with at
-most three ngspice runs at a time, on the netlists built from commit 5803f6d. The
+build/records/CORNER`. The run of `make records` that wrote this note took 18.3 min with at
+most three ngspice runs at a time, on the netlists built from commit 7801348. The
 transistors were run at 400 MHz only, and the model's band records with open outputs only.
+94 of the transistor decks were taken from an earlier run of `make records` on the netlists of commit 09d461f (RECORDS_EARLIER=build/records_earlier), whose extracted circuit at that corner differs from this one in the names of unlabelled nets only. Every model run and the card of each corner are of this run.
 
 ## Drive
 
@@ -29,11 +30,11 @@ tone.
 
 | Corner | 50 MHz | 100 MHz | 200 MHz | 400 MHz | 600 MHz | 850 MHz |
 |---|---|---|---|---|---|---|
-| tt | 4.62 | 4.40 | 3.52 | 1.72 | 0.51 | -0.35 |
-| ss_hot | -3.04 | -3.00 | -2.87 | -2.44 | -1.82 | -0.84 |
-| ss_cold | 4.28 | 3.85 | 2.52 | 0.38 | -0.82 | -1.54 |
-| ff_cold | 2.82 | 2.74 | 2.40 | 1.39 | 0.47 | -0.31 |
-| ff_hot | -3.26 | -3.25 | -3.21 | -3.08 | -2.86 | -2.48 |
+| tt | 3.84 | 3.71 | 3.14 | 1.73 | 0.66 | -0.16 |
+| ss_hot | -4.02 | -3.99 | -3.88 | -3.49 | -2.90 | -1.95 |
+| ss_cold | 6.34 | 5.41 | 3.31 | 0.73 | -0.57 | -1.35 |
+| ff_cold | 4.16 | 4.03 | 3.50 | 2.12 | 1.01 | 0.11 |
+| ff_hot | -4.43 | -4.42 | -4.38 | -4.24 | -4.01 | -3.60 |
 
 ## Model IIP3 at 400 and 410 MHz
 
@@ -44,11 +45,11 @@ spacing.
 
 | Corner | IIP3 (dBm, model) | Slopes | Model bench print (dBm) | Stretch row |
 |---|---|---|---|---|
-| tt | 1.72 | 0.996, 3.101 | 1.72 | met |
-| ss_hot | -2.44 | 0.987, 3.173 | -2.44 | met |
-| ss_cold | 0.38 | 0.999, 3.080 | 0.38 | met |
-| ff_cold | 1.39 | 1.002, 3.116 | 1.39 | met |
-| ff_hot | -3.08 | 0.985, 2.923 | -3.08 | met |
+| tt | 1.73 | 0.995, 3.090 | 1.73 | met |
+| ss_hot | -3.49 | 0.984, 3.002 | -3.49 | met |
+| ss_cold | 0.73 | 0.998, 3.088 | 0.73 | met |
+| ff_cold | 2.12 | 1.001, 3.127 | 2.12 | met |
+| ff_hot | -4.24 | 0.981, 2.889 | -4.24 | met |
 
 ## Transistor two-tone at 400 and 410 MHz
 
@@ -61,24 +62,29 @@ is how the model bench runs the model.
 A level set is fitted first at -35, -30 and -25 dBm, with a 5 ps step and again with the step
 halved to 2.5 ps. It is refused when either fitted slope at either step is more than
 0.1 from 1 or 3, and the levels are then moved down 5 dB, to -55, -50 and -45 dBm
-at the lowest. The change of IIP3 when the step is halved must stay within 0.2 dB.
+at the lowest. A set is passed over as well, before the transistors run it, where the model's
+two-tone on the same load, at the transistors' tolerances and slope limit, is refused there, so
+that the two are compared on levels where both are clean. The change of IIP3 when the step is halved must stay within 0.2 dB.
 Every transistor deck runs at reltol 1e-7 vntol 1e-10 abstol 1e-16, ten times tighter than the
 model's decks, because at the default tolerances the IM3 of the lower levels was off by up to 1.4 dB.
-The model column is the model's two-tone on the same load, at -35, -30 and -25 dBm (the CI figure
-for open outputs).
+The first model column is the model's two-tone on the same load at -35, -30 and -25 dBm, at the
+model's own tolerances (the CI figure for open outputs). The next is the model on the same load at the
+levels of the transistors' fit, at their tolerances and slope limit, as in the iip3_agree bench, and
+the difference is taken from that one. The model's decks of these are matched_mixer.sp and
+matched_open.sp in build/records/CORNER/records, each with every level of the sets.
 
-| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 (dBm, model) | Model less extracted (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | mixer loads | -45 / -40 / -35 | 3.08 | 1.000, 3.052 | 3.10 | +0.02 | 3.40 | +0.32 |
-| tt | open | -45 / -40 / -35 | 1.63 | 1.000, 3.066 | 1.64 | +0.01 | 1.72 | +0.09 |
-| ss_hot | mixer loads | -45 / -40 / -35 | 2.72 | 1.000, 3.037 | 2.72 | +0.01 | failed | failed |
-| ss_hot | open | -45 / -40 / -35 | -2.79 | 0.999, 3.059 | -2.79 | -0.00 | -2.44 | +0.34 |
-| ss_cold | mixer loads | -35 / -30 / -25 | -2.41 | 1.017, 3.075 | -2.41 | -0.00 | -3.16 | -0.75 |
-| ss_cold | open | -35 / -30 / -25 | 0.49 | 0.997, 3.069 | 0.49 | +0.00 | 0.38 | -0.11 |
-| ff_cold | mixer loads | -40 / -35 / -30 | 2.74 | 1.001, 2.962 | 2.74 | -0.00 | 1.12 | -1.63 |
-| ff_cold | open | -35 / -30 / -25 | 2.86 | 1.000, 3.007 | 2.86 | -0.00 | 1.39 | -1.47 |
-| ff_hot | mixer loads | -45 / -40 / -35 | -1.36 | 0.999, 3.052 | -1.34 | +0.01 | 0.28 | +1.63 |
-| ff_hot | open | -40 / -35 / -30 | -3.86 | 0.994, 3.090 | -3.85 | +0.00 | -3.08 | +0.78 |
+| Corner | Outputs | Levels (dBm) | IIP3 (dBm, extracted) | Slopes (extracted) | IIP3 at 2.5 ps (dBm, extracted) | Change (dB) | IIP3 at -35 / -30 / -25 dBm (dBm, model) | IIP3 at the same levels (dBm, model) | Slopes (model) | Model less extracted (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | mixer loads | -45 / -40 / -35 | 2.92 | 1.000, 3.067 | 2.95 | +0.03 | 3.61 | 3.69 | 1.000, 2.993 | +0.76 |
+| tt | open | -45 / -40 / -35 | 1.51 | 1.000, 3.096 | 1.44 | -0.07 | 1.73 | 1.97 | 1.000, 3.026 | +0.45 |
+| ss_hot | mixer loads | -45 / -40 / -35 | 2.30 | 1.000, 3.030 | 2.31 | +0.01 | failed | 1.49 | 1.000, 3.050 | -0.81 |
+| ss_hot | open | -45 / -40 / -35 | -3.02 | 0.999, 3.057 | -3.02 | -0.00 | -3.49 | -3.49 | 0.998, 3.002 | -0.48 |
+| ss_cold | mixer loads | -45 / -40 / -35 | -2.07 | 1.001, 3.001 | -2.08 | -0.01 | -3.01 | -2.11 | 1.001, 3.070 | -0.05 |
+| ss_cold | open | -35 / -30 / -25 | 0.40 | 0.997, 3.098 | 0.40 | +0.00 | 0.73 | 0.73 | 0.998, 3.087 | +0.33 |
+| ff_cold | mixer loads | -40 / -35 / -30 | 2.83 | 1.000, 2.965 | 2.84 | +0.01 | 1.79 | 1.98 | 1.001, 3.025 | -0.86 |
+| ff_cold | open | -40 / -35 / -30 | 2.91 | 1.000, 3.014 | 2.90 | -0.01 | 2.12 | 2.35 | 1.000, 3.037 | -0.56 |
+| ff_hot | mixer loads | -45 / -40 / -35 | -1.77 | 0.999, 3.059 | -1.77 | -0.00 | -1.55 | -1.78 | 0.999, 2.989 | -0.00 |
+| ff_hot | open | -40 / -35 / -30 | -4.16 | 0.994, 3.080 | -4.16 | +0.01 | -4.24 | -4.41 | 0.994, 2.962 | -0.24 |
 
 ## Input 1 dB compression at 400 MHz
 
@@ -96,15 +102,15 @@ off.
 
 | Corner | P1dB (dBm, extracted) | Gain change at the last level (extracted) | IIP3 - P1dB (dB, extracted) | P1dB (dBm, model) | Gain change at the last level (model) | Model less extracted (dB) |
 |---|---|---|---|---|---|---|
-| tt | -10.92 | -1.23 dB at -10 dBm | +14.00 | -11.58 | -1.22 dB at -11 dBm | -0.66 |
-| ss_hot | -12.75 | -1.19 dB at -12 dBm | +15.47 | -15.23 | -1.07 dB at -15 dBm | -2.48 |
-| ss_cold | -9.52 | -1.65 dB at -8 dBm | +7.11 | -10.16 | -1.09 dB at -10 dBm | -0.64 |
-| ff_cold | -10.27 | -1.07 dB at -10 dBm | +13.02 | -9.82 | -1.24 dB at -9 dBm | +0.45 |
-| ff_hot | -12.66 | -1.13 dB at -12 dBm | +11.31 | -14.05 | -1.02 dB at -14 dBm | -1.39 |
+| tt | -11.02 | -1.26 dB at -10 dBm | +13.94 | -11.40 | -1.15 dB at -11 dBm | -0.38 |
+| ss_hot | -12.86 | -1.22 dB at -12 dBm | +15.16 | -15.05 | -1.01 dB at -15 dBm | -2.19 |
+| ss_cold | -9.58 | -1.68 dB at -8 dBm | +7.51 | -10.00 | -1.70 dB at -9 dBm | -0.42 |
+| ff_cold | -10.39 | -1.10 dB at -10 dBm | +13.22 | -9.67 | -1.17 dB at -9 dBm | +0.71 |
+| ff_hot | -12.80 | -1.16 dB at -12 dBm | +11.03 | -13.78 | -1.35 dB at -13 dBm | -0.98 |
 
 ## IM3 at ff_hot with the mixer loads
 
-Transistor two-tone of the extracted circuit at ff_hot with the mixer loads, as in the table above, with each group of fingers of the extracted core in turn replaced by its linear equivalent at the operating point (`benches/im3_swap.py ff_hot MBLD`, netlists of commit 8e9e847). IM3 at 390 MHz in dBc of the 400 MHz tone:
+Transistor two-tone of the extracted circuit at ff_hot with the mixer loads, as in the table above, with each group of fingers of the extracted core in turn replaced by its linear equivalent at the operating point (`benches/im3_swap.py ff_hot MBLD`, netlists of commit 7801348). IM3 at 390 MHz in dBc of the 400 MHz tone:
 
 | Level (dBm) | as drawn | MBLD linear |
 |---|---|---|
@@ -134,16 +140,19 @@ As drawn, 1 of the 4 level sets are accepted. With the bleeders MBLD1 and MBLD2 
 
 Refused level sets are listed here as well, with the fit that refused them.
 
-- IIP3 at 400 MHz with the mixer loads, ss_hot: intercept: slopes 1.00 and 3.82, not 1 and 3.
-- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.28, not 1 and 3), moved down.
+- IIP3 at 400 MHz with the mixer loads, ss_hot: intercept: slopes 1.00 and 3.39, not 1 and 3.
+- tt, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 3.29, not 1 and 3), moved down.
 - tt, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
 - tt, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.28, not 1 and 3), moved down.
 - tt, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.11, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.88, not 1 and 3), moved down.
-- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.26, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.98 and 3.41, not 1 and 3), moved down.
-- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.16, not 1 and 3), moved down.
-- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 1.00 and 2.90, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.99 and 3.34, not 1 and 3), moved down.
-- ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.15, not 1 and 3), moved down.
-- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.98 and 3.19, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 1.00 and 3.40, not 1 and 3), moved down.
+- ss_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.28, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (intercept: slopes 0.98 and 3.40, not 1 and 3), moved down.
+- ss_hot, extracted, open outputs: level set -40 / -35 / -30 dBm refused (intercept: slopes 0.99 and 3.16, not 1 and 3), moved down.
+- ss_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 1.02 and 3.29, not 1 and 3), moved down.
+- ss_cold, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (the model's fit there, intercept: slopes 1.00 and 3.20, not 1 and 3), moved down.
+- ff_cold, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 1.00 and 3.12, not 1 and 3), moved down.
+- ff_cold, extracted, open outputs: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 1.00 and 3.13, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 0.99 and 2.89, not 1 and 3), moved down.
+- ff_hot, extracted, mixer loads: level set -40 / -35 / -30 dBm refused (intercept: slopes 1.00 and 3.14, not 1 and 3), moved down.
+- ff_hot, extracted, open outputs: level set -35 / -30 / -25 dBm refused (the model's fit there, intercept: slopes 0.98 and 2.89, not 1 and 3), moved down.
