@@ -119,16 +119,9 @@ def model_sets(name, folder, circuit):
     """
     levels = sorted({dbm for levels in LEVEL_SETS for dbm in levels})
     settings = [{"amplitude": model.source_amplitude(dbm), "second": model.source_amplitude(dbm)} for dbm in levels]
-    waves = dict(zip(levels, bench.transients(name, folder, circuit, settings, options=bench.FINE_OPTIONS)))
-    fits = {}
-    for chosen in LEVEL_SETS:
-        try:
-            fits[chosen] = model.intercept_dbm(chosen, [level_db(waves[dbm], SPOT) for dbm in chosen],
-                                               [level_db(waves[dbm], SPOT - SPACING) for dbm in chosen],
-                                               SLOPE_TOLERANCE, SLOPE_TOLERANCE)
-        except DataError as error:
-            fits[chosen] = str(error)
-    return fits
+    waves = bench.transients(name, folder, circuit, settings, options=bench.FINE_OPTIONS)
+    runs = {(dbm, STEPS[0]): [level_db(wave, SPOT), level_db(wave, SPOT - SPACING)] for dbm, wave in zip(levels, waves)}
+    return {chosen: intercept(chosen, runs, STEPS[0]) for chosen in LEVEL_SETS}
 
 
 # TRANSISTOR RUNS
@@ -226,6 +219,11 @@ def fitted(name, loaded, levels, runs, step):
         if isinstance(runs[dbm, step], str):
             where = trouble(RECORDS / name / "transistors", tone_deck(loaded, dbm, step))
             return f"two-tone run at {dbm:+g} dBm{where}: {runs[dbm, step]}"
+    return intercept(levels, runs, step)
+
+
+def intercept(levels, runs, step):
+    """IIP3 and slopes of one level set from tone and IM3 levels by (level, step), at the records' slope limit."""
     try:
         return model.intercept_dbm(levels, [runs[dbm, step][0] for dbm in levels], [runs[dbm, step][1] for dbm in levels],
                                    SLOPE_TOLERANCE, SLOPE_TOLERANCE)
