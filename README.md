@@ -70,8 +70,8 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 
 The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at
 -45, -40 and -35 dBm per tone, with the mixer loads, and refuses a slope more than 0.1 from 1 or 3.
-At tt the transistors read +2.92 dBm with an IM3 slope of 3.07 and the model +3.69 dBm (clean CI run
-of commit 8e9e847). The transistors' slope there is close to the limit: run as one deck with the
+At tt the transistors read +2.92 dBm with an IM3 slope of 3.07 and the model +3.69 dBm (clean CI runs
+of commits 8e9e847 and b9a7f12, extracted core and bias). The transistors' slope there is close to the limit: run as one deck with the
 three levels in turn it read 3.13 and was refused (doc/failures.md). `make records` on the
 netlists of commit 7801348 compares the model with the transistors at every corner, with the mixer
 loads, on the highest level set clean for both: +0.76, -0.81, -0.05, -0.86 and -0.00 dB at tt,

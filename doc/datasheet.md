@@ -208,7 +208,7 @@ within 1 dB elsewhere.
 
 The iip3_agree bench runs the two-tone of the model and of the transistors side by side in one
 command, with the mixer loads, at -45, -40 and -35 dBm per tone, ten times tighter in reltol than
-the model bench, and its row asks for 1 dB at tt. In the clean CI run of commit 8e9e847, whose
+the model bench, and its row asks for 1 dB at tt. In the clean CI runs of commits 8e9e847 and b9a7f12, whose
 extraction of bias_gm carries the labels of its two resistor chains, the tt transistors read
 +2.92 dBm with a slope of 3.07 against +3.69 dBm for the model, 0.76 dB, and the row is met; the
 records above read the same figures. The same circuit before the labels read a slope of 3.13 and
