@@ -33,10 +33,17 @@ def check_window(t, t0, t1):
 def settle_time(t, x, t0, t1):
     """Time after t0 from which x stays within 2% of its final value in [t0, t1), or 0 if it never leaves."""
     t, (x,) = spicedata.sweep(t, x=x)
+    check_window(t, t0, t1)
+    return settle_to(t, x, final_value(t, x, t0, t1), t0, t1)
+
+
+def settle_to(t, x, final, t0, t1):
+    """Time after t0 from which x stays within 2% of final in [t0, t1): 0 if it never leaves, t1 - t0 if it is
+    still outside at t1."""
+    t, (x,) = spicedata.sweep(t, x=x)
     if np.iscomplexobj(x):
         raise DataError("currents must be real")
     check_window(t, t0, t1)
-    final = final_value(t, x, t0, t1)
     limit = SETTLE_BAND * abs(final)
 
     inside = (t > t0) & (t < t1)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from bench_deck import CORE, PATH, body, corner_header, netlist, simulate
 
-LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)"}
+LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)",
+          "su_drop_v": "v(vdd) - v(xlna.x1.xbias.su)"}
 BIAS_LINES = {"ib_cs", "ib_cg", "ib_amp", "vcas_p", "vcas_n"}
 
 
@@ -50,7 +51,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     devices = transistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     probes = [f"@m.{path}.m{model}[{what}]" for path, model in devices for what in ("vds", "vdsat")]
-    saved = probes + list(LEVELS.values())
+    nodes = sorted({node for level in LEVELS.values() for node in re.findall(r"v\([^)]*\)", level)})
+    saved = probes + nodes
     control = "\n".join([".control", "set num_threads=1", "save " + " ".join(saved), "tran 20n 8u",
                          *(f"let q{n} = {probe}" for n, probe in enumerate(probes)),
                          *(f"let {name} = {node}" for name, node in LEVELS.items()),

@@ -16,7 +16,8 @@ T {equal to MP1 for a 1:1 mirror} 2420 30 0 0 0.25 0.25 {}
 T {K = 4: 64 fingers of MN1's width} 2420 270 0 0 0.25 0.25 {}
 T {four 5.73 x 4.93 units in series, the width and orientation of the loads: I_REF 45 uA at tt, the current centred for NF at ss_hot} 2400 510 0 0 0.25 0.25 {}
 T {START-UP} 2760 -180 0 0 0.5 0.5 {}
-T {SU starts at 0 V only after a supply ramp from 0 V or an EN low pulse.} 2760 -130 0 0 0.25 0.25 {}
+T {three in series: 0.6 to 2.4 uA over the corners, under a third of what MSC gives} 2980 1230 0 0 0.25 0.25 {}
+T {SU falls whenever the reference is off, whatever the supply did before} 2980 1470 0 0 0.25 0.25 {}
 T {small, injects only while EN is high} 2980 30 0 0 0.25 0.25 {}
 T {long: a few uA into VBN} 2980 270 0 0 0.25 0.25 {}
 T {quarter copy of MP2 charges SU} 2980 510 0 0 0.25 0.25 {}
@@ -120,6 +121,18 @@ N 2820 720 2780 720 {lab=ENB}
 N 2860 720 2900 720 {lab=VSS}
 N 2840 930 2840 900 {lab=SU}
 N 2840 990 2840 1020 {lab=VSS}
+N 2860 1170 2860 1140 {lab=SU}
+N 2860 1230 2860 1260 {lab=SL1}
+N 2820 1200 2780 1200 {lab=ENP}
+N 2860 1200 2900 1200 {lab=VSS}
+N 2860 1410 2860 1380 {lab=SL1}
+N 2860 1470 2860 1500 {lab=SL2}
+N 2820 1440 2780 1440 {lab=ENP}
+N 2860 1440 2900 1440 {lab=VSS}
+N 2860 1650 2860 1620 {lab=SL2}
+N 2860 1710 2860 1740 {lab=VSS}
+N 2820 1680 2780 1680 {lab=ENP}
+N 2860 1680 2900 1680 {lab=VSS}
 N 3420 -30 3420 -60 {lab=VDD}
 N 3420 30 3420 60 {lab=VBP}
 N 3380 0 3340 0 {lab=ENP}
@@ -509,6 +522,57 @@ C {lab_pin.sym} 2900 720 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2840 960 0 0 {name=CSU model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2840 900 0 0 {name=l52 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2840 1020 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 1200 0 0 {name=MSL1
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2860 1140 0 0 {name=l400 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 2860 1260 0 0 {name=l401 sig_type=std_logic lab=SL1}
+C {lab_pin.sym} 2780 1200 0 0 {name=l402 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 2900 1200 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 1440 0 0 {name=MSL2
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2860 1380 0 0 {name=l404 sig_type=std_logic lab=SL1}
+C {lab_pin.sym} 2860 1500 0 0 {name=l405 sig_type=std_logic lab=SL2}
+C {lab_pin.sym} 2780 1440 0 0 {name=l406 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 2900 1440 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 1680 0 0 {name=MSL3
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2860 1620 0 0 {name=l408 sig_type=std_logic lab=SL2}
+C {lab_pin.sym} 2860 1740 0 0 {name=l409 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 1680 0 0 {name=l410 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 2900 1680 0 1 {name=l411 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MUP1
 L=0.15
 W=1

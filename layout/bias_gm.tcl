@@ -17,6 +17,9 @@ array set mos_size {
     MI1N    {nfet_01v8 0.5 0.15 1}
     MI2N    {nfet_01v8 0.5 0.15 1}
     MSR     {nfet_01v8 0.5 0.15 1}
+    MSL1    {nfet_01v8 0.42 16 1}
+    MSL2    {nfet_01v8 0.42 16 1}
+    MSL3    {nfet_01v8 0.42 16 1}
     MDN1    {nfet_01v8 0.5 0.15 1}
     MDN2    {nfet_01v8 0.5 0.15 1}
     MDCG    {nfet_01v8 0.5 0.15 1}
@@ -56,6 +59,9 @@ array set mos_nets {
     MI1N    {ENB EN VSS}
     MI2N    {ENP ENB VSS}
     MSR     {SU ENB VSS}
+    MSL1    {SU ENP SL1}
+    MSL2    {SL1 ENP SL2}
+    MSL3    {SL2 ENP VSS}
     MDN1    {VBN ENB VSS}
     MDN2    {VBM ENB VSS}
     MDCG    {IB_CG ENB VSS}
@@ -504,6 +510,17 @@ foreach name $logic {
     set x [expr {$x2 + 2.0}]
     set top [expr {max($top, $y2)}]
 }
+
+# start-up pull-down above the logic, in the height of the pair units: MSL3, MSL2 and MSL1
+# left to right, so that each drain meets the next source. MSL3 starts over MSI, whose
+# source and gate drops are the only pair in the logic far enough apart for its VSS drop.
+set x [expr {[dict get $geo(MSI) x1] + 1.5}]
+set stack_base [expr {$row_p + 4.0}]
+foreach name {MSL3 MSL2 MSL1} {
+    lassign [mos $name $mos_size($name) $x $stack_base] x1 y1 x2 y2
+    set x [expr {$x2 + 2.0}]
+    set top [expr {max($top, $y2)}]
+}
 set y $top
 
 channel C_p {VBM LB L0 L1 VSS}
@@ -641,6 +658,22 @@ foreach name $pair_names {
 }
 foreach name $logic {mos_connect $name $name C_r2}
 ring_tie MI1N MDN2 C_r2
+
+# pull-down stack: the inner nets are m2 joins, the ends and gates drop over the logic
+foreach name {MSL3 MSL2 MSL1} {
+    mos_wire $name
+    drop_any ENP C_r2 [dict get $geo($name) G] \
+        [expr {[dict get $geo($name) x1] + 0.5}] [expr {[dict get $geo($name) x2] - 0.5}]
+}
+foreach {left right net} {MSL3 MSL2 SL2 MSL2 MSL1 SL1} {
+    set yk [dict get $geo($left) D]
+    set box [list [dict get $geo($left) x2] [expr {$yk - 0.18}] [dict get $geo($right) x1] [expr {$yk + 0.18}]]
+    rect m2 {*}$box
+    tag $net m2 {*}$box
+}
+mos_drop MSL3 S VSS C_r2
+mos_drop MSL1 D SU C_r2
+ring_tie MSL3 MSL1 C_r2
 rail $row_p $row_p_right $trunk_vdd
 
 # trim mirror
