@@ -14,7 +14,7 @@ the review of the matched reference and the second change of the core, made by a
 part in either, on the redrawn core before its currents and CEQ were centred (R_REF units
 16.7 um, CEQ 9.0 um), with 30 mismatch samples at the locked corners and the crossings. Rows 47
 and 48 are findings 14 (in layout) and 16 of the review of the resized core, taken when bias_gm was
-drawn.
+drawn. Row 49 is a case met after the bias was drawn, kept in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,18 @@ drawn.
        (doc/records.md, benches/im3_swap.py).
      - project row iip3_agree at tt (``iip3_agree`` bench, model and transistors with the mixer
        loads); the other corners in ``make records``
+   * - 49
+     - A short supply interruption with EN tied to the supply leaves SU charged on CSU, so at
+       ss_cold the bias does not restart within 60 us after a 1 or 20 us interruption, and takes
+       22 to 53 us after longer ones.
+     - high
+     - Three 0.42 / 16 um NMOS in series (MSL1 to MSL3) pull SU down whenever the reference is off,
+       with a third or less of the current of MSC, which still holds SU near VDD while the
+       reference runs (doc/failures.md, Bias restart after a short supply interruption).
+     - project row startup_dip at every corner (``dip`` bench, five interruptions from 1 us to
+       1 ms, at 0 and 0.2 V); project row startup_idle over 30 mismatch samples (``margins``
+       bench); a schematic sweep of 30 interruptions at the locked corners and the crossings,
+       outside CI
 
 Row 13 in detail
 ----------------

@@ -27,11 +27,12 @@ RF_IN --+-| cg_boost: M_CG, sink R_K, boost amplifier -- D_CG --> cascode_load: 
 
 ## Results
 
-Figures from `signoff run` of balun_lna at commit 0d990e6, of bias_gm and lna_core at 6db30ad and of
-crossings at e3fc553. Between these commits only documents, the model, the names of two chains of
-nets in bias_gm and the records changed, and no row of the other configurations simulates those.
-The model rows are from `signoff sim signoff/balun_lna.toml model --corner CORNER` at commit 84b2501,
-the model's second fit of its third-order term, which changed no other row. Every row of signoff/balun_lna.toml simulates lna_core and
+Figures from `signoff run` of balun_lna and of bias_gm at commit e8a7e45, which added the start-up
+pull-down of bias_gm (doc/bias.md, Start-up), of lna_core at 6db30ad and of crossings at e3fc553.
+The lna_core and crossings rows were not rerun on e8a7e45 outside CI. On e8a7e45 every figure of
+balun_lna that does not take mismatch samples reads as on commit 0d990e6 to the digits below,
+except the start-up rows and the IIP3 agreement. The rows over 30 mismatch samples read a new set
+of draws, because the three new devices take draws of their own (doc/mismatch.md). Every row of signoff/balun_lna.toml simulates lna_core and
 bias_gm from their Magic layouts (capacitance extraction), joined by the estimated routes of
 spice/balun_lna_wires.spice until the top cell is drawn, so no block is simulated from its
 schematic. The typical column is at tt, 1.8 V, 27 C, and the worst column is the worst of the five
@@ -47,23 +48,25 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 | S11 with margin (project row) | at most -10.5 dB | -11.89 dB | -10.23 dB, ss_hot | -11.79 dB, ss_hot | open |
 | NF, largest in band, 290 K source | at most 5.5 dB | 4.38 dB | 5.46 dB, ss_hot | 5.22 dB, ss_hot | met |
 | NF with margin (project row) | at most 5.2 dB | 4.38 dB | 5.46 dB, ss_hot | 5.22 dB, ss_hot | open |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.53 dB | 0.65 dB, ss_cold | not run | met |
-| Phase error, 30 mismatch samples | at most 5 deg | 1.55 deg | 3.60 deg, ff_hot | not run | met |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.65 dB | 0.83 dB, ss_cold | not run | met |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.49 deg, ff_hot | not run | met |
 | Imbalance without mismatch (project row) | at most 0.3 dB | 0.21 dB | 0.28 dB, ff_hot | 0.57 dB, ss_cold | met |
 | Phase error without mismatch (project row) | at most 3 deg | 1.19 deg | 2.82 deg, ff_hot | 4.57 deg, ss_cold | met |
 | Rollet K, 1 MHz to 10 GHz | above 1 | 139 | 80, ff_hot | 81, ff_hot | met |
 | abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740, tt | 0.659, tt | met |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972, ff_cold | not run | met |
 | Saturation margin, core and bias legs (project row) | at least 0.1 V | 0.154 V | 0.117 V, ss_cold | 0.119 V, ss_cold | met |
-| Saturation margin, 30 mismatch samples (project row) | at least 0.05 V | 0.130 V | 0.094 V, ss_cold | not run | met |
-| Spread of the RF_IN level, sigma/mean of 30 samples (project row) | at most 0.05 | 0.021 | 0.029, ss_cold | not run | met |
+| Saturation margin, 30 mismatch samples (project row) | at least 0.05 V | 0.133 V | 0.095 V, ss_cold | not run | met |
+| Spread of the RF_IN level, sigma/mean of 30 samples (project row) | at most 0.05 | 0.025 | 0.033, ss_cold | not run | met |
 | Supply power, no signal | at most 14 mW | 13.27 mW | (tt only) | not run | met |
 | Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.29 dB | 21.36 dB, ss_cold | not run | met |
-| Start-up settling | at most 20 us | 5.90 us | 7.39 us, ss_cold | not run | met |
-| Start-up of the drawn bias alone (bias_startup) | at most 20 us | 5.68 us | 7.16 us, ss_cold | (drawn only) | met |
+| Start-up settling | at most 20 us | 5.95 us | 7.46 us, ss_cold | not run | met |
+| Restart after five supply interruptions, EN tied to the supply (project row) | at most 20 us | 6.58 us | 8.92 us, ss_cold | not run | met |
+| Start-up injector held off, VDD less SU, 30 mismatch samples (project row) | at most 0.1 V | 0.0135 V | 0.0232 V, ff_cold | not run | met |
+| Start-up of the drawn bias alone (bias_startup) | at most 20 us | 5.73 us | 7.23 us, ss_cold | (drawn only) | met |
 | Model against the transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB, ss_cold | (model) | met |
 | IIP3 at 400 and 410 MHz, model (stretch) | at least -10 dBm | 1.73 dBm | -4.24 dBm, ff_hot | (model) | met |
-| Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | 0.76 dB | (tt only) | (model) | met |
+| Model IIP3 against the transistors' with the mixer loads, at tt (project row) | at most 1 dB | 0.80 dB | (tt only) | (model) | met |
 | Model gain, least in band (project row) | at least 13 dB | 21.52 dB | 20.43 dB, ss_cold | (model) | met |
 | Model NF, largest in band (project row) | at most 5.5 dB | 4.27 dB | 5.60 dB, ss_hot | (model) | open |
 | Model S11, largest in band (project row) | at most -9 dB | -12.02 dB | -10.24 dB, ss_hot | (model) | met |
@@ -71,7 +74,8 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at
 -45, -40 and -35 dBm per tone, with the mixer loads, and refuses a slope more than 0.1 from 1 or 3.
 At tt the transistors read +2.92 dBm with an IM3 slope of 3.07 and the model +3.69 dBm (clean CI runs
-of commits 8e9e847 and b9a7f12, extracted core and bias). The transistors' slope there is close to the limit: run as one deck with the
+of commits 8e9e847 and b9a7f12, extracted core and bias). On commit e8a7e45 the transistors read
++2.89 dBm with a slope of 3.06, so the row reads 0.80 dB. The transistors' slope there is close to the limit: run as one deck with the
 three levels in turn it read 3.13 and was refused (doc/failures.md). `make records` on the
 netlists of commit 7801348 compares the model with the transistors at every corner, with the mixer
 loads, on the highest level set clean for both: +0.76, -0.81, -0.05, -0.86 and -0.00 dB at tt,

@@ -234,6 +234,43 @@ L = 2 um by 0.7 to 1.4 % each, which set the sizes above. MRCN is the largest te
 replica of M_B at M_B's L and density, so it can only grow with its current, and X has the margin
 (0.099 V at worst).
 
+## Start-up
+
+The reference also has a stable state with no current. MSI, a 0.42 / 4 um PMOS fed from VDD through
+MSE, injects a few uA into VBN while its gate SU is low. MSC, a quarter copy of MP2, charges SU once
+the reference runs and turns MSI off, and CSU (0.8 pF) keeps MSI on for about 0.4 us after that.
+While EN is low, MSR holds SU at VSS and MSE cuts the injector off.
+
+Three nfet_01v8 of 0.42 / 16 um in series (MSL1 to MSL3), gated by ENP, pull SU towards VSS whenever
+the reference is off. They draw 0.6 to 2.4 uA over the locked corners and the crossings (ngspice on
+the stack alone, run by hand), against the 7.6 to 16 uA that MSC gives at the operating point, so
+SU sits within 23 mV of VDD at the locked corners while the reference runs (28 mV at the
+ff_cold_highres crossing, on the schematic). Without them SU stayed charged through a
+supply interruption with EN tied to the supply, and at ss_cold the bias did not restart (doc/failures.md,
+Bias restart after a short supply interruption).
+
+The dip bench ramps the supply from zero and then interrupts it five times, for 1 us, 20 us at
+0.2 V, 20 us, 300 us and 1 ms, with 100 ns edges and EN tied to the supply. After each return it
+times how long every bias line and branch current takes to come back within 2 % of its level before
+the first interruption. From `signoff run signoff/balun_lna.toml` on commit e8a7e45 (extracted core
+and bias):
+
+| Corner | Start-up after the ramp or EN (us) | Longest restart (us) | Interruption | VDD less SU, nominal and 30 samples (mV) |
+|---|---|---|---|---|
+| tt | 5.95 | 6.58 | 1 ms | 12.8 to 13.5 |
+| ss_hot | 6.87 | 8.51 | 1 ms | 7.2 to 7.5 |
+| ss_cold | 7.46 | 8.92 | 1 ms | 11.6 to 12.4 |
+| ff_cold | 4.94 | 4.65 | 1 ms | 21.9 to 23.2 |
+| ff_hot | 4.16 | 4.92 | 1 ms | 7.8 to 8.1 |
+
+The longest restart follows the 1 ms interruption at every corner, after which the lines have
+nearly discharged and the supply returns in 100 ns. The restart limit is the start-up row's 20 us (project row
+startup_dip), and SU is held within 0.1 V of VDD in every mismatch sample (project row
+startup_idle). Outside CI, the dip deck on the extracted circuit at the three crossings of
+signoff/crossings.toml read at most 8.09 us (ff_cold_highres), and 30 interruptions on the schematic
+(0.2 us to 1 ms, down to 0, 0.2, 0.5, 0.8 and 1.1 V, one at a time, timed on the supply current
+alone) read at most 7.7 us at the five locked corners and the crossings.
+
 ## Layout
 
 bias_gm is drawn by layout/bias_gm.tcl with the helpers of the core's script. Kit devices from
@@ -254,7 +291,7 @@ The floorplan, from the bottom:
 | Rows | Contents |
 |---|---|
 | 1, 2 | reference pair, with R_REF to the right of row 1 |
-| 3 | PMOS pair array, then MI1P, MI2P, MSE, MSI, MUP1, MUP2, MI1N, MI2N, MSR, MDN1 and MDN2 |
+| 3 | PMOS pair array, then MI1P, MI2P, MSE, MSI, MUP1, MUP2, MI1N, MI2N, MSR, MDN1 and MDN2, with MSL3, MSL2 and MSL1 above them |
 | 4 to 8 | trim mirror, with MSB, MS0 and MS1 at the right end of row 8 |
 | 9 to 12 | output mirror, with CSU beside row 9 and MDCG, MDAMP, MDCP, MDCN, MRCP, RRCP, MRCN and RRCN beside row 12 |
 | top | CCG, CAMP, CCP and CCN, one column of three 30 x 30 um MIM units each |
@@ -282,14 +319,18 @@ The cell is 159.02 x 352.99 um (56,132 um2, against 41,771 um2 for lna_core), an
 the first drawing, which had RRCP in two 0.35 um halves. The centre of the R_REF row is at
 (114.38, 9.61) um, 114.78 um from the origin and 119.38 um from the left edge with the ports.
 
-`make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` on commit
-6db30ad passes the kit's DRC deck and Magic's full rules, matches 54 devices and 10 ports in LVS, extracts 5,372 fF of wiring,
-and catches the planted fault tests/faults/mirror_leg_layout.patch in LVS. Its start-up row on the
-extracted bias, with the core's leaves and wire loads, reads:
+The pull-down stack stands above the logic devices of row 3, in the height of the pair units,
+with its two inner nets (SL1, SL2) joined on m2 between neighbouring devices, so it took no area.
+
+`make layout` draws it with no error in Magic's DRC. `signoff run signoff/bias_gm.toml` on the
+design of commit e8a7e45 passes the kit's DRC deck and Magic's full rules, matches 57 devices and
+10 ports in LVS, extracts 5,413 fF of wiring, and catches the planted fault
+tests/faults/mirror_leg_layout.patch in LVS. Its start-up row on the extracted bias, with the core's
+leaves and wire loads, reads (6db30ad, before the pull-down stack, in brackets):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Start-up (us, at most 20) | 5.68 | 6.61 | 7.16 | 4.69 | 3.98 |
+| Start-up (us, at most 20) | 5.73 (5.68) | 6.67 (6.61) | 7.23 (7.16) | 4.72 (4.69) | 4.05 (3.98) |
 
 ## What the two layouts cannot show
 

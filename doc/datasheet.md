@@ -43,9 +43,12 @@ Mismatch rows take 30 fixed-seed samples at each corner.
 
 ## Results
 
-Every figure is from `signoff run signoff/balun_lna.toml` on the commit that carries this datasheet,
-at the bench and corner named (commit 0d990e6; the drawn blocks alone from their own configurations
-at 6db30ad). The source tag says what was simulated: "extracted" is the Magic extraction of lna_core
+Every figure is from `signoff run signoff/balun_lna.toml` at the bench and corner named, on commit
+e8a7e45, which added the start-up pull-down of bias_gm. The drawn bias alone is from
+`signoff run signoff/bias_gm.toml` on the same design and the drawn core alone from
+signoff/lna_core.toml at 6db30ad. The figures without mismatch read as on commit 0d990e6, except
+the start-up rows and the IIP3 agreement, and the mismatch rows read a new set of draws
+(doc/mismatch.md). The source tag says what was simulated: "extracted" is the Magic extraction of lna_core
 and of bias_gm, and "model" is the Verilog-A model with its card from the model bench at that corner.
 
 | Figure | Limit | Typical (tt) | Worst | Tag | Bench, corner of the worst |
@@ -55,28 +58,30 @@ and of bias_gm, and "model" is the Verilog-A model with its card from the model 
 | S11, largest in band | at most -9 dB | -11.89 dB | -10.23 dB | extracted | sp, ss_hot |
 | S11, stretch | at most -10 dB | -11.89 dB | -10.23 dB | extracted | sp, ss_hot |
 | NF, largest in band, 290 K source | at most 5.5 dB | 4.38 dB | 5.46 dB | extracted | noise, ss_hot |
-| Imbalance, 30 mismatch samples | at most 1 dB | 0.53 dB | 0.65 dB | extracted | ac, ss_cold sample 12 |
-| Phase error, 30 mismatch samples | at most 5 deg | 1.55 deg | 3.60 deg | extracted | ac, ff_hot sample 22 |
+| Imbalance, 30 mismatch samples | at most 1 dB | 0.65 dB | 0.83 dB | extracted | ac, ss_cold sample 23 |
+| Phase error, 30 mismatch samples | at most 5 deg | 1.63 deg | 3.49 deg | extracted | ac, ff_hot sample 15 |
 | Rollet K, 1 MHz to 10 GHz | above 1 | 139 | 80 | extracted | sp, ff_hot |
 | abs(delta), 1 MHz to 10 GHz | below 1 | 0.740 | 0.740 | extracted | sp, tt |
 | Boost loop, least abs(1 + T) | at least 0.77 | 0.972 | 0.972 | extracted | loop, ff_cold |
 | Supply power, no signal | at most 14 mW | 13.27 mW | (tt only) | extracted | tran, tt |
 | Transient gain at 400 MHz after a ramp from zero | at least 13 dB | 22.29 dB | 21.36 dB | extracted | tran, ss_cold |
-| Start-up settling | at most 20 us | 5.90 us | 7.39 us | extracted | startup, ss_cold |
+| Start-up settling | at most 20 us | 5.95 us | 7.46 us | extracted | startup, ss_cold |
+| Restart after five supply interruptions, EN tied to the supply | at most 20 us | 6.58 us | 8.92 us | extracted | dip, ss_cold |
+| Start-up injector held off, VDD less SU, 30 mismatch samples | at most 0.1 V | 0.0135 V | 0.0232 V | extracted | margins, ff_cold sample 23 |
 | Supply current with EN low | at most 50 uA | 0.005 uA | 0.19 uA | extracted | startup, ff_hot |
 | Model against transistors, gain at 400 MHz | at most 0.5 dB | 0.10 dB | 0.26 dB | model and extracted | model, ss_cold |
 | IIP3, 400 and 410 MHz (stretch) | at least -10 dBm | +1.7 dBm | -4.2 dBm | model | model at 84b2501, ff_hot |
-| Model IIP3 against the transistors', mixer loads, at tt | at most 1 dB | 0.76 dB | (tt only) | model and extracted | iip3_agree at 8e9e847, tt |
+| Model IIP3 against the transistors', mixer loads, at tt | at most 1 dB | 0.80 dB | (tt only) | model and extracted | iip3_agree, tt |
 | Model gain, least in band | at least 13 dB | 21.52 dB | 20.43 dB | model | model, ss_cold |
 | Model NF, largest in band | at most 5.5 dB | 4.27 dB | 5.60 dB, not met | model | model, ss_hot |
 | Model S11, largest in band | at most -9 dB | -12.02 dB | -10.24 dB | model | model, ss_hot |
 | Gain of the drawn core alone | at least 13 dB | 21.52 dB | 20.31 dB | extracted core, bias schematic | core (signoff/lna_core.toml), ss_cold |
-| Start-up of the drawn bias alone | at most 20 us | 5.68 us | 7.16 us | extracted bias, core schematic | startup (signoff/bias_gm.toml), ss_cold |
+| Start-up of the drawn bias alone | at most 20 us | 5.73 us | 7.23 us | extracted bias, core schematic | startup (signoff/bias_gm.toml), ss_cold |
 
 The project's own budgets are met: the imbalance without mismatch reads 0.28 dB at ff_hot against
 0.3 dB and the phase error 2.82 deg at ff_hot against 3 deg (ac bench), the least saturation margin
-is 0.117 V at ss_cold against 0.1 V and 0.094 V over 30 mismatch samples against 0.05 V, and the
-spread of the RF_IN level over 30 samples is 2.9 % at ss_cold against 5 % (margins bench). The
+is 0.117 V at ss_cold against 0.1 V and 0.095 V over 30 mismatch samples against 0.05 V, and the
+spread of the RF_IN level over 30 samples is 3.3 % at ss_cold against 5 % (margins bench). The
 project's aims with margin are not: NF 5.46 dB against 5.2 dB and S11 -10.23 dB against -10.5 dB.
 
 NF is met at every corner, by 0.04 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
@@ -213,7 +218,9 @@ extraction of bias_gm carries the labels of its two resistor chains, the tt tran
 +2.92 dBm with a slope of 3.07 against +3.69 dBm for the model, 0.76 dB, and the row is met; the
 records above read the same figures. The same circuit before the labels read a slope of 3.13 and
 +3.04 dBm, and as one deck of three levels 3.13 as well, so the transistors' slope at tt sits within
-the numerical spread of a few hundredths of the 0.1 limit (doc/failures.md).
+the numerical spread of a few hundredths of the 0.1 limit (doc/failures.md). On commit e8a7e45,
+with the start-up pull-down in bias_gm, the transistors read +2.89 dBm with a slope of 3.06 and the
+row 0.80 dB.
 
 The output IM3 is a near cancellation. At tt and -35 dBm per tone (transistors, mixer loads, in dB
 re 1 V at the differential output), the IM3 on the pin carried by both paths gives -87.0 dB, the
@@ -382,7 +389,8 @@ every gain goes as R_L / R_REF and tracks over the corners.
 - A beta-multiplier constant-gm reference, MN1 (32/1 um) and MN2 (128/1 um, K = 4) in lvt, with
   R_REF as four series res_high_po units of the loads' width and orientation (5.73 x 4.93 um) and
   80/4 um PMOS mirrors. I_REF is 45 uA at tt, and the spread of the RF_IN level over 30 mismatch
-  samples is 1.7 to 2.9 % (doc/bias.md). The reference pair is common-centroid, and the mirror and
+  samples is 2.1 to 3.3 % over the corners (signoff run of commit e8a7e45; 1.7 to 2.9 % with the
+  draws before the start-up pull-down, doc/bias.md). The reference pair is common-centroid, and the mirror and
   trim legs are interdigitated with their references (layout/bias_gm.tcl).
 - A trim mirror on TRIM[1:0] in binary steps of about 7 %, with code 2 nominal. Its 40/1 um PMOS
   legs, mirrored from four units, feed IB_CS (40 legs), IB_AMP (20), IB_CG (10), VCAS_N (8) and
@@ -397,7 +405,9 @@ every gain goes as R_L / R_REF and tracks over the corners.
 - Start-up and enable. While EN is low, VBP and VBT are pulled to VDD, VBN, IB_CG, IB_AMP, VCAS_P
   and VCAS_N to VSS, and the start-up node SU is held low. When EN rises, MSI (0.42/4 um PMOS)
   injects into VBN until MSC, a leg of the reference mirror, charges SU (a 20 x 20 um MIM) and turns
-  MSI off.
+  MSI off. Three 0.42/16 um NMOS in series (MSL1 to MSL3) pull SU down with 0.6 to 2.4 uA whenever
+  the reference is off, against the 7.6 to 16 uA of MSC, so the bias also restarts after a supply
+  interruption with EN tied to the supply.
 
 ## Comparison with published inductorless balun-LNAs
 

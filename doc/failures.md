@@ -606,3 +606,33 @@ at ss_cold and ff_cold run new, the differences are +0.76, -0.81, -0.05, -0.86 a
 ss_hot, ss_cold, ff_cold and ff_hot (doc/records.md). This also settles the three-level transistor
 fit at ss_hot that an earlier note left unfinished: +2.30 dBm, slope 3.03, against +1.49 dBm.
 
+
+## Bias restart after a short supply interruption
+
+The start-up kept its state on CSU. MSR clears SU only while EN is low, and MSC charges it once the
+reference runs, so SU stood at 0 V only after a supply ramp from 0 V or an EN low pulse. With EN
+tied to the supply, a supply interruption left SU charged. The drain junction of MSC discharges it
+into the dead supply only to about a diode drop, so when the supply came back SU sat at 0.5 to
+0.7 V and MSI had too little gate drive to start the reference. At ss_cold, where the L = 4 um
+PMOS threshold is highest, the extracted circuit restarted as follows (hand-run decks made from
+the startup bench's run folder, supply back in 100 ns, supply current within 2 % of its value
+before):
+
+| Interruption | Restart |
+|---|---|
+| 1 us at 0 V | no supply current 60 us after the return |
+| 20 us at 0 V | no supply current 60 us after the return |
+| 20 us at 0.2 V | 53.2 us |
+| 300 us at 0 V | 30.0 us |
+| 1 ms at 0 V | 22.0 us |
+
+Over six lengths (0.2 us to 1 ms) and five floors (0 to 1.1 V) on the schematic, 16 of the 30
+cases at ss_cold missed 20 us, and none at the other locked corners or at the three crossings.
+
+Fix: three nfet_01v8 of 0.42 / 16 um in series, gated by ENP, pull SU towards VSS whenever the
+reference is off. They draw 0.6 to 2.4 uA over the locked corners and crossings, against the 7.6 to
+16 uA that MSC gives at the reference's operating point, so SU still rises to within 28 mV of VDD
+once the reference runs. The same schematic sweep then read at most 7.7 us in all 240 cases at the
+five locked corners and three crossings. The dip bench now holds five interruptions at every
+corner (project row startup_dip), and the margins bench holds SU near VDD in every mismatch sample
+(project row startup_idle).

@@ -47,7 +47,23 @@ the reference and the mirrors takes its own mismatch draw:
 | ff_hot | 0.28 dB | 0.28, 0.10, 0.52 dB | 2.82 deg | 2.80, 0.29, 3.60 deg |
 
 Both locked rows are met at every corner, and so are the project budgets of 0.3 dB and 3 degrees
-without mismatch, by 0.016 dB and 0.18 degree at ff_hot. The sensitivity table above is from the
+without mismatch, by 0.016 dB and 0.18 degree at ff_hot.
+
+The start-up pull-down of commit e8a7e45 added three devices to bias_gm. They take draws of their
+own, so the devices after them draw differently and the 30 samples are a new set. The circuit
+without mismatch is unchanged to the figures above. The signoff run of that commit reads:
+
+| Corner | Imbalance mean, sd, worst | Phase mean, sd, worst |
+|---|---|---|
+| tt | 0.29, 0.13, 0.65 dB (sample 23) | 1.20, 0.21, 1.63 deg (sample 23) |
+| ss_hot | 0.30, 0.12, 0.62 dB (sample 23) | 1.57, 0.24, 2.22 deg (sample 15) |
+| ss_cold | 0.41, 0.14, 0.83 dB (sample 23) | 0.85, 0.19, 1.45 deg (sample 23) |
+| ff_cold | 0.20, 0.12, 0.51 dB (sample 23) | 1.61, 0.19, 1.98 deg (sample 15) |
+| ff_hot | 0.27, 0.09, 0.52 dB (sample 24) | 2.82, 0.24, 3.49 deg (sample 15) |
+
+The means moved by 0.02 dB at most, but sample 23 is the worst imbalance at four corners and
+leaves 0.17 dB of the 1 dB row at ss_cold, against 0.35 dB with the earlier set. Which devices
+sample 23 moves was not looked into. The sensitivity table above is from the
 design at 0.25 um before the reference and the core changed, and `make sensitivity` was not rerun.
 
 The bias spread no longer drives the balance. Before the matched reference, sample 1 drew about
