@@ -5,7 +5,7 @@ import numpy as np
 
 from balunlna import spicedata
 from balunlna.spicedata import DataError
-from balunlna.startup import final_value, settle_to
+from balunlna.startup import final_value, load_currents, settle_to
 
 FULL_SHARE = 0.999   # of the full supply, above which the supply counts as up
 
@@ -70,12 +70,8 @@ def main(argv=None):
     parser.add_argument("--supply", required=True, help="supply voltage vector, e.g. vdd")
     args = parser.parse_args(argv)
 
-    names = [name.strip() for name in args.currents.split(",") if name.strip()]
-    if not names:
-        raise DataError("--currents names no vector")
-    t, *waveforms = spicedata.load(args.file, "time", names + [args.supply], complex_values=False)
-    currents = dict(zip(names, waveforms[:-1]))
-    return measure(t, currents, waveforms[-1], args.dips, args.hold)
+    t, currents, supply = load_currents(args.file, args.currents, args.supply)
+    return measure(t, currents, supply, args.dips, args.hold)
 
 
 if __name__ == "__main__":

@@ -102,12 +102,17 @@ def main(argv=None):
     parser.add_argument("--supply", required=True, help="supply current vector, e.g. idd")
     args = parser.parse_args(argv)
 
-    names = [name.strip() for name in args.currents.split(",") if name.strip()]
+    t, currents, supply = load_currents(args.file, args.currents, args.supply)
+    return measure(t, currents, supply, args.ramp_end, args.en_low, args.en_high)
+
+
+def load_currents(path, currents, supply):
+    """Time, the comma-separated current vectors as a dict by name, and the supply vector of a tran file."""
+    names = [name.strip() for name in currents.split(",") if name.strip()]
     if not names:
         raise DataError("--currents names no vector")
-    t, *waveforms = spicedata.load(args.file, "time", names + [args.supply], complex_values=False)
-    currents = dict(zip(names, waveforms[:-1]))
-    return measure(t, currents, waveforms[-1], args.ramp_end, args.en_low, args.en_high)
+    t, *waveforms = spicedata.load(path, "time", names + [supply], complex_values=False)
+    return t, dict(zip(names, waveforms[:-1])), waveforms[-1]
 
 
 if __name__ == "__main__":

@@ -393,7 +393,7 @@ drawn. Row 49 is a case met after the bias was drawn, kept in the same form.
    * - 49
      - A short supply interruption with EN tied to the supply leaves SU charged on CSU, so at
        ss_cold the bias does not restart within 60 us after a 1 or 20 us interruption, and takes
-       22 to 53 us after longer ones.
+       22 to 53 us after longer ones (hand-run decks on the extracted circuit, doc/failures.md).
      - high
      - Three 0.42 / 16 um NMOS in series (MSL1 to MSL3) pull SU down whenever the reference is off,
        with a third or less of the current of MSC, which still holds SU near VDD while the

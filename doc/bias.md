@@ -243,7 +243,8 @@ While EN is low, MSR holds SU at VSS and MSE cuts the injector off.
 
 Three nfet_01v8 of 0.42 / 16 um in series (MSL1 to MSL3), gated by ENP, pull SU towards VSS whenever
 the reference is off. They draw 0.6 to 2.4 uA over the locked corners and the crossings (ngspice on
-the stack alone, run by hand), against the 7.6 to 16 uA that MSC gives at the operating point, so
+the stack alone, run by hand), against the 7.6 to 16 uA that MSC gives at the operating point (a quarter of MN1's current in the
+startup bench on the schematic, run by hand at the same corners), so
 SU sits within 23 mV of VDD at the locked corners while the reference runs (28 mV at the
 ff_cold_highres crossing, on the schematic). Without them SU stayed charged through a
 supply interruption with EN tied to the supply, and at ss_cold the bias did not restart (doc/failures.md,

@@ -406,8 +406,8 @@ every gain goes as R_L / R_REF and tracks over the corners.
   and VCAS_N to VSS, and the start-up node SU is held low. When EN rises, MSI (0.42/4 um PMOS)
   injects into VBN until MSC, a leg of the reference mirror, charges SU (a 20 x 20 um MIM) and turns
   MSI off. Three 0.42/16 um NMOS in series (MSL1 to MSL3) pull SU down with 0.6 to 2.4 uA whenever
-  the reference is off, against the 7.6 to 16 uA of MSC, so the bias also restarts after a supply
-  interruption with EN tied to the supply.
+  the reference is off, against the 7.6 to 16 uA of MSC (doc/bias.md, Start-up), so the bias also
+  restarts after a supply interruption with EN tied to the supply.
 
 ## Comparison with published inductorless balun-LNAs
 

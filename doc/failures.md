@@ -626,13 +626,14 @@ before):
 | 300 us at 0 V | 30.0 us |
 | 1 ms at 0 V | 22.0 us |
 
-Over six lengths (0.2 us to 1 ms) and five floors (0 to 1.1 V) on the schematic, 16 of the 30
-cases at ss_cold missed 20 us, and none at the other locked corners or at the three crossings.
+Over six lengths (0.2 us to 1 ms) and five floors (0 to 1.1 V) on the schematic (hand-run decks,
+timed on the supply current alone), 16 of the 30 cases at ss_cold missed 20 us, and none at the other locked corners or at the three crossings.
 
 Fix: three nfet_01v8 of 0.42 / 16 um in series, gated by ENP, pull SU towards VSS whenever the
-reference is off. They draw 0.6 to 2.4 uA over the locked corners and crossings, against the 7.6 to
-16 uA that MSC gives at the reference's operating point, so SU still rises to within 28 mV of VDD
-once the reference runs. The same schematic sweep then read at most 7.7 us in all 240 cases at the
+reference is off. They draw 0.6 to 2.4 uA over the locked corners and crossings (ngspice on the
+stack alone), against the 7.6 to 16 uA that MSC gives at the reference's operating point (a quarter
+of the reference current in the startup bench on the schematic), so SU still rises to within 28 mV
+of VDD once the reference runs (the schematic sweep below). The same schematic sweep then read at most 7.7 us in all 240 cases at the
 five locked corners and three crossings. The dip bench now holds five interruptions at every
 corner (project row startup_dip), and the margins bench holds SU near VDD in every mismatch sample
 (project row startup_idle).

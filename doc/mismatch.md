@@ -51,7 +51,7 @@ without mismatch, by 0.016 dB and 0.18 degree at ff_hot.
 
 The start-up pull-down of commit e8a7e45 added three devices to bias_gm. They take draws of their
 own, so the devices after them draw differently and the 30 samples are a new set. The circuit
-without mismatch is unchanged to the figures above. The signoff run of that commit reads:
+without mismatch is unchanged to the figures above. The signoff run of balun_lna on that commit (extracted core and bias) reads:
 
 | Corner | Imbalance mean, sd, worst | Phase mean, sd, worst |
 |---|---|---|
