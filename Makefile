@@ -8,7 +8,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = ac flat sp noise tran startup dip loop margins terms res_noise model
+BENCHES = ac flat sp noise tran startup dip loop margins loads terms res_noise model
 
 all: netlist layout model
 .DELETE_ON_ERROR:

@@ -14,7 +14,7 @@ the review of the matched reference and the second change of the core, made by a
 part in either, on the redrawn core before its currents and CEQ were centred (R_REF units
 16.7 um, CEQ 9.0 um), with 30 mismatch samples at the locked corners and the crossings. Rows 47
 and 48 are findings 14 (in layout) and 16 of the review of the resized core, taken when bias_gm was
-drawn. Row 49 is a case met after the bias was drawn, kept in the same form.
+drawn. Rows 49 and 50 are cases met after the bias was drawn, kept in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +402,11 @@ drawn. Row 49 is a case met after the bias was drawn, kept in the same form.
        1 ms, at 0 and 0.2 V); project row startup_idle over 30 mismatch samples (``margins``
        bench); a schematic sweep of 30 interruptions at the locked corners and the crossings,
        outside CI
+   * - 50
+     - R_LN carries 2.4 times the current of R_LP and is shorter, against the block list.
+     - medium
+     - None: three sized attempts cost 0.44 to 0.83 dB of NF (doc/failures.md).
+     - project rows load_currents and load_sizes (``loads`` bench), open
 
 Row 13 in detail
 ----------------

@@ -4,8 +4,9 @@ pepbalun-lna is an inductorless single-to-differential balun LNA for the RF inpu
 cable digital-TV tuner, 48 to 864 MHz, on SKY130 1.8 V devices. It is a CG-CS noise-cancelling balun:
 the common-gate input M_CG sets the 50 ohm match and its gm is boosted by a local inverting amplifier,
 the common-source stage M_CS cancels M_CG's noise, and a bleeding transistor with a bleed resistor lets
-M_CS run at N = 3 times the current that balance needs while both outputs see the same load. A
-beta-multiplier constant-gm reference biases every stage, so every gain goes as R_L / R_REF.
+M_CS run at N = 3 times the current of its output load. The outputs do not carry the same current:
+R_LN takes about 2.4 times the current of R_LP, and R_LP is the longer unit, so the balance holds for
+the mixer load on the outputs (doc/datasheet.md, Loads and bleed ratio). A beta-multiplier constant-gm reference biases every stage, so every gain goes as R_L / R_REF.
 
 The technique is that of "Wideband Balun-LNA Employing gm-Boosting Feedback Technique and CBLD Circuit
 for Digital Televisions Tuner Application" (Section III, with its 2.8 V design point in Section IV), carried to a
@@ -70,6 +71,12 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 | Model gain, least in band (project row) | at least 13 dB | 21.52 dB | 20.43 dB, ss_cold | (model) | met |
 | Model NF, largest in band (project row) | at most 5.5 dB | 4.27 dB | 5.60 dB, ss_hot | (model) | open |
 | Model S11, largest in band (project row) | at most -9 dB | -12.02 dB | -10.24 dB, ss_hot | (model) | met |
+| Current of R_LN over that of R_LP (project row) | 0.95 to 1.05 | 2.42 | 2.53, ss_hot | 2.42, tt only | open |
+| Size difference of R_LP and R_LN as drawn (project row) | at most 0 % | 26.7 % | 26.7 % | 26.7 %, tt only | open |
+
+The two load rows come from the loads bench, run with `signoff sim` at the five corners on the
+netlists of the commit that added it; the core is that of e8a7e45. Three attempts at equal load
+currents into equal loads are in doc/failures.md (Equal load currents and equal loads).
 
 The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at
 -45, -40 and -35 dBm per tone, with the mixer loads, and refuses a slope more than 0.1 from 1 or 3.

@@ -36,9 +36,11 @@ The replicas and the boost amplifier:
 Balance with equal densities needs (gm/Id)_CS / (gm/Id)_CG = (1 + A + gmb/gm) / a, which equal
 densities cannot give while both outputs carry the same DC current. We therefore let the outputs
 carry different currents. The CG branch carries a I_L / (1 + A + gmb/gm) and the CS branch carries
-I_L = I_CS / N. The loads stay equal units of res_high_po, so the AC balance holds, and OUT_P sits
-about 0.26 V above OUT_N. The bleed ratio is N = 3 with 450 ohm loads. N = 4 left G_CS near 14 mS,
-too far from the 21 mS that noise cancellation wants (doc/failures.md).
+I_L = I_CS / N, with N = 3: 0.64 and 1.54 mA at tt (loads bench, extracted core and bias). R_LP is the
+longer load, so that G_M R_LP equals G_CS R_LN (next sections), and OUT_P sits about 0.3 V above
+OUT_N. The specification's block list asks for equal currents into matched loads. The project rows
+load_currents and load_sizes hold that and stand open, because equal currents cost 0.4 to 0.8 dB
+of NF at ss_hot in every sizing tried (doc/failures.md, Equal load currents and equal loads).
 
 The boost gain is kept low on purpose. A larger A lowers the M_CG current but delays G_M by the
 amplifier pole, and CEQ on OUT_N must then delay the CS path by the same time, which also lowers
@@ -101,7 +103,7 @@ loads) moves three parts of this scheme. The layout follows it.
   resistor crossings move apart (0.44 dB at ff_cold_highres, 0.38 dB at ss_hot_lowres).
 - M_CG is 113.6 um (M_CG / 5.7 for MCGR, RKR unchanged) and R_K is 6.43 um long, so I_CG is 8 %
   lower at the same RF_IN level and G_M sits further under 1/Rs.
-- The loads are no longer equal units: R_LP is 7.78 um and R_LN and the bleed resistors 6.14 um
+- The loads are units of one width and two lengths: R_LP is 7.78 um and R_LN and the bleed resistors 6.14 um
   (1.27 to 1). R_LP balances the lower G_M; R_LN is the longest that keeps M_B 0.1 V in saturation
   at ss_hot_lowres, where the constant-gm drops are largest. Their ratio is a length ratio of one
   res_high_po width, so it holds over the resistor corners.

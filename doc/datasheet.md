@@ -4,7 +4,8 @@ pepbalun-lna is an inductorless single-to-differential balun-LNA for the RF inpu
 and cable digital-TV tuner, 48 to 864 MHz, on SKY130 1.8 V devices. A common-gate input stage
 (M_CG), whose gm is boosted by a local inverting amplifier, sets the 50 ohm match. A common-source
 stage (M_CS) with a bleeding transistor and bleed resistor cancels the noise of M_CG at the
-differential output, and both outputs drive cascoded res_high_po loads of one unit width. A constant-gm
+differential output, and both outputs drive cascoded res_high_po loads of one width and different
+lengths. A constant-gm
 reference with start-up biases every stage, so every gain goes as R_L / R_REF. EN and TRIM are
 static pins decoded by transistors in bias_gm, and there is no clocked logic, so the IP has no RTL,
 no digital flow and no logic fault.
@@ -83,6 +84,9 @@ The project's own budgets are met: the imbalance without mismatch reads 0.28 dB 
 is 0.117 V at ss_cold against 0.1 V and 0.095 V over 30 mismatch samples against 0.05 V, and the
 spread of the RF_IN level over 30 samples is 3.3 % at ss_cold against 5 % (margins bench). The
 project's aims with margin are not: NF 5.46 dB against 5.2 dB and S11 -10.23 dB against -10.5 dB.
+Nor are the load rows: R_LN carries 2.28 to 2.53 times the current of R_LP over the five corners,
+against 0.95 to 1.05, and R_LP is 26.7 % longer than R_LN (loads bench with `signoff sim` at each
+corner, on the netlists of the commit that added it; Loads and bleed ratio, below).
 
 NF is met at every corner, by 0.04 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
 (`make noise-budget CORNER=ss_hot`, extracted core and bias) gives M_CS 0.79 of F, M_B 0.41, the
@@ -297,14 +301,15 @@ topology and the bleed rule R_BLD = R_L / (N - 1), and sized the rest for a 1.62
 | Loads (R_LP, R_LN here) | 3 kohm, equal | res_high_po 5.73 um wide, R_LN 6.14 um and R_LP 7.78 um long (1.22 times R_LN with the heads) |
 | Bleed ratio N | 5 | 3 |
 | R_BLD | R_L / (N - 1) = 750 ohm | two R_LN units, each under its own M_BLD (36/0.25 um) |
-| DC current in the loads | 0.9 mA in each | I_CS / 3 in R_LN, less in R_LP (1) |
+| DC current in the loads | 0.9 mA in each | 1.54 mA in R_LN (I_CS / 3), 0.64 mA in R_LP (4) |
 | M_CS current | not given | 4.4 mA (1) |
 | CG and CS transconductance | 12 mS each | G_M 17.7 mS, G_CS 18.7 mS before the second change of the core (2) |
 | gm boost of the CG input | CS gain fed back, 1 + gmCS RCS in its Eq. (4) | separate degenerated CS amplifier M_AMP, A = 0.59 (3) |
 
 (1) Schematic at tt, from the noise note (Second change: a faster M_CS, a lighter G_M and unequal
 loads). The branch currents were not reread on the extracted core for this datasheet. (2) Terms
-bench at tt on the schematic, from doc/bias.md, not rerun. (3) doc/bias.md, at tt.
+bench at tt on the schematic, from doc/bias.md, not rerun. (3) doc/bias.md, at tt. (4) loads
+bench at tt, extracted core and bias; 2.28 to 2.53 times over the five corners.
 
 The gain now comes from gm rather than from load resistance. Every device whose gm enters the
 balance (M_CS, M_CG, M_AMP and the reference pair) is nfet_01v8_lvt, for its lower flicker noise,
@@ -380,6 +385,13 @@ The CS stack is the one that fills the supply.
   G_M sits under 1/Rs, so that the source is loaded less, and R_LP is longer than R_LN so that
   G_M R_LP equals G_CS R_LN. OUT_P sits 0.20 to 0.43 V above OUT_N. The balance therefore holds for
   the mixer load of the operating conditions only (Results).
+- This departs from the specification's block list, which has the bleed set so that the CS load
+  current equals the CG current into matched loads. The project rows load_currents and load_sizes
+  hold that and stand open. Equal currents make the CG branch carry the CS load current, and the
+  sink R_K then loads the input with about twice its present conductance, because the CG source
+  cannot rise at 1.62 V. Three sized attempts read 5.65 to 6.04 dB of NF at ss_hot on the
+  schematic with estimated wiring, against 5.21 dB for this design on the same estimate
+  (doc/failures.md, Equal load currents and equal loads).
 
 ### Added bias
 

@@ -637,3 +637,59 @@ of VDD once the reference runs (the schematic sweep below). The same schematic s
 five locked corners and three crossings. The dip bench now holds five interruptions at every
 corner (project row startup_dip), and the margins bench holds SU near VDD in every mismatch sample
 (project row startup_idle).
+
+## Equal load currents and equal loads
+
+The specification's block list has the bleed set so that the CS load current equals the CG
+current, into matched loads. The core does not do this. With N = 3 the CS branch carries
+I_CS / 3, and the CG branch carries what balance needs from its own transconductance, so R_LN takes
+2.28 to 2.53 times the current of R_LP over the locked corners, and R_LP is 7.78 um long against
+6.14 um so that G_M R_LP equals G_CS R_LN (loads bench on the extracted core and bias, project rows
+load_currents and load_sizes). The balance then holds for the mixer load only.
+
+Cause: the modified bleed splits the signal current of M_CS in the same ratio as its DC current, so
+the CS path gives G_CS = (gm/Id)_CS a I_L. With M_CS at 14.7 /V (tt), a CS transconductance near
+the 20 mS that the match and the cancellation want needs I_L near 1.5 mA. With equal loads, balance
+needs G_M = G_CS, and equal currents put that I_L in M_CG as well, which must then run at about
+2.5 times the reference density to keep G_M there. The CG source sits at 0.28 V at tt and at most
+0.33 V at ss_hot, because the CG stack has no more headroom at 1.62 V, so the sink R_K conducts
+G_K = I_L / V(RF_IN), 4 to 5.6 mS against 2.3 mS now. R_K's own noise then doubles, and the larger
+input conductance G_M + G_K lowers the RF_IN swing for a given source current, which raises every
+share that is not cancelled (M_CS, M_B, the loads). With equal loads the cancellation needs
+G_CS = 1/Rs + G_K, which with that G_K needs about 2 mA in each load and 18 mW (an estimate
+from the terms and currents at tt). A smaller I_L with
+more bleed units raises the share of M_B, because the bleeders hold X at a low impedance and pass
+(N - 1) / N of its channel noise to OUT_N. The published form has a 2.8 V supply, so its CG
+source can sit far higher for the same sink current.
+
+Three attempts, each on the schematic leaves with the estimated core wiring (spice/lna_core_wires.spice)
+with `signoff sim --schematic` at the five locked corners, run by hand outside CI. On that estimate
+the present design reads NF 5.21 dB at ss_hot and 4.91 dB at ff_hot, against 5.46 and 5.11 dB
+extracted. Budgets are at ss_hot and 864 MHz, in parts of F (noise_budget bench on the same netlist).
+
+1. N = 3, every load at the present CS point. I_A = I_B = 1.53 mA at tt (ratio 1.01, 0.94 to 1.06
+   over the corners), R_LP = R_LN = 6.14 um, M_CG 90 um over MCGR 6.52 um (13.8 times the IB_CG
+   leg), R_K 1.9 um, and the boost amplifier at half current (M_AMP 50 um, two R_S units) to stay
+   under 14 mW (13.95 mW at tt). NF 6.00 dB at ss_hot and 5.91 dB at ff_hot. G_CS / G_M spread
+   from 0.94 (ss_cold) to 1.31 (ff_hot), for an imbalance of 2.11 dB at ff_hot without mismatch,
+   and M_CG went 0.016 V into triode at ss_hot. Budget: M_CS 1.04, M_B 0.48, R_K 0.32, M_CG 0.32,
+   R_LP 0.26, R_LN 0.17, F - 1 = 2.98 (present design 0.78, 0.37, 0.13, 0.33, 0.22, 0.13 and 2.32).
+2. N = 4, three bleed units, I_L 1.17 mA at tt (ratio 1.01), all four load units 8.2 um, M_CG
+   75 um over MCGR 7.14 um, R_K 2.9 um, amplifier at half current (13.47 mW). NF 6.04 dB at ss_hot
+   and 5.67 dB at ff_hot, imbalance 2.62 dB at ss_cold, least saturation margin 0.004 V at ff_hot.
+   Budget: M_CS 0.78, M_B 0.63, M_CG 0.46, R_LP 0.26, R_K 0.24, R_LN 0.16, F - 1 = 3.01.
+3. As 2, with M_B and the bleeders at half width (18 um) for less channel noise from M_B, and the
+   VCAS_N replica MRCN at 1 um to hold X (13.64 mW). NF 5.65 dB at ss_hot and 5.36 dB at ff_hot,
+   imbalance 2.63 dB at ss_cold, least saturation margin 0.004 V at ff_hot. Budget: M_CS 0.76,
+   M_CG 0.50, M_B 0.35, R_LP 0.26, R_K 0.24, R_LN 0.15, R_AMP 0.14, F - 1 = 2.67.
+
+One more sizing run on attempt 3 did not help: M_CS and MREP at the reference density (825 and
+70.5 um, the same currents) raised G_CS / I_L by 7 %, and read 5.82 dB at ss_hot with the larger
+gate and drain capacitance.
+
+Each attempt reads at least 0.44 dB more NF at ss_hot than the present design on the same estimate,
+so the extracted core would read about 5.9 dB against the specification's 5.5 dB, and each loses
+the balance over the corners, because M_CG then runs far from the reference density while M_CS
+does not. The core is unchanged. The rows load_currents and load_sizes stay in signoff/pending with
+the present figures, and the documents say that the outputs carry different currents into loads
+of different lengths.
