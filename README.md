@@ -94,10 +94,12 @@ model with the extracted circuit. The datasheet (`doc/datasheet.md`) tags every 
 schematic or extracted, with the bench and corner that made it.
 
 The schematic column comes from `signoff sim signoff/balun_lna.toml BENCH --corner CORNER --schematic`
-for the ac, noise, sp and margins benches at the five corners, on the same netlists with estimated
-wire loads, which miss about 0.45 pF of the drawn core's wiring. The design is centred for the
-drawn wiring, so the schematic's balance reads off-centre. The other rows were not run on the
-schematic for this commit.
+for the ac, noise, sp and margins benches at the five corners. Those runs take lna_core from its
+leaf netlists with junction areas and the top routes of spice/balun_lna_wires.spice, without the
+core's estimated wire loads of spice/lna_core_wires.spice, because signoff supplies lna_core from
+the library netlist and drops the definition in spice/lna_core.spice that instantiates them. They
+therefore carry none of the core's wiring. The design is centred for the drawn wiring, so the
+schematic's balance reads off-centre. The other rows were not run on the schematic for this commit.
 
 lna_core (signoff/lna_core.toml) and bias_gm (signoff/bias_gm.toml) are each DRC clean in the kit's
 KLayout deck and Magic's full rules and LVS matched, 41,771 um2 and 56,132 um2, and each catches its

@@ -456,7 +456,7 @@ figure that the table does not give.
 | An Inductorless Low Power Wideband Push-Pull Balun LNA with Dual Stage Noise Cancellation and IIP2/IIP3 Linearity Modes for Sub-GHz Wireless Applications (measured) | 65-840 | <-10 | 12.5-15.5 | 3.2-5 | +8.3 | 6.4 | 1.8 |
 | A Linear Wideband CMOS Balun-LNA With Balanced Loads (simulated) | 470-3300 | <-10 | 19.45-22 | 2.57-3.5 | +2.81 | 12.5 | 1.5 |
 | Reference [18] of "A Low-Power Inductor-Less Linear Wideband CMOS Balun-LNA Using Current Reuse And Linearity Techniques" (measured) | 2100-5200 | <-10 | 12.7-15.7 | 1.46-1.96 | - | 16 | 1 |
-| This work (extracted core; IIP3 from the model) | 48-864 | <-10.0 | 20.0-21.3 | 4.0-5.9 | -5.8 to +0.1 | 11.2 | 1.8 (1.62 to 1.98) |
+| This work (extracted core and bias; IIP3 from the model) | 48-864 | <-10.23 | >19.83 | <5.46 | -4.2 to +1.7 | 13.27 | 1.8 (1.62 to 1.98) |
 
 Notes on the table:
 
@@ -469,5 +469,8 @@ Notes on the table:
 - The second paper's Table II gives S21 as the gain, and its own band is the -1 dB gain bandwidth.
   Its row for the N-path balun-LNA carries the same band, S11, gain, NF, power and supply as the
   first paper gives for its reference [44].
+- The row of this work is the Results table above: the worst S11, least gain and largest NF in
+  band over the five corners, the model's IIP3 from its worst corner to tt, and the supply power at
+  tt.
 - Not every listed work is inductorless or covers the TV band. They are the works that the two
   papers compare against.

@@ -662,8 +662,9 @@ more bleed units raises the share of M_B, because the bleeders hold X at a low i
 (N - 1) / N of its channel noise to OUT_N. The published form has a 2.8 V supply, so its CG
 source can sit far higher for the same sink current.
 
-Three attempts, each on the schematic leaves with the estimated core wiring (spice/lna_core_wires.spice)
-with `signoff sim --schematic` at the five locked corners, run by hand outside CI. On that estimate
+Three attempts, each on the schematic leaves with the estimated core wiring of
+spice/lna_core_wires.spice added to the library netlist by hand, with `signoff sim --schematic` at
+the five locked corners, outside CI. On that estimate
 the present design reads NF 5.21 dB at ss_hot and 4.91 dB at ff_hot, against 5.46 and 5.11 dB
 extracted. Budgets are at ss_hot and 864 MHz, in parts of F (noise_budget bench on the same netlist).
 
