@@ -50,3 +50,26 @@ def simulate(name, text, folder):
         found = ERROR.search(log)
         raise SystemExit(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {deck.with_suffix('.log')}")
     return log
+
+
+def last_values(log, count, name):
+    """Last value of each vector q0 .. q(count - 1) that a deck printed."""
+    values = []
+    for n in range(count):
+        match = re.search(rf"(?m)^q{n}\[length\(q{n}\)-1\] = (\S+)", log)
+        if not match:
+            raise SystemExit(f"{name}: no value for q{n}")
+        values.append(float(match[1]))
+    return values
+
+
+def settled(name, expressions, folder):
+    """Value of each expression at the end of an 8 us transient of the ac bench's circuit, so the
+    bias has settled; only the nodes and device probes that the expressions name are saved."""
+    saved = sorted({word for expression in expressions for word in re.findall(r"v\([^)]*\)|@\S+?\[\w+\]", expression)})
+    control = "\n".join([".control", "set num_threads=1", "save " + " ".join(saved), "tran 20n 8u",
+                         *(f"let q{n} = {expression}" for n, expression in enumerate(expressions)),
+                         *(f"print q{n}[length(q{n})-1]" for n in range(len(expressions))), ".endc"])
+    deck = re.sub(r"(?ms)^\.control.*?^\.endc", control, body("ac.sp"))
+    log = simulate(name, corner_header() + netlist() + deck, folder)
+    return last_values(log, len(expressions), name)

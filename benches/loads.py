@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import node_cap
-from bench_deck import PATH, body, corner_header, netlist, simulate
+from bench_deck import PATH, settled
 
 OUTPUTS = {"out_p": "R_LP", "out_n": "R_LN"}
 
@@ -62,17 +62,6 @@ def currents(values, fingers):
     return {name: 1e3 * sum(sign * values[probe] for probe, sign in found) for name, found in fingers.items()}
 
 
-def printed(log, count):
-    """Last value of each vector q0 .. q(count - 1) that the deck printed."""
-    values = []
-    for n in range(count):
-        match = re.search(rf"(?m)^q{n}\[length\(q{n}\)-1\] = (\S+)", log)
-        if not match:
-            raise SystemExit(f"loads: no value for q{n}")
-        values.append(float(match[1]))
-    return values
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cells = node_cap.subckts(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
@@ -80,12 +69,7 @@ def main():
     fingers = cascode_fingers(cells)
     probes = [probe for found in fingers.values() for probe, _ in found]
 
-    control = "\n".join([".control", "set num_threads=1", "save " + " ".join(probes), "tran 20n 8u",
-                         *(f"let q{n} = {probe}" for n, probe in enumerate(probes)),
-                         *(f"print q{n}[length(q{n})-1]" for n in range(len(probes))), ".endc"])
-    deck = re.sub(r"(?ms)^\.control.*?^\.endc", control, body("ac.sp"))
-    log = simulate("loads", corner_header() + netlist() + deck, folder)
-    amps = currents(dict(zip(probes, printed(log, len(probes)))), fingers)
+    amps = currents(dict(zip(probes, settled("loads", probes, folder))), fingers)
 
     if min(amps.values()) <= 0:
         raise SystemExit(f"loads: no current in a load ({amps})")

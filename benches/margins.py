@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from bench_deck import CORE, PATH, body, corner_header, netlist, simulate
+from bench_deck import CORE, PATH, settled
 
 LEVELS = {"rf_in_v": "v(rf_in)", "d_cg_v": "v(xlna.x1.xcore.d_cg)", "x_v": "v(xlna.x1.xcore.x)",
           "su_drop_v": "v(vdd) - v(xlna.x1.xbias.su)"}
@@ -51,32 +51,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     devices = transistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     probes = [f"@m.{path}.m{model}[{what}]" for path, model in devices for what in ("vds", "vdsat")]
-    nodes = sorted({node for level in LEVELS.values() for node in re.findall(r"v\([^)]*\)", level)})
-    saved = probes + nodes
-    control = "\n".join([".control", "set num_threads=1", "save " + " ".join(saved), "tran 20n 8u",
-                         *(f"let q{n} = {probe}" for n, probe in enumerate(probes)),
-                         *(f"let {name} = {node}" for name, node in LEVELS.items()),
-                         *(f"print {name}[length({name})-1]" for name in LEVELS),
-                         *(f"print q{n}[length(q{n})-1]" for n in range(len(probes))), ".endc"])
-    deck = body("ac.sp")
-    deck = re.sub(r"(?ms)^\.control.*?^\.endc", control, deck)
-    log = simulate("margins", corner_header() + netlist() + deck, folder)
-    values = {}
-    for n, probe in enumerate(probes):
-        match = re.search(rf"(?m)^q{n}\[length\(q{n}\)-1\] = (\S+)", log)
-        if not match:
-            raise SystemExit(f"margins: no value for {probe}")
-        values[probe.lower()] = float(match[1])
+    found = settled("margins", probes + list(LEVELS.values()), folder)
+    values = dict(zip(probes, found))
+    levels = dict(zip(LEVELS, found[len(probes):]))
     margins = []
     for path, model in devices:
         vds = abs(values[f"@m.{path}.m{model}[vds]"])
         vdsat = abs(values[f"@m.{path}.m{model}[vdsat]"])
         margins.append((vds - vdsat, path))
-    for name in LEVELS:
-        match = re.search(rf"(?m)^{name}\[length\({name}\)-1\] = (\S+)", log)
-        if not match:
-            raise SystemExit(f"margins: no value for {name}")
-        print(f"{name} = {float(match[1]):.4f}")
+    for name, level in levels.items():
+        print(f"{name} = {level:.4f}")
     least, where = min(margins)
     for margin, path in sorted(margins):
         print(f"* {path}: {margin:.3f} V")

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import bench_deck  # noqa: E402
 import margins  # noqa: E402
 
 
@@ -85,3 +86,10 @@ def test_margins_fails_without_the_bias_block():
 def test_margins_fails_without_a_core_cell():
     with pytest.raises(SystemExit, match="cascode_load"):
         margins.transistors(NETLIST.split(".subckt cascode_load")[0])
+
+
+def test_settled_values_in_order_and_a_missing_one_fails():
+    log = "q0[length(q0)-1] = 6.4e-04\nq1[length(q1)-1] = 1.5e-03\n"
+    assert bench_deck.last_values(log, 2, "loads") == [6.4e-4, 1.5e-3]
+    with pytest.raises(SystemExit, match="loads: no value for q2"):
+        bench_deck.last_values(log, 3, "loads")

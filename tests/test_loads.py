@@ -87,10 +87,3 @@ def test_no_transistor_on_an_output_fails():
     text = SCHEMATIC.replace("XMB OUT_N VCAS_N X", "XMB OUT_X VCAS_N X")
     with pytest.raises(SystemExit, match="R_LN"):
         loads.cascode_fingers(node_cap.subckts(text))
-
-
-def test_printed_values_in_order_and_a_missing_one_fails():
-    log = "q0[length(q0)-1] = 6.4e-04\nq1[length(q1)-1] = 1.5e-03\n"
-    assert loads.printed(log, 2) == [6.4e-4, 1.5e-3]
-    with pytest.raises(SystemExit, match="q2"):
-        loads.printed(log, 3)

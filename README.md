@@ -74,8 +74,9 @@ locked corners. Rows that are not yet met stand in `signoff/pending`.
 | Current of R_LN over that of R_LP (project row) | 0.95 to 1.05 | 2.42 | 2.53, ss_hot | 2.42, tt only | open |
 | Size difference of R_LP and R_LN as drawn (project row) | at most 0 % | 26.7 % | 26.7 % | 26.7 %, tt only | open |
 
-The two load rows come from the loads bench, run with `signoff sim` at the five corners on the
-netlists of the commit that added it; the core is that of e8a7e45. Three attempts at equal load
+The two load rows come from the loads bench in the signoff run of balun_lna in the clean CI run of
+commit 065e648, extracted core and bias; the core is that of e8a7e45. The schematic figure is
+`signoff sim ... loads --corner tt --schematic` on the same commit. Three attempts at equal load
 currents into equal loads are in doc/failures.md (Equal load currents and equal loads).
 
 The stretch IIP3 row gates nothing. The IIP3 agreement row (bench iip3_agree) fits both two-tones at

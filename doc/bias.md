@@ -36,7 +36,7 @@ The replicas and the boost amplifier:
 Balance with equal densities needs (gm/Id)_CS / (gm/Id)_CG = (1 + A + gmb/gm) / a, which equal
 densities cannot give while both outputs carry the same DC current. We therefore let the outputs
 carry different currents. The CG branch carries a I_L / (1 + A + gmb/gm) and the CS branch carries
-I_L = I_CS / N, with N = 3: 0.64 and 1.54 mA at tt (loads bench, extracted core and bias). R_LP is the
+I_L = I_CS / N, with N = 3: 0.64 and 1.54 mA at tt (loads bench, extracted core and bias, the signoff run of balun_lna in the clean CI run of commit 065e648). R_LP is the
 longer load, so that G_M R_LP equals G_CS R_LN (next sections), and OUT_P sits about 0.3 V above
 OUT_N. The specification's block list asks for equal currents into matched loads. The project rows
 load_currents and load_sizes hold that and stand open, because equal currents cost 0.4 to 0.8 dB

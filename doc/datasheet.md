@@ -85,8 +85,8 @@ is 0.117 V at ss_cold against 0.1 V and 0.095 V over 30 mismatch samples against
 spread of the RF_IN level over 30 samples is 3.3 % at ss_cold against 5 % (margins bench). The
 project's aims with margin are not: NF 5.46 dB against 5.2 dB and S11 -10.23 dB against -10.5 dB.
 Nor are the load rows: R_LN carries 2.28 to 2.53 times the current of R_LP over the five corners,
-against 0.95 to 1.05, and R_LP is 26.7 % longer than R_LN (loads bench with `signoff sim` at each
-corner, on the netlists of the commit that added it; Loads and bleed ratio, below).
+against 0.95 to 1.05, and R_LP is 26.7 % longer than R_LN (loads bench,
+extracted, the signoff run of balun_lna in the clean CI run of commit 065e648; Loads and bleed ratio, below).
 
 NF is met at every corner, by 0.04 dB at ss_hot. At ss_hot and 864 MHz the per-device budget
 (`make noise-budget CORNER=ss_hot`, extracted core and bias) gives M_CS 0.79 of F, M_B 0.41, the
@@ -307,9 +307,9 @@ topology and the bleed rule R_BLD = R_L / (N - 1), and sized the rest for a 1.62
 | gm boost of the CG input | CS gain fed back, 1 + gmCS RCS in its Eq. (4) | separate degenerated CS amplifier M_AMP, A = 0.59 (3) |
 
 (1) Schematic at tt, from the noise note (Second change: a faster M_CS, a lighter G_M and unequal
-loads). The branch currents were not reread on the extracted core for this datasheet. (2) Terms
+loads). The M_CS current was not reread on the extracted core for this datasheet. (2) Terms
 bench at tt on the schematic, from doc/bias.md, not rerun. (3) doc/bias.md, at tt. (4) loads
-bench at tt, extracted core and bias; 2.28 to 2.53 times over the five corners.
+bench at tt, extracted core and bias, in the signoff run of the clean CI run of 065e648; 2.28 to 2.53 times over the five corners.
 
 The gain now comes from gm rather than from load resistance. Every device whose gm enters the
 balance (M_CS, M_CG, M_AMP and the reference pair) is nfet_01v8_lvt, for its lower flicker noise,

@@ -644,7 +644,7 @@ The specification's block list has the bleed set so that the CS load current equ
 current, into matched loads. The core does not do this. With N = 3 the CS branch carries
 I_CS / 3, and the CG branch carries what balance needs from its own transconductance, so R_LN takes
 2.28 to 2.53 times the current of R_LP over the locked corners, and R_LP is 7.78 um long against
-6.14 um so that G_M R_LP equals G_CS R_LN (loads bench on the extracted core and bias, project rows
+6.14 um so that G_M R_LP equals G_CS R_LN (loads bench on the extracted core and bias, the signoff run of balun_lna in the clean CI run of commit 065e648, project rows
 load_currents and load_sizes). The balance then holds for the mixer load only.
 
 Cause: the modified bleed splits the signal current of M_CS in the same ratio as its DC current, so
